@@ -1,0 +1,167 @@
+"""StrongARM comparator layout, built from YAMP primitives and routed by the YAMP router."""
+
+import os
+import sys
+import tomllib
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+import klayout.db as db  # noqa: E402
+
+from yamp import guard, kit, primitives  # noqa: E402
+from yamp.route import Router  # noqa: E402
+
+PITCH = kit.PITCH_DBU
+SIZES = os.path.join(ROOT, "designs", "strongarm", "sizes.toml")
+OUTPUT = os.path.join(ROOT, "build", "gds", "strongarm.gds")
+
+# PATTERNS
+# Rows from the bottom; D is a dummy. Mirror pairs must be antisymmetric about the axis.
+TAIL_ROWS = ["DTTD"]
+INPUT_ROWS = ["DAABBD", "DBBAAD"]
+LATCH_ROWS = ["DABD", "DBAD"]
+PMOS_ROWS = ["DFABGD", "DCBAED"]
+PMOS_LETTERS = {"A": "M5", "B": "M6", "C": "M7", "E": "M8", "F": "M9", "G": "M10"}
+PMOS_PAIRS = [("A", "B"), ("C", "E"), ("F", "G")]
+
+# NETS
+NETS = {
+    "M0": {"G": "clk", "D": "tail", "S": "vss"},
+    "M1": {"G": "inp", "D": "P", "S": "tail"},
+    "M2": {"G": "inn", "D": "Q", "S": "tail"},
+    "M3": {"G": "outp", "D": "outn", "S": "P"},
+    "M4": {"G": "outn", "D": "outp", "S": "Q"},
+    "M5": {"G": "outp", "D": "outn", "S": "vdd"},
+    "M6": {"G": "outn", "D": "outp", "S": "vdd"},
+    "M7": {"G": "clk", "D": "P", "S": "vdd"},
+    "M8": {"G": "clk", "D": "Q", "S": "vdd"},
+    "M9": {"G": "clk", "D": "outn", "S": "vdd"},
+    "M10": {"G": "clk", "D": "outp", "S": "vdd"},
+}
+PAIRS = [("inp", "inn"), ("outn", "outp"), ("P", "Q")]
+SINGLES = ["tail", "clk", "vss", "vdd"]
+PORTS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
+BLOCK_GAP = 2 * PITCH  # between the ptap ring and the NWell of the ntap ring
+
+
+class LayoutError(RuntimeError):
+    """KLayout's -r runner ends with status 0 on SystemExit, so errors raise this instead."""
+
+
+def load_sizes(path):
+    with open(path, "rb") as handle:
+        sizes = tomllib.load(handle)
+    devices = sizes.get("device", {})
+    missing = [name for name in NETS if name not in devices]
+    if missing:
+        raise LayoutError(f"{path} lacks device(s) {', '.join(missing)}")
+    return devices
+
+
+def spec(devices, name):
+    device = devices[name]
+    return (device["flavour"], float(device["finger_w"]), float(device["l"]))
+
+
+def check_units(devices, name, rows, letter):
+    drawn = sum(row.count(letter) for row in rows)
+    if drawn != devices[name]["units"]:
+        raise LayoutError(f"{name} has {devices[name]['units']} units in sizes.toml "
+                         f"but the pattern {rows} draws {drawn}")
+
+
+def place_block(top, block, y_bottom):
+    """Place a block with its axis on x = 0 and its tiles from y_bottom up, units on the grid."""
+    dx = -block.axis_x
+    dy = -((block.box.bottom - y_bottom) // PITCH) * PITCH
+    trans = db.Trans(db.Vector(dx, dy))
+    top.insert(db.CellInstArray(block.cell.cell_index(), trans))
+    return trans, [terminal.moved(trans) for terminal in block.terminals], block.box.transformed(trans)
+
+
+def label(layout, top, net, layer_name, box):
+    text_layer = kit.layer(layout, f"{layer_name}.text")
+    top.shapes(text_layer).insert(db.Text(net, db.Trans(box.center())))
+
+
+def build():
+    devices = load_sizes(SIZES)
+    for name, rows, letter in (("M0", TAIL_ROWS, "T"), ("M1", INPUT_ROWS, "A"), ("M2", INPUT_ROWS, "B"),
+                               ("M3", LATCH_ROWS, "A"), ("M4", LATCH_ROWS, "B")):
+        check_units(devices, name, rows, letter)
+    for letter, name in PMOS_LETTERS.items():
+        check_units(devices, name, PMOS_ROWS, letter)
+
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    layout.technology_name = kit.TECHNOLOGY
+    top = layout.create_cell("strongarm")
+
+    # DEVICE ROWS
+    tail = primitives.device_rows(layout, "tail", TAIL_ROWS, {"T": spec(devices, "M0")},
+                                  {"T": NETS["M0"]}, dummy_net="vss")
+    input_pair = primitives.common_centroid_pair(
+        layout, "input_pair", INPUT_ROWS, spec(devices, "M1"), spec(devices, "M2"),
+        NETS["M1"], NETS["M2"], dummy_net="vss")
+    latch_n = primitives.cross_coupled_pair(
+        layout, "latch_n", LATCH_ROWS, spec(devices, "M3"), spec(devices, "M4"),
+        NETS["M3"], NETS["M4"], dummy_net="vss")
+    pmos = primitives.device_rows(
+        layout, "latch_p", PMOS_ROWS, {letter: spec(devices, name) for letter, name in PMOS_LETTERS.items()},
+        {letter: NETS[name] for letter, name in PMOS_LETTERS.items()}, dummy_net="vdd",
+        mirror_pairs=PMOS_PAIRS)
+
+    # FLOORPLAN
+    # NMOS blocks stack from the bottom inside one ptap ring; the PMOS row sits above
+    # in the NWell of its ntap ring. Every block is centred on the mirror axis x = 0.
+    terminals = []
+    nmos_box = db.Box()
+    y = 0
+    for block in (tail, input_pair, latch_n):
+        _, placed, box = place_block(top, block, y)
+        terminals += placed
+        nmos_box += box
+        y = box.top
+
+    ptap = guard.ptap_ring(layout, top, nmos_box, net="vss")
+    terminals += ptap.terminals
+
+    # The PMOS row and its ring form one cell, placed once the ring's extent is known.
+    well = layout.create_cell("latch_p_well")
+    _, placed, pmos_box = place_block(well, pmos, 0)
+    ntap = guard.ntap_ring(layout, well, pmos_box, net="vdd")
+    lift = db.Trans(db.Vector(0, -((ntap.outer.bottom - ptap.outer.top - BLOCK_GAP) // PITCH) * PITCH))
+    top.insert(db.CellInstArray(well.cell_index(), lift))
+    terminals += [terminal.moved(lift) for terminal in placed + ntap.terminals]
+    ntap_outer = ntap.outer.transformed(lift)
+
+    # ROUTING
+    outline = ptap.outer + ntap_outer
+    area = db.Box((outline.left // PITCH) * PITCH, (outline.bottom // PITCH) * PITCH,
+                  -((-outline.right) // PITCH) * PITCH, -((-outline.top) // PITCH) * PITCH)
+    router = Router(layout, top, area)
+    router.add_terminals(terminals)
+    for net_a, net_b in PAIRS:
+        router.route_pair(net_a, net_b, 0)
+    for net in SINGLES:
+        router.route(net)
+    router.write()
+
+    # PORT LABELS
+    for net in PORTS:
+        shapes = [(layer_name, box) for layer_name, box in router.shapes(net) if layer_name.startswith("Metal")]
+        if not shapes:
+            raise LayoutError(f"port {net} has no routed metal to label")
+        layer_name, box = max(shapes, key=lambda item: (item[1].area(), item[0], -item[1].left, -item[1].bottom))
+        label(layout, top, net, layer_name, box)
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    bbox = top.bbox()
+    print(f"strongarm: {bbox.width() * kit.DBU:.2f} x {bbox.height() * kit.DBU:.2f} um, "
+          f"{bbox.width() * bbox.height() * kit.DBU ** 2:.1f} um2, written to {os.path.relpath(OUTPUT, ROOT)}")
+
+
+build()

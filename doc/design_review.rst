@@ -1,0 +1,69 @@
+Design review findings
+======================
+
+The plan of YAMP and the StrongARM comparator was read by three reviewers before any layout existed. Their findings (R1 to R10) and the cases of a second reading of the plan (S1 onwards) are tracked here with the part of the project that answers each one. A row whose part is not built yet says so, and its open item is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The SG13_dev MOS PCell draws every finger as a bare GatPoly stripe and gives each source and drain column its own Metal1, with pins on finger 1 only. A device built from such cells has open gates and an open second source, and LVS fails on every device.
+     - high
+     - ``yamp.device`` draws, for every two-finger unit, a GatPoly bar joining the gates outside the active area, a poly contact with its Metal1 pad, and a Metal1 strap joining both source columns. The unit exports G, S and D on Metal1. Finger widths lie on the 10 nm grid.
+     - ``tests/test_device.py`` (a unit extracted by ``signoff extract`` matches a one-device netlist), and signoff's lvs on the strongarm cell.
+   * - R2
+     - A common-centroid pattern such as ``DABBAD`` maps A onto A under the block's mirror axis. Routed as a mirror pair, the mirrored P route lands on P again and the router refuses it; routed apart, P and Q get unequal wire and an offset of 1 to 3 mV.
+     - high
+     - Mirror pairs use antisymmetric patterns (``DAABBD`` / ``DBBAAD``), and ``yamp.array`` refuses any other pattern for a mirror pair. A net of a pair whose units sit on both sides of the axis crosses it once, on a Metal2 track next to its partner's crossing, because a crossing wire can't be its own mirror image.
+     - ``tests/test_array.py`` (``DABBAD`` refused), the centroid check on the comparator, and the swap_fingers fault.
+   * - R3
+     - The join_outputs fault as first planned moved outp's Metal2 onto outn's track before the router's short check, so the layout build stopped with an error and a crash is no catch. Had the check been bypassed, the moved wire would have lain exactly on outn's and no DRC rule could see it.
+     - high
+     - The fault puts an off-by-one into the shape writer's track-to-coordinate conversion for outp's Metal2 wires, after the occupancy check. Its vias stay on the checked track, so LVS sees outp shorted to outn and DRC sees vias without Metal2 enclosure.
+     - The join_outputs fault entries on lvs and drc, and ``tests/test_route.py`` (the unpatched router refuses the same short).
+   * - R4
+     - At ss, 1.08 V and -40 °C and 0.45 V common mode the NMOS pair carries at most 0.18 uA per um, while P carries at least 0.41 fF per um. P must fall by VDD/2 before an output can, so no width decides within the 1 ns evaluation.
+     - high
+     - A second input path for low common modes (complementary PMOS pair, or forward body bias in the kit's isolbox) is to be studied at schematic level. Not built yet.
+     - Not built yet. The decisions row at ss_1v08_m40 and the reach study's recorded attempts will cover it. ``strongarm:spec:decisions`` is pending.
+   * - R5
+     - Running every configuration in ``make test``, and ten 4 ns restarts per offset sample, would take CI far past 60 minutes.
+     - high
+     - ``make test`` names its one configuration (``signoff/strongarm.toml``); ``make mc500`` is the only way to the 500-sample run. The offset bench will cost at most 10 transient solves per sample.
+     - The stage times in ``doc/run_times.md``, measured on this change's layout. The offset bench is not built yet.
+   * - R6
+     - The energy row integrated v times i at an ideal clock source, which returns on the falling edge what it gave on the rising one, so about 40 fJ of clock energy read as 3 fJ.
+     - medium
+     - Energy will count VDD times the charge delivered into clk while it rises and stays high.
+     - Not built yet (decide bench). ``strongarm:spec:energy`` is pending.
+   * - R7
+     - The kit draws L and W shifts for every instance without area scaling. A schematic with one instance per device and an extracted netlist with several draw different mismatch.
+     - medium
+     - The schematic writes each device as the units the layout draws, one instance per unit, from ``designs/strongarm/sizes.toml``. The offset relation's per-instance term comes with the sizing code.
+     - The netlist test (instance counts equal the layout's units). The sizing test against the extracted offset bench is not built yet (``yamp:sizing``).
+   * - R8
+     - The noise bench's single-level probit reads the block's own offset as noise.
+     - medium
+     - The noise bench will run +Vin and -Vin and take the difference of the probits.
+     - Not built yet (noise row, stretch).
+   * - R9
+     - The buffer's common-mode points and 3.63 V corners left the valid range of the hv models and the output swing.
+     - medium
+     - The locked buffer limits use 0.2 V, VDD/2 and VDD - 0.2 V from each corner's supply, and 2.97 V and 3.30 V supplies.
+     - Not built yet (``classab:*`` pending).
+   * - R10
+     - An offset search pinned at its bound gives sigma = 0 over 40 samples and passes.
+     - medium
+     - The offset search will first check that -50 mV and +50 mV decide opposite ways, and print no figure otherwise.
+     - Not built yet (offset bench). ``strongarm:spec:offset_sigma`` is pending.
+   * - S1
+     - With an SR latch on the outputs, the outputs hold the last decision through reset. An unresolved decision after a correct one at full swing then counts as correct, and the delay measure can cross VDD/2 on the wrong edge.
+     - medium
+     - The block's outputs are the resetting outp and outn of the StrongARM itself; any SR latch stays outside the block. The decide bench must count a decision as wrong unless both outputs were high just before its clock edge.
+     - Not built yet (decide bench). The rule stands in the reason of ``strongarm:spec:decisions`` on the pending list.

@@ -1,0 +1,57 @@
+# YAMP
+
+YAMP (Yield-Aware Matched Primitives) is a Python library on `klayout.db` that draws matched analog structures for IHP SG13G2: common-centroid pairs, cross-coupled pairs, current mirrors, dummy rows and guard rings. Every device comes from the kit's SG13_dev PCells, and the nets between them are drawn by our own router. The first block built with it is an NMOS-input StrongARM latch comparator on sg13_lv at 1.2 V (`designs/strongarm/`).
+
+Device sizes live in one file per block (`sizes.toml`). The xschem schematic and the layout are both generated from it, so they can't drift apart. Nothing in the repository is a drawn GDS.
+
+## Running it
+
+On a fresh machine with the tools below, these two commands do all the set-up:
+
+```
+make signoff    # build the comparator's netlist and layout, then run signoff on them
+make test       # build, run pytest, run signoff whole and print signoff/pending
+```
+
+`make test` installs the Python test extra (`pip install -e ".[test]"`) where klayout.db or pytest is missing. CI runs `.ci/run`, which installs the Debian and Python packages it uses and then calls `make test`. The exit status of `make test` is that of signoff, and a pytest failure also fails it.
+
+Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which is printed at the end of every test run.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| `signoff` | sign-off: DRC, LVS, extraction, the specification table, rebuilt views and faults |
+| KLayout 0.30 | layout scripts (`klayout -zz -r`) and `klayout.db` under Python 3.11 |
+| xschem | schematic and netlist |
+| Magic, Netgen, ngspice | run by signoff for extraction, LVS and benches |
+| Python 3.11 with pytest | tests |
+| IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
+
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for the tools that need them.
+
+## Make targets
+
+| target | does |
+| --- | --- |
+| `schematic` | writes `designs/strongarm/strongarm.sch` from `sizes.toml` |
+| `netlist` | netlists the schematic with xschem into `build/netlist/strongarm.spice` |
+| `views` | copies the built netlist over the committed one |
+| `layout` | runs `designs/strongarm/layout.py` to write `build/gds/strongarm.gds` |
+| `signoff` | netlist, layout and `signoff run signoff/strongarm.toml` |
+| `check` | our own centroid and guard-ring checks on the GDS |
+| `test` | the CI job |
+| `clean` | removes `build/` |
+
+The committed netlist must equal the one just built, which signoff holds with `[[rebuilt]]`. After a change to the sizes or the schematic generator, run `make views` and commit the netlist together with the change.
+
+## Repository
+
+| path | contents |
+| --- | --- |
+| `yamp/` | the library: kit data, devices, placement, primitives, guard rings, router, own checks |
+| `designs/strongarm/` | sizes, schematic generator, schematic, committed netlist, layout script |
+| `signoff/` | signoff configurations, the locked limits files and `pending` |
+| `tests/` | pytest, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for planted-bug patches |
+| `doc/` | datasheets and study notes |
+| `build/` | everything generated (not committed) |
