@@ -59,11 +59,11 @@ def draw_ring(layout, cell, inner_box, net, implant, well_enclosure):
         raise GuardError(f"net must be a net name, not {net!r}")
 
     # RING CENTRE LINE
-    # Activ, Metal1 and the implant of the ring keep their spacing rules to
-    # anything that may sit at the edge of the inner box.
+    # The ring's Activ and Metal1 keep their spacing to anything that may sit at
+    # the edge of the inner box, and to thick oxide that reaches out of it.
     tap_width = rule_dbu("Cnt_a") + 2 * rule_dbu("Cnt_c")
     half = tap_width // 2
-    spacing = max(rule_dbu("Act_b"), rule_dbu("M1_b"), rule_dbu("pSD_c1") + rule_dbu("Cnt_g1"))
+    spacing = max(rule_dbu("Act_b"), rule_dbu("M1_b"))
     thick_oxide = db.Region(cell.begin_shapes_rec(kit.layer(layout, "ThickGateOx")))
     thick_oxide = thick_oxide.interacting(db.Region(inner_box)).bbox()
     if not thick_oxide.empty():
