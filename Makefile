@@ -11,7 +11,7 @@ SCHEMATIC := designs/strongarm/strongarm.sch
 NETLIST := build/netlist/strongarm.spice
 GDS := build/gds/strongarm.gds
 
-.PHONY: all kit deps schematic netlist layout signoff check check-centroid check-guard test views clean
+.PHONY: all kit deps schematic netlist layout signoff check check-centroid check-guard test views clean time-transient
 
 all: netlist layout
 
@@ -75,3 +75,14 @@ test: deps netlist layout
 
 clean:
 	rm -rf build
+
+# RUN-TIME PROBE
+# One ten-cycle transient of the extracted netlist at ss_1v08_m40 on one thread,
+# for the CI budget. Needs a finished signoff run (make signoff).
+time-transient:
+	@test -f build/signoff/strongarm/netlists/strongarm.spice || \
+		{ echo "error: no extracted netlist; run make signoff first" >&2; exit 1; }
+	@rm -rf build/timing && mkdir -p build/timing
+	@sed -e 's/^\*\{0,1\}osdi/osdi/' "$(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit" > build/timing/.spiceinit
+	cd build/timing && PDK=$(KIT) /usr/bin/time -f "ten_cycles wall %e s" ngspice -b ../../designs/strongarm/benches/ten_cycles.sp > ten_cycles.out 2>&1; \
+		status=$$?; tail -n 1 ten_cycles.out; grep -E "^(outp|outn)_(last|ninth)" ten_cycles.out; exit $$status

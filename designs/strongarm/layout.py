@@ -51,8 +51,11 @@ class LayoutError(RuntimeError):
 
 
 def load_sizes(path):
-    with open(path, "rb") as handle:
-        sizes = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            sizes = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LayoutError(f"can't read the sizes in {path}: {error}") from error
     devices = sizes.get("device", {})
     missing = [name for name in NETS if name not in devices]
     if missing:
@@ -86,8 +89,8 @@ def label(layout, top, net, layer_name, box):
     top.shapes(text_layer).insert(db.Text(net, db.Trans(box.center())))
 
 
-def build():
-    devices = load_sizes(SIZES)
+def build(sizes=SIZES, output=OUTPUT):
+    devices = load_sizes(sizes)
     for name, rows, letter in (("M0", TAIL_ROWS, "T"), ("M1", INPUT_ROWS, "A"), ("M2", INPUT_ROWS, "B"),
                                ("M3", LATCH_ROWS, "A"), ("M4", LATCH_ROWS, "B")):
         check_units(devices, name, rows, letter)
@@ -157,11 +160,13 @@ def build():
         layer_name, box = max(shapes, key=lambda item: (item[1].area(), item[0], -item[1].left, -item[1].bottom))
         label(layout, top, net, layer_name, box)
 
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    layout.write(output)
     bbox = top.bbox()
     print(f"strongarm: {bbox.width() * kit.DBU:.2f} x {bbox.height() * kit.DBU:.2f} um, "
-          f"{bbox.width() * bbox.height() * kit.DBU ** 2:.1f} um2, written to {os.path.relpath(OUTPUT, ROOT)}")
+          f"{bbox.width() * bbox.height() * kit.DBU ** 2:.1f} um2, written to {os.path.relpath(output, ROOT)}")
+    return layout, top, router
 
 
-build()
+if __name__ == "__main__":
+    build()
