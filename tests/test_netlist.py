@@ -69,16 +69,16 @@ def check_against_sizes(text, sizes_path):
     expected_names = set()
     for name, (model, *nets) in TABLE.items():
         entry = sizes[name]
-        for unit in range(entry["units"]):
-            instance = f"X{name}_{unit}"
+        for finger in range(2 * entry["units"]):
+            instance = f"X{name}_{finger}"
             expected_names.add(instance)
             assert instance in devices, f"{instance} is missing"
             device = devices[instance]
             assert device["model"] == model, instance
             assert device["pins"] == tuple(nets), instance
-            assert microns(device["params"]["w"]) == pytest.approx(2 * entry["finger_w"]), instance
+            assert microns(device["params"]["w"]) == pytest.approx(entry["finger_w"]), instance
             assert microns(device["params"]["l"]) == pytest.approx(entry["l"]), instance
-            assert device["params"]["ng"] == "2", instance
+            assert device["params"]["ng"] == "1", instance
             assert device["params"]["m"] == "1", instance
     assert set(devices) == expected_names
 
@@ -120,7 +120,8 @@ def test_netlist_follows_other_sizes(tmp_path, xschem_netlist):
     assert result.returncode == 0, result.stderr
     text = xschem_netlist(schematic, "strongarm")
     check_against_sizes(text, sizes)
-    assert "XM1_5 P inp tail vss sg13_lv_nmos w=6u l=0.15u ng=2 m=1" in text.splitlines()
+    assert "XM1_11 P inp tail vss sg13_lv_nmos w=3u l=0.15u ng=1 m=1" in text.splitlines()
+    assert "XM1_12" not in text
 
 
 def test_committed_netlist_follows_sizes():
@@ -195,8 +196,9 @@ def test_limits_themselves_pass(tmp_path):
     result = generate(sizes, out)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
-    assert "name=M7_0\nl=0.13u\nw=0.3u\nng=2" in text
-    assert "name=M7_1" not in text
+    assert "name=M7_0\nl=0.13u\nw=0.15u\nng=1" in text
+    assert "name=M7_1\nl=0.13u\nw=0.15u\nng=1" in text
+    assert "name=M7_2" not in text
 
 
 def test_missing_device(tmp_path):

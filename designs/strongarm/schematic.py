@@ -16,6 +16,9 @@ CELL = "strongarm"
 GENERATOR = "designs/strongarm/schematic.py"
 FINGERS = 2  # every unit is S D S
 
+# Magic extracts every finger of a unit as a device of its own, and the kit draws
+# mismatch for every instance, so the schematic writes one instance a finger.
+
 # CONNECTIONS
 # device: (polarity, drain, gate, source, bulk)
 CONNECTIONS = {
@@ -156,14 +159,14 @@ def render(sizes, source):
     for column, (name, (polarity, drain, gate, source_net, bulk)) in enumerate(CONNECTIONS.items()):
         size = sizes[name]
         nets = {"D": drain, "G": gate, "S": source_net, "B": bulk}
-        for unit in range(size["units"]):
+        for finger in range(FINGERS * size["units"]):
             x = COLUMN_PITCH * column
-            y = ROW_PITCH * unit
+            y = ROW_PITCH * finger
             attributes = "\n".join([
-                f"name={name}_{unit}",
+                f"name={name}_{finger}",
                 f"l={micron(size['l'])}",
-                f"w={micron(FINGERS * size['finger_w'])}",
-                f"ng={FINGERS}",
+                f"w={micron(size['finger_w'])}",
+                "ng=1",
                 "m=1",
                 f"model={size['model']}",
                 "spiceprefix=X",
