@@ -14,6 +14,7 @@ from yamp.terminal import Terminal
 
 P = kit.PITCH_DBU
 ROUTED = ("Metal2", "Metal3", "Metal4", "Via1", "Via2", "Via3")
+GRID_STEP = 5  # manufacturing grid, dbu
 VIA_METALS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4")}
 
 
@@ -464,6 +465,142 @@ def test_pair_refuses_a_terminal_across_the_axis():
         router.route_pair("p", "q", 10 * P)
 
 
+# SYMMETRIC NETS
+
+def self_images(router, net, axis_x):
+    return mirrored(router.shapes(net), axis_x) == sorted(router.shapes(net))
+
+
+def strip(net, left_ix, right_ix, iy):
+    return Terminal(net, "Metal1", db.Box(left_ix * P - 160, iy * P - 160, right_ix * P + 160, iy * P + 160))
+
+
+@pytest.mark.parametrize("k", [20, 21])
+def test_symmetric_net_crosses_on_its_own_image(k):
+    axis_x = k * P // 2
+    terminals = [pad("tail", 4, 4), pad("tail", k - 4, 4), pad("tail", 6, 12), pad("tail", k - 6, 12)]
+    layout, cell, router = router_with(terminals, nodes=22)
+    router.route_symmetric("tail", axis_x)
+    router.write()
+
+    assert rule_violations(layout, cell) == []
+    assert connected(router, "tail", terminals)
+    assert self_images(router, "tail", axis_x)
+    assert mirrored(router.shapes("tail", "left"), axis_x) == sorted(router.shapes("tail", "right"))
+    over = [box for layer, box in router.shapes("tail", "crossing")
+            if layer == "Metal2" and box.left < axis_x < box.right]
+    assert len(over) == 1
+    assert over[0].center().x == axis_x
+
+
+def test_terminal_across_the_axis_joins_the_halves():
+    axis_x = 10 * P
+    terminals = [strip("vss", 7, 13, 3), pad("vss", 4, 10), pad("vss", 16, 10)]
+    layout, cell, router = router_with(terminals)
+    router.route_symmetric("vss", axis_x)
+    router.write()
+    assert rule_violations(layout, cell) == []
+    assert connected(router, "vss", terminals)
+    assert self_images(router, "vss", axis_x)
+    with pytest.raises(RouteError, match="no 'crossing' piece"):
+        router.shapes("vss", "crossing")
+
+
+@pytest.mark.parametrize("shift, routes", [(0, True), (GRID_STEP, False)])
+def test_terminal_on_the_axis_must_be_centred(shift, routes):
+    axis_x = 10 * P
+    centred = strip("vss", 8, 12, 3)
+    moved = Terminal("vss", "Metal1", centred.box.moved(db.Vector(shift, 0)))
+    terminals = [moved, pad("vss", 4, 10), pad("vss", 16, 10)]
+    layout, cell, router = router_with(terminals)
+    if routes:
+        router.route_symmetric("vss", axis_x)
+        router.write()
+        assert self_images(router, "vss", axis_x)
+    else:
+        with pytest.raises(RouteError, match=r"symmetric net vss: the Metal1 terminal at "
+                                             r"\(3.205, 1.1; 5.205, 1.42\) um has no mirror terminal"):
+            router.route_symmetric("vss", axis_x)
+        with pytest.raises(RouteError, match="route of 'vss' failed"):
+            router.write()
+        assert drawn(layout, cell) == []
+
+
+@pytest.mark.parametrize("moved", ["left", "right"])
+def test_symmetric_net_refuses_terminals_that_are_not_images(moved):
+    spots = {"left": (4, 4), "right": (16, 4)}
+    spots[moved] = (spots[moved][0], 5)
+    terminals = [pad("clk", *spots["left"]), pad("clk", *spots["right"])]
+    layout, cell, router = router_with(terminals)
+    first = {"left": r"\(1.52, 1.94; 1.84, 2.26\)", "right": r"\(1.52, 1.52; 1.84, 1.84\)"}[moved]
+    with pytest.raises(RouteError, match=rf"symmetric net clk: the Metal1 terminal at {first} um "
+                                         rf"has no mirror terminal of clk about x = 4.2 um"):
+        router.route_symmetric("clk", 10 * P)
+    assert drawn(layout, cell) == []
+
+
+def test_symmetric_net_keeps_clear_of_other_nets():
+    axis_x = 10 * P
+    terminals = [pad("p", 4, 8), pad("p", 14, 13), pad("q", 16, 8), pad("q", 6, 13),
+                 pad("clk", 3, 4), pad("clk", 17, 4), pad("clk", 8, 16), pad("clk", 12, 16),
+                 pad("vdd", 2, 18), pad("vdd", 9, 18)]
+    layout, cell, router = router_with(terminals)
+    router.route_pair("p", "q", axis_x)
+    router.route("vdd")
+    router.route_symmetric("clk", axis_x)
+    router.write()
+
+    assert rule_violations(layout, cell) == []
+    assert self_images(router, "clk", axis_x)
+    for net in ("p", "q", "clk", "vdd"):
+        assert connected(router, net, terminals)
+    for one in ("p", "q", "vdd"):
+        for layer in ROUTED:
+            touching = region(router.shapes("clk"), layer).interacting(region(router.shapes(one), layer))
+            assert touching.is_empty(), (one, layer)
+
+
+def test_symmetric_route_avoids_what_blocks_its_image():
+    # The straight crossing on row 6 is free on the left and blocked only on the right.
+    axis_x = 10 * P
+    terminals = [pad("tail", 4, 6), pad("tail", 16, 6)]
+    layout, cell, router = router_with(terminals)
+    wall = db.Box(13 * P - 100, 3 * P, 13 * P + 100, 9 * P)
+    router.add_obstacle("Metal2", wall, net="w")
+    router.route_symmetric("tail", axis_x)
+    router.write()
+    assert rule_violations(layout, cell) == []
+    assert connected(router, "tail", terminals)
+    assert self_images(router, "tail", axis_x)
+    assert region(router.shapes("tail"), "Metal2").interacting(db.Region(wall)).is_empty()
+
+
+def test_symmetric_net_final_check_refuses_a_short(monkeypatch):
+    axis_x = 10 * P
+    terminals = [pad("outn", 8, 10), pad("outn", 12, 10), pad("clk", 3, 10), pad("clk", 17, 10)]
+    layout, cell, router = router_with(terminals)
+    router.route("outn", layers=("Metal2",))
+    monkeypatch.setattr(Router, "_free", lambda self, node, net, owner: self._inside(node))
+    with pytest.raises(RouteError, match=r"route of clk would touch outn on Metal2"):
+        router.route_symmetric("clk", axis_x, layers=("Metal2",))
+    with pytest.raises(RouteError):
+        router.write()
+    assert drawn(layout, cell) == []
+
+
+def test_blocked_axis_fails_and_draws_nothing():
+    axis_x = 10 * P
+    terminals = [pad("tail", 4, 6), pad("tail", 16, 6)]
+    layout, cell, router = router_with(terminals)
+    for layer in ("Metal2", "Metal3"):
+        router.add_obstacle(layer, db.Box(10 * P - 100, 0, 10 * P + 100, 20 * P), net="w")
+    with pytest.raises(RouteError, match=r"route of tail would touch w on Metal2 at \(3.78, 2.52\) um"):
+        router.route_symmetric("tail", axis_x)
+    with pytest.raises(RouteError, match="route of 'tail' failed"):
+        router.write()
+    assert drawn(layout, cell) == []
+
+
 # DETERMINISM
 
 def sample(terminals):
@@ -471,13 +608,15 @@ def sample(terminals):
     for net in ("vdd", "clk"):
         router.route(net)
     router.route_pair("p", "q", 10 * P)
+    router.route_symmetric("tail", 10 * P)
     router.write()
     return drawn(layout, cell), layout
 
 
 SAMPLE = [pad("p", 4, 4), pad("p", 16, 9), pad("q", 4, 9), pad("q", 16, 4),
           pad("vdd", 2, 17), pad("vdd", 18, 17), pad("vdd", 10, 14),
-          pad("clk", 10, 1), pad("clk", 3, 1)]
+          pad("clk", 10, 1), pad("clk", 3, 1),
+          pad("tail", 5, 12), pad("tail", 15, 12), pad("tail", 7, 6), pad("tail", 13, 6)]
 
 
 def build_sample(path):
@@ -583,6 +722,23 @@ def test_pair_arguments_are_checked():
         router.route_pair("p", "q", 30 * P)
     with pytest.raises(RouteError, match="a mirror pair needs two nets"):
         router.route_pair("p", "p", 10 * P)
+
+
+def test_symmetric_arguments_are_checked():
+    layout, cell, router = router_with([pad("a", 4, 4), pad("a", 16, 4)])
+    with pytest.raises(RouteError, match="axis_x must be in dbu on a grid node or half-way"):
+        router.route_symmetric("a", 10 * P + 100)
+    with pytest.raises(RouteError, match="axis_x must be in dbu"):
+        router.route_symmetric("a", 4.2)
+    with pytest.raises(RouteError, match="axis_x .* lies outside the routing area"):
+        router.route_symmetric("a", -P)
+    with pytest.raises(RouteError, match="layers must be"):
+        router.route_symmetric("a", 10 * P, layers=("Metal3",))
+    with pytest.raises(RouteError, match="net 'ghost' has no terminals"):
+        router.route_symmetric("ghost", 10 * P)
+    router.route_symmetric("a", 10 * P)
+    with pytest.raises(RouteError, match="net 'a' is already routed"):
+        router.route_symmetric("a", 10 * P)
 
 
 def test_no_additions_after_the_first_route():

@@ -39,16 +39,21 @@ def ring_region(centre, half_width):
 
 
 def contact_centres(centre):
-    step = rule_dbu("Cnt_a") + rule_dbu("Cnt_b")
+    # Contacts are spread evenly and rounded towards the middle of each side, so the
+    # ring keeps the block's mirror symmetry. The 10 nm spare covers the rounding.
+    step = rule_dbu("Cnt_a") + rule_dbu("Cnt_b") + 10
     points = set()
     corners = [centre.p1, db.Point(centre.right, centre.bottom), centre.p2, db.Point(centre.left, centre.top)]
     for start, end in zip(corners, corners[1:] + corners[:1]):
         length = abs(end.x - start.x) + abs(end.y - start.y)
         count = max(1, length // step)
-        spacing = (length // count) // 10 * 10
         direction = db.Vector((end.x - start.x) // length, (end.y - start.y) // length)
-        points.update(start + direction * (k * spacing) for k in range(count))
-        points.add(end)
+        for k in range(count + 1):
+            if 2 * k <= count:
+                offset = (k * length // count) // 10 * 10
+            else:
+                offset = length - ((count - k) * length // count) // 10 * 10
+            points.add(start + direction * offset)
     return sorted(points, key=lambda point: (point.x, point.y))
 
 

@@ -78,6 +78,13 @@ def _runs(layer, metal):
     return [tuple(run) for run in runs]
 
 
+def _left_half(k):
+    """Nodes left of the axis at k / 2 pitches, and those on it."""
+    def keep(node):
+        return 2 * node[1] <= k
+    return keep
+
+
 def _ceil_to(value, grid):
     return -(-value // grid) * grid
 
@@ -565,12 +572,7 @@ class Router:
                 self._check_net(net, "net")
             if net_a == net_b:
                 raise RouteError(f"a mirror pair needs two nets, not {net_a!r} twice")
-            if isinstance(axis_x, bool) or not isinstance(axis_x, int) or (2 * axis_x) % kit.PITCH_DBU:
-                raise RouteError(f"axis_x must be in dbu on a grid node or half-way between two, "
-                                 f"not {axis_x!r}")
-            if not self._area.left < axis_x < self._area.right:
-                raise RouteError(f"axis_x {_um(axis_x)} um lies outside the routing area "
-                                 f"{_box_text(self._area)}")
+            self._check_axis(axis_x)
             groups = {net: self._start(net) for net in (net_a, net_b)}
             self._check_mirror(net_a, net_b, axis_x)
             owner, pieces = self._pair(net_a, net_b, axis_x, groups)
@@ -579,6 +581,14 @@ class Router:
             raise
         self._owner = owner
         self._routes.update(pieces)
+
+    def _check_axis(self, axis_x):
+        if isinstance(axis_x, bool) or not isinstance(axis_x, int) or (2 * axis_x) % kit.PITCH_DBU:
+            raise RouteError(f"axis_x must be in dbu on a grid node or half-way between two, "
+                             f"not {axis_x!r}")
+        if not self._area.left < axis_x < self._area.right:
+            raise RouteError(f"axis_x {_um(axis_x)} um lies outside the routing area "
+                             f"{_box_text(self._area)}")
 
     def _check_mirror(self, net_a, net_b, axis_x):
         def key(terminal, flip):
@@ -734,6 +744,85 @@ class Router:
         if not all(self._via_free(via, net_b) for via in vias_b):
             return None
         return _Piece(metal_a, vias_a), _Piece(metal_b, vias_b)
+
+    def route_symmetric(self, net, axis_x, layers=("Metal2", "Metal3")):
+        """Route one net as its own mirror image about the vertical line x = axis_x."""
+        try:
+            self._check_net(net, "net")
+            layers = self._check_layers(layers)
+            self._check_axis(axis_x)
+            groups = self._start(net)
+            self._check_self_mirror(net, axis_x)
+            owner, pieces = self._symmetric(net, axis_x, groups, layers)
+        except RouteError:
+            self._failed = self._failed or repr(net)
+            raise
+        self._owner = owner
+        self._routes[net] = pieces
+
+    def _check_self_mirror(self, net, axis_x):
+        def key(box):
+            return box.left, box.bottom, box.right, box.top
+
+        shapes = {(terminal.layer, key(terminal.box)) for terminal in self._terminals[net]}
+        for layer, (left, bottom, right, top) in sorted(shapes):
+            if (layer, (2 * axis_x - right, bottom, 2 * axis_x - left, top)) not in shapes:
+                box = db.Box(left, bottom, right, top)
+                raise RouteError(f"symmetric net {net}: the {layer} terminal at {_box_text(box)} has no "
+                                 f"mirror terminal of {net} about x = {_um(axis_x)} um")
+
+    def _symmetric(self, net, axis_x, groups, layers):
+        k = 2 * axis_x // kit.PITCH_DBU
+        mirror = _Mirror(k, net)
+        # Groups across the axis are their own images and are reached from the left.
+        left = [group for group in groups if group.box.left < axis_x]
+        half = _left_half(k)
+
+        owner = dict(self._owner)
+        piece = _Piece()
+        claim = self._claimer(net, piece, owner, mirror)
+        self._grow(net, left, layers, owner, piece, claim, half, mirror)
+        self._fill(net, piece, piece.mirrored(mirror).metal, layers, owner, claim, half, mirror)
+        pieces = {"left": piece, "right": piece.mirrored(mirror)}
+
+        across = any(group.box.right > axis_x for group in left)
+        if not across and not self._joined(piece, pieces["right"]):
+            crossing = self._self_crossing(net, axis_x, left, piece, layers, owner)
+            base = piece.metal | pieces["right"].metal
+            claim = self._claimer(net, crossing, owner, mirror)
+            claim(set(crossing.metal), set())
+            self._fill(net, crossing, base | crossing.mirrored(mirror).metal, layers, owner, claim,
+                       half, mirror)
+            pieces["crossing"] = _Piece(crossing.metal | crossing.mirrored(mirror).metal,
+                                        crossing.vias | crossing.mirrored(mirror).vias)
+
+        for part in pieces.values():
+            self._check_clear(net, part, self._owner)
+        return owner, pieces
+
+    @staticmethod
+    def _joined(piece, image):
+        return any(node in image.metal or any(spot in image.metal for spot in _along(node))
+                   for node in piece.metal)
+
+    def _self_crossing(self, net, axis_x, left, piece, layers, owner):
+        """A path from the left tree to the Metal2 node on or next to the axis, whose image closes the run."""
+        k = 2 * axis_x // kit.PITCH_DBU
+        mirror = _Mirror(k, net)
+        sources = self._ends(net, left, mirror)
+        sources.update({node: 0 for node in piece.metal if node[0] in layers})
+        targets = {("Metal2", k // 2, row): 0 for row in self._rows}
+        half = _left_half(k)
+
+        path = self._search(net, sources, targets, layers, owner, half, mirror)
+        if path is None:
+            what = f"the axis at x = {_um(axis_x)} um on Metal2"
+            raise self._explain(net, sources, targets, layers, owner, half, mirror, what)
+        metal, vias = _path_shapes(path)
+        start = path[0]
+        if start not in piece.metal and next(group for group in left if start in group.landings).via1:
+            vias.add(("Via1", start[1], start[2]))
+        return _Piece(metal, vias)
 
     # SHAPES
 

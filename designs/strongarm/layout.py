@@ -40,8 +40,10 @@ NETS = {
     "M9": {"G": "clk", "D": "outn", "S": "vdd"},
     "M10": {"G": "clk", "D": "outp", "S": "vdd"},
 }
-PAIRS = [("inp", "inn"), ("outn", "outp"), ("P", "Q")]
-SINGLES = ["tail", "clk", "vss", "vdd"]
+# The second net of a pair crosses the axis one track off, with Metal3 jogs. Q leads
+# its pair because that order left P and Q closest in extracted wiring capacitance.
+PAIRS = [("inp", "inn"), ("outn", "outp"), ("Q", "P")]
+SINGLES = ["tail", "clk", "vss", "vdd"]  # each routed as its own mirror image
 PORTS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
 BLOCK_GAP = 2 * PITCH  # between the ptap ring and the NWell of the ntap ring
 
@@ -149,7 +151,7 @@ def build(sizes=SIZES, output=OUTPUT):
     for net_a, net_b in PAIRS:
         router.route_pair(net_a, net_b, 0)
     for net in SINGLES:
-        router.route(net)
+        router.route_symmetric(net, 0)
     router.write()
 
     # PORT LABELS
