@@ -52,7 +52,7 @@ layout: kit
 	KLAYOUT_PATH="$(KLAYOUT_PATH)" $(KLAYOUT) -zz -r designs/strongarm/layout.py
 
 # SIGN-OFF
-signoff: netlist layout
+signoff: deps netlist layout
 	$(SIGNOFF) run signoff/strongarm.toml
 
 # OWN CHECKS
@@ -68,9 +68,11 @@ check-guard: layout
 # Signoff runs even when pytest fails, so that one CI run shows both.
 test: deps netlist layout
 	@$(PYTHON) -m pytest -q tests; tests=$$?; \
+	$(MAKE) --no-print-directory check; checks=$$?; \
 	$(SIGNOFF) run signoff/strongarm.toml; status=$$?; \
 	echo; echo "Open items in signoff/pending:"; cat signoff/pending; \
 	if [ $$tests -ne 0 ]; then echo "error: pytest failed (exit $$tests)" >&2; exit 1; fi; \
+	if [ $$checks -ne 0 ]; then echo "error: an own layout check failed" >&2; exit 1; fi; \
 	exit $$status
 
 clean:

@@ -20,8 +20,8 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
    * - R2
      - A common-centroid pattern such as ``DABBAD`` maps A onto A under the block's mirror axis. Routed as a mirror pair, the mirrored P route lands on P again and the router refuses it; routed apart, P and Q get unequal wire and an offset of 1 to 3 mV.
      - high
-     - Mirror pairs use antisymmetric patterns (``DAABBD`` / ``DBBAAD``), and ``yamp.array`` refuses any other pattern for a mirror pair. A net of a pair whose units sit on both sides of the axis crosses it once, on a Metal2 track next to its partner's crossing, because a crossing wire can't be its own mirror image.
-     - ``tests/test_array.py`` (``DABBAD`` refused), the centroid check on the comparator, and the swap_fingers fault.
+     - Mirror pairs use antisymmetric patterns (``DAABBD`` / ``DBBAAD``), and ``yamp.array`` refuses any other pattern for a mirror pair. A net of a pair whose units sit on both sides of the axis crosses it once, on a Metal2 track next to its partner's crossing, because a crossing wire can't be its own mirror image. The common nets (tail, clk, vss, vdd) are routed as their own mirror images, so they load P and Q alike.
+     - ``tests/test_array.py`` (``DABBAD`` refused), the centroid check on the comparator, the swap_fingers fault, and ``tests/test_strongarm_layout.py`` (device layers, the pairs' halves and the common nets mirror about the axis). The crossings leave inp/inn and P/Q a few pitches of wire apart; that test case fails and is listed as ``yamp:miss:pair_crossing_balance``.
    * - R3
      - The join_outputs fault as first planned moved outp's Metal2 onto outn's track before the router's short check, so the layout build stopped with an error and a crash is no catch. Had the check been bypassed, the moved wire would have lain exactly on outn's and no DRC rule could see it.
      - high

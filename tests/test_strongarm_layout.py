@@ -1,0 +1,147 @@
+import importlib.util
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from yamp import kit
+
+PORTS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
+DEVICE_LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "NWell", "pSD"]
+PAIRS = [("inp", "inn"), ("outn", "outp"), ("P", "Q")]
+MIRROR = db.Trans(db.Trans.M90)  # x -> -x about the block's axis
+
+
+@pytest.fixture(scope="module")
+def block(root, tmp_path_factory):
+    spec = importlib.util.spec_from_file_location("strongarm_layout", root / "designs" / "strongarm" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    output = tmp_path_factory.mktemp("layout") / "strongarm.gds"
+    layout, top, router = module.build(output=str(output))
+    return module, layout, top, router, output
+
+
+def flat(layout, top, name):
+    return db.Region(top.begin_shapes_rec(kit.layer(layout, name))).merged()
+
+
+def mirrored(region):
+    return region.transformed(MIRROR)
+
+
+# SYMMETRY
+@pytest.mark.parametrize("name", DEVICE_LAYERS)
+def test_devices_mirror_about_the_axis(block, name):
+    _, layout, top, _, _ = block
+    region = flat(layout, top, name)
+    assert not region.is_empty()
+    assert (region ^ mirrored(region)).is_empty(), f"{name} is not mirror-symmetric about x = 0"
+
+
+@pytest.mark.parametrize("net_a, net_b", PAIRS)
+def test_pairs_mirror_outside_their_crossings(block, net_a, net_b):
+    _, _, _, router, _ = block
+    for piece_a, piece_b in (("left", "right"), ("right", "left")):
+        for layer in ("Metal2", "Metal3", "Via1", "Via2"):
+            a = db.Region([box for name, box in router.shapes(net_a, piece=piece_a) if name == layer])
+            b = db.Region([box for name, box in router.shapes(net_b, piece=piece_b) if name == layer])
+            assert (mirrored(a) ^ b).is_empty(), f"{net_a} {piece_a} and {net_b} {piece_b} differ on {layer}"
+
+
+def carried_metal(router, net):
+    shapes = router.shapes(net)
+    wires = {layer: db.Region([box for name, box in shapes if name == layer]).merged().area()
+             for layer in ("Metal2", "Metal3")}
+    vias = {layer: sum(1 for name, _ in shapes if name == layer) for layer in ("Via1", "Via2")}
+    return wires, vias
+
+
+# The second net of a pair crosses the axis one track off its partner's crossing and
+# needs Metal3 jogs there, so the two nets differ by a few pitches of Metal3.
+UNBALANCED = pytest.mark.xfail(strict=True, reason="listed miss yamp:miss:pair_crossing_balance")
+
+
+@pytest.mark.parametrize("net_a, net_b", [
+    pytest.param("inp", "inn", marks=UNBALANCED),
+    ("outn", "outp"),
+    pytest.param("P", "Q", marks=UNBALANCED),
+])
+def test_pair_nets_carry_equal_metal(block, net_a, net_b):
+    router = block[3]
+    carried = [carried_metal(router, net) for net in (net_a, net_b)]
+    assert carried[0] == carried[1], f"{net_a} carries {carried[0]}, {net_b} carries {carried[1]}"
+
+
+@pytest.mark.parametrize("net", ["tail", "clk", "vss", "vdd"])
+def test_common_nets_are_their_own_mirror(block, net):
+    router = block[3]
+    for layer in ("Metal2", "Metal3", "Via1", "Via2"):
+        region = db.Region([box for name, box in router.shapes(net) if name == layer])
+        assert (region ^ mirrored(region)).is_empty(), f"{net} is not its own mirror image on {layer}"
+
+
+# PORTS AND UNITS
+def test_every_port_is_labelled_on_metal_in_the_top_cell(block):
+    _, layout, top, _, _ = block
+    found = {}
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        texts = top.shapes(kit.layer(layout, f"{metal}.text"))
+        conductor = db.Region(top.begin_shapes_rec(kit.layer(layout, metal)))
+        for shape in texts.each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                touching = conductor.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+                found[shape.text.string] = not touching.is_empty()
+    assert sorted(found) == sorted(PORTS)
+    assert all(found.values()), found
+
+
+def test_units_drawn_equal_sizes(block, root):
+    module, _, _, _, _ = block
+    with open(root / "designs" / "strongarm" / "sizes.toml", "rb") as handle:
+        devices = tomllib.load(handle)["device"]
+    drawn = {
+        "M0": sum(row.count("T") for row in module.TAIL_ROWS),
+        "M1": sum(row.count("A") for row in module.INPUT_ROWS),
+        "M2": sum(row.count("B") for row in module.INPUT_ROWS),
+        "M3": sum(row.count("A") for row in module.LATCH_ROWS),
+        "M4": sum(row.count("B") for row in module.LATCH_ROWS),
+    }
+    for letter, name in module.PMOS_LETTERS.items():
+        drawn[name] = sum(row.count(letter) for row in module.PMOS_ROWS)
+    assert drawn == {name: entry["units"] for name, entry in devices.items()}
+
+
+# BAD INPUT
+def test_units_off_the_pattern_are_refused(block, tmp_path, root):
+    module = block[0]
+    with open(root / "designs" / "strongarm" / "sizes.toml", "rb") as handle:
+        text = handle.read().decode()
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(text.replace("[device.M1]\nrole = \"input pair, inp side\"\nflavour = \"lv_nmos\"\nl = 0.13\n"
+                                  "finger_w = 2.5\nunits = 4",
+                                  "[device.M1]\nrole = \"input pair, inp side\"\nflavour = \"lv_nmos\"\nl = 0.13\n"
+                                  "finger_w = 2.5\nunits = 3"))
+    output = tmp_path / "strongarm.gds"
+    with pytest.raises(module.LayoutError, match="M1 has 3 units"):
+        module.build(sizes=str(sizes), output=str(output))
+    assert not output.exists()
+
+
+def test_garbled_sizes_are_refused(block, tmp_path):
+    module = block[0]
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text("[device.M1\nunits = ")
+    output = tmp_path / "strongarm.gds"
+    with pytest.raises(module.LayoutError, match="can't read the sizes"):
+        module.build(sizes=str(sizes), output=str(output))
+    assert not output.exists()
+
+
+def test_missing_sizes_are_refused(block, tmp_path):
+    module = block[0]
+    output = tmp_path / "strongarm.gds"
+    with pytest.raises(module.LayoutError, match="can't read the sizes"):
+        module.build(sizes=str(tmp_path / "none.toml"), output=str(output))
+    assert not output.exists()

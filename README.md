@@ -1,6 +1,6 @@
 # YAMP
 
-YAMP (Yield-Aware Matched Primitives) is a Python library on `klayout.db` that draws matched analog structures for IHP SG13G2: common-centroid pairs, cross-coupled pairs, current mirrors, dummy rows and guard rings. Every device comes from the kit's SG13_dev PCells, and the nets between them are drawn by our own router. The first block built with it is an NMOS-input StrongARM latch comparator on sg13_lv at 1.2 V (`designs/strongarm/`).
+YAMP (Yield-Aware Matched Primitives) is a Python library on `klayout.db` that draws matched analog structures for IHP SG13G2: common-centroid pairs, cross-coupled pairs, dummy rows and guard rings. Current mirrors with ratio arrays are not built yet. Every device comes from the kit's SG13_dev PCells, and the nets between them are drawn by our own router. The first block built with it is an NMOS-input StrongARM latch comparator on sg13_lv at 1.2 V (`designs/strongarm/`).
 
 Device sizes live in one file per block (`sizes.toml`). The xschem schematic and the layout are both generated from it, so they can't drift apart. Nothing in the repository is a drawn GDS.
 
@@ -13,7 +13,7 @@ make signoff    # build the comparator's netlist and layout, then run signoff on
 make test       # build, run pytest, run signoff whole and print signoff/pending
 ```
 
-`make test` installs the Python test extra (`pip install -e ".[test]"`) where klayout.db or pytest is missing. CI runs `.ci/run`, which installs the Debian and Python packages it uses and then calls `make test`. The exit status of `make test` is that of signoff, and a pytest failure also fails it.
+Both install the Python package with its test extra (`pip install -e ".[test]"`) where klayout.db or pytest is missing. CI runs `.ci/run`, which installs the Debian and Python packages it uses and then calls `make test`. The exit status of `make test` is that of signoff, and a pytest failure or a failed own layout check (`make check`) also fails it.
 
 Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which is printed at the end of every test run.
 
@@ -40,6 +40,7 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 | `layout` | runs `designs/strongarm/layout.py` to write `build/gds/strongarm.gds` |
 | `signoff` | netlist, layout and `signoff run signoff/strongarm.toml` |
 | `check` | our own centroid and guard-ring checks on the GDS |
+| `time-transient` | times ten clock cycles of the extracted netlist at ss_1v08_m40 on one thread (after `make signoff`) |
 | `test` | the CI job |
 | `clean` | removes `build/` |
 
