@@ -36,7 +36,7 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - Running every configuration in ``make test``, and ten 4 ns restarts per offset sample, would take CI far past 60 minutes.
      - high
      - ``make test`` names its one configuration (``signoff/strongarm.toml``); ``make mc500`` is the only way to the 500-sample run. The offset bench will cost at most 10 transient solves per sample.
-     - The stage times in ``doc/run_times.md``, measured on this change's layout. The offset bench is not built yet.
+     - The stage times measured on the first layout (``doc/run_times.md``). Projected from them, a plain transient decide bench at 21 corners and a ten-cycle offset search over 120 samples would overrun their budgets on 2 cores, so both benches must be faster; they are not built yet.
    * - R6
      - The energy row integrated v times i at an ideal clock source, which returns on the falling edge what it gave on the rising one, so about 40 fJ of clock energy read as 3 fJ.
      - medium
