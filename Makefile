@@ -86,5 +86,10 @@ time-transient:
 		{ echo "error: no extracted netlist; run make signoff first" >&2; exit 1; }
 	@rm -rf build/timing && mkdir -p build/timing
 	@sed -e 's/^\*\{0,1\}osdi/osdi/' "$(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit" > build/timing/.spiceinit
-	cd build/timing && PDK=$(KIT) /usr/bin/time -f "ten_cycles wall %e s" ngspice -b ../../designs/strongarm/benches/ten_cycles.sp > ten_cycles.out 2>&1; \
-		status=$$?; tail -n 1 ten_cycles.out; grep -E "^(outp|outn)_(last|ninth)" ten_cycles.out; exit $$status
+	cd build/timing && start=$$(date +%s.%N); \
+		PDK=$(KIT) ngspice -b ../../designs/strongarm/benches/ten_cycles.sp > ten_cycles.out 2>&1; status=$$?; \
+		echo "$$start $$(date +%s.%N)" | awk '{ printf "ten_cycles wall %.2f s\n", $$2 - $$1 }'; \
+		test $$status -eq 0 || { echo "error: ngspice failed, see build/timing/ten_cycles.out" >&2; exit 1; }; \
+		test $$(grep -cE "^(outp|outn)_(last|ninth) " ten_cycles.out) -eq 4 || \
+			{ echo "error: a measure is missing in build/timing/ten_cycles.out" >&2; exit 1; }; \
+		grep -E "^(outp|outn)_(last|ninth) " ten_cycles.out
