@@ -108,8 +108,10 @@ def test_units_drawn_equal_sizes(block, root):
         "M3": sum(row.count("A") for row in module.LATCH_ROWS),
         "M4": sum(row.count("B") for row in module.LATCH_ROWS),
     }
-    for letter, name in module.PMOS_LETTERS.items():
-        drawn[name] = sum(row.count(letter) for row in module.PMOS_ROWS)
+    drawn["M5"] = sum(row.count("A") for row in module.LATCH_P_ROWS)
+    drawn["M6"] = sum(row.count("B") for row in module.LATCH_P_ROWS)
+    for letter, name in module.RESET_LETTERS.items():
+        drawn[name] = sum(row.count(letter) for row in module.RESET_ROWS)
     assert drawn == {name: entry["units"] for name, entry in devices.items()}
 
 

@@ -22,9 +22,10 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "strongarm.gds")
 TAIL_ROWS = ["DTTD"]
 INPUT_ROWS = ["DAABBD", "DBBAAD"]
 LATCH_ROWS = ["DABD", "DBAD"]
-PMOS_ROWS = ["DFABGD", "DCBAED"]
-PMOS_LETTERS = {"A": "M5", "B": "M6", "C": "M7", "E": "M8", "F": "M9", "G": "M10"}
-PMOS_PAIRS = [("A", "B"), ("C", "E"), ("F", "G")]
+RESET_ROWS = ["DFCEGD"]
+RESET_LETTERS = {"C": "M7", "E": "M8", "F": "M9", "G": "M10"}
+RESET_PAIRS = [("C", "E"), ("F", "G")]
+LATCH_P_ROWS = ["DABD", "DBAD"]
 
 # NETS
 NETS = {
@@ -96,8 +97,10 @@ def build(sizes=SIZES, output=OUTPUT):
     for name, rows, letter in (("M0", TAIL_ROWS, "T"), ("M1", INPUT_ROWS, "A"), ("M2", INPUT_ROWS, "B"),
                                ("M3", LATCH_ROWS, "A"), ("M4", LATCH_ROWS, "B")):
         check_units(devices, name, rows, letter)
-    for letter, name in PMOS_LETTERS.items():
-        check_units(devices, name, PMOS_ROWS, letter)
+    for name, rows, letter in (("M5", LATCH_P_ROWS, "A"), ("M6", LATCH_P_ROWS, "B")):
+        check_units(devices, name, rows, letter)
+    for letter, name in RESET_LETTERS.items():
+        check_units(devices, name, RESET_ROWS, letter)
 
     layout = db.Layout()
     layout.dbu = kit.DBU
@@ -113,14 +116,18 @@ def build(sizes=SIZES, output=OUTPUT):
     latch_n = primitives.cross_coupled_pair(
         layout, "latch_n", LATCH_ROWS, spec(devices, "M3"), spec(devices, "M4"),
         NETS["M3"], NETS["M4"], dummy_net="vss")
-    pmos = primitives.device_rows(
-        layout, "latch_p", PMOS_ROWS, {letter: spec(devices, name) for letter, name in PMOS_LETTERS.items()},
-        {letter: NETS[name] for letter, name in PMOS_LETTERS.items()}, dummy_net="vdd",
-        mirror_pairs=PMOS_PAIRS)
+    resets = primitives.device_rows(
+        layout, "reset", RESET_ROWS, {letter: spec(devices, name) for letter, name in RESET_LETTERS.items()},
+        {letter: NETS[name] for letter, name in RESET_LETTERS.items()}, dummy_net="vdd",
+        mirror_pairs=RESET_PAIRS)
+    latch_p = primitives.cross_coupled_pair(
+        layout, "latch_p", LATCH_P_ROWS, spec(devices, "M5"), spec(devices, "M6"),
+        NETS["M5"], NETS["M6"], dummy_net="vdd")
 
     # FLOORPLAN
-    # NMOS blocks stack from the bottom inside one ptap ring; the PMOS row sits above
-    # in the NWell of its ntap ring. Every block is centred on the mirror axis x = 0.
+    # NMOS blocks stack from the bottom inside one ptap ring. The PMOS latch and the
+    # reset row sit above, in the NWell of the ntap ring, with the PMOS latch next to
+    # the NMOS latch that shares its outputs. Every block is centred on the mirror axis x = 0.
     terminals = []
     nmos_box = db.Box()
     y = 0
@@ -133,9 +140,16 @@ def build(sizes=SIZES, output=OUTPUT):
     ptap = guard.ptap_ring(layout, top, nmos_box, net="vss")
     terminals += ptap.terminals
 
-    # The PMOS row and its ring form one cell, placed once the ring's extent is known.
-    well = layout.create_cell("latch_p_well")
-    _, placed, pmos_box = place_block(well, pmos, 0)
+    # The PMOS rows and their ring form one cell, placed once the ring's extent is known.
+    well = layout.create_cell("pmos_well")
+    placed = []
+    pmos_box = db.Box()
+    y = 0
+    for block in (latch_p, resets):
+        _, block_terminals, box = place_block(well, block, y)
+        placed += block_terminals
+        pmos_box += box
+        y = box.top
     ntap = guard.ntap_ring(layout, well, pmos_box, net="vdd")
     lift = db.Trans(db.Vector(0, -((ntap.outer.bottom - ptap.outer.top - BLOCK_GAP) // PITCH) * PITCH))
     top.insert(db.CellInstArray(well.cell_index(), lift))
