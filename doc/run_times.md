@@ -1,28 +1,28 @@
 # Run times
 
-These times plan the CI budget of the design review's finding R5. They were measured once, on the comparator's first layout (commit 31036ef, 11.84 x 24.16 um), on an 8-core machine (Xeon at 2.0 GHz) on 2026-12-19, by `make test` and then `make time-transient`. No test asserts a time.
+These times plan the CI budget of the design review's finding R5. They were measured on the comparator's first layout (commit a5ccd52, 11.84 x 26.26 um), on an 8-core machine (Xeon at 2.0 GHz) on 2026-12-19, by one `make test` and then three runs of `make time-transient`. No test asserts a time.
 
 | stage | wall time |
 | --- | --- |
-| `make test`, whole (netlist, layout, pytest, own checks, signoff, pending list) | 83 s |
-| pytest (238 tests) | 13.7 s |
-| signoff drc | 14.3 s |
-| signoff lvs | 1.1 s |
+| `make test`, whole (netlist, layout, pytest, own checks, signoff, pending list) | 63 s |
+| pytest (238 tests, 2 expected failures) | 10.7 s |
+| signoff drc | 13.8 s |
+| signoff lvs | 1.2 s |
 | signoff pex (`parasitics = "rc"`) | 2.2 s |
-| signoff faults (5 entries, each with its own layout build) | 38.7 s |
-| ten 500 MHz cycles of the extracted netlist at ss_1v08_m40, ngspice on one thread (`make time-transient`) | 24.6 s |
+| signoff faults (5 entries, each with its own layout build) | 25.6 s |
+| ten 500 MHz cycles of the extracted netlist at ss_1v08_m40, ngspice on one thread (`make time-transient`) | 17.3, 19.7 and 19.3 s |
 
-The transient covers 21 ns, so the extracted netlist (44 devices, 28 dummy devices, 431 wiring resistors) costs about 1.2 s of one core per simulated ns at ss_1v08_m40.
+The transient covers 21 ns, so the extracted netlist (44 devices, 32 dummy devices, 492 wiring resistors) costs about 0.9 s of one core per simulated ns at ss_1v08_m40. The layout of commit 31036ef took 24.6 s in one run while other jobs shared the machine.
 
 ## What follows for the benches
 
-These are projections from the one measurement above, not runs.
+These are projections from the measurements above, not runs.
 
-- The decide bench holds about 30 cycles (the memory pairs, the delay cycles and 24 decisions over the common modes), which is about 70 s of one core per corner. At 21 corners on 2 cores that is about 12 minutes, over the 8 minutes the plan gives it.
-- An offset sample that runs a ten-cycle successive-approximation search in one transient costs about 25 s. The 120 samples of offset_sigma then need about 50 core-minutes, or 25 minutes on 2 cores, against a budget of 10.
+- The decide bench holds about 30 cycles (the memory pairs, the delay cycles and 24 decisions over the common modes), which is about 55 s of one core per corner. At 21 corners on 2 cores that is about 10 minutes, over the 8 minutes the plan gives it.
+- An offset sample that runs a ten-cycle successive-approximation search in one transient costs about 19 s. The 120 samples of offset_sigma then need about 38 core-minutes, or 19 minutes on 2 cores, against a budget of 10.
 
 Both benches must therefore be faster than a plain transient at this step size. Corners and samples are not cut.
 
 ## Seen in the probe
 
-The probe alternates +1 mV and -1 mV at 0.6 V common mode. At the end of evaluation in the last two cycles, outp - outn was +0.26 V and -0.03 V, both of the right sign but below VDD/2 (0.54 V). With the hand-written first-cut sizes the comparator doesn't resolve 1 mV within the 1 ns evaluation at ss_1v08_m40. Sizing it is the next change.
+The probe alternates +1 mV and -1 mV at 0.6 V common mode. At the end of evaluation in the last two cycles, outp - outn was +0.22 V and -0.07 V, both of the right sign but below VDD/2 (0.54 V). With the hand-written first-cut sizes the comparator doesn't resolve 1 mV within the 1 ns evaluation at ss_1v08_m40. Sizing it is the next change.
