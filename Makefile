@@ -58,11 +58,16 @@ signoff: deps netlist layout
 # OWN CHECKS
 check: check-centroid check-guard
 
-check-centroid: layout
+# The checks read the GDS that is there, so that make test and a fault's command
+# don't build the layout again after its own build step.
+check-centroid: $(GDS)
 	$(PYTHON) -m yamp.check.centroid $(GDS) --cell strongarm --pins inp inn
 
-check-guard: layout
+check-guard: $(GDS)
 	$(PYTHON) -m yamp.check.guard $(GDS) --cell strongarm
+
+$(GDS):
+	$(MAKE) --no-print-directory layout
 
 # TESTS
 # Signoff runs even when pytest fails, so that one CI run shows both.

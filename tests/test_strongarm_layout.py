@@ -131,19 +131,13 @@ def test_units_off_the_pattern_are_refused(block, tmp_path, root):
     assert not output.exists()
 
 
-def test_garbled_sizes_are_refused(block, tmp_path):
+@pytest.mark.parametrize("garbled", [True, False], ids=["garbled", "missing"])
+def test_unreadable_sizes_are_refused(block, tmp_path, garbled):
     module = block[0]
     sizes = tmp_path / "sizes.toml"
-    sizes.write_text("[device.M1\nunits = ")
+    if garbled:
+        sizes.write_text("[device.M1\nunits = ")
     output = tmp_path / "strongarm.gds"
     with pytest.raises(module.LayoutError, match="can't read the sizes"):
         module.build(sizes=str(sizes), output=str(output))
-    assert not output.exists()
-
-
-def test_missing_sizes_are_refused(block, tmp_path):
-    module = block[0]
-    output = tmp_path / "strongarm.gds"
-    with pytest.raises(module.LayoutError, match="can't read the sizes"):
-        module.build(sizes=str(tmp_path / "none.toml"), output=str(output))
     assert not output.exists()

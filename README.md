@@ -39,7 +39,7 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 | `views` | copies the built netlist over the committed one |
 | `layout` | runs `designs/strongarm/layout.py` to write `build/gds/strongarm.gds` |
 | `signoff` | netlist, layout and `signoff run signoff/strongarm.toml` |
-| `check` | our own centroid and guard-ring checks on the GDS |
+| `check` | our own centroid and guard-ring checks on the built GDS (built first only when it is missing) |
 | `time-transient` | times ten clock cycles of the extracted netlist at ss_1v08_m40 on one thread (after `make signoff`) |
 | `test` | the CI job |
 | `clean` | removes `build/` |
