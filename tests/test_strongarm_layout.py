@@ -57,16 +57,7 @@ def carried_metal(router, net):
     return wires, vias
 
 
-# The second net of a pair crosses the axis one track off its partner's crossing and
-# needs Metal3 jogs there, so the two nets differ by a few pitches of Metal3.
-UNBALANCED = pytest.mark.xfail(strict=True, reason="listed miss yamp:miss:pair_crossing_balance")
-
-
-@pytest.mark.parametrize("net_a, net_b", [
-    pytest.param("inp", "inn", marks=UNBALANCED),
-    ("outn", "outp"),
-    pytest.param("P", "Q", marks=UNBALANCED),
-])
+@pytest.mark.parametrize("net_a, net_b", PAIRS)
 def test_pair_nets_carry_equal_metal(block, net_a, net_b):
     router = block[3]
     carried = [carried_metal(router, net) for net in (net_a, net_b)]

@@ -188,7 +188,10 @@ class Router:
         self._blocked = {}  # (layer, ix, iy) -> owners of shapes too close; None owns for every net
         self._groups = {}
         self._crowd = {}  # node -> unrouted nets that land on it or within two nodes along its track
+        self._landing = {}  # landing node -> nets that land there
+        self._metal1 = {}  # (ix, iy) -> nets whose Metal1 terminal covers the node
         self._owner = {}  # metal node -> routed net
+        self._reserved = {}  # Metal2 node beside a pair's crossing -> the net whose flank it keeps
         self._routes = {}  # net -> {piece name: _Piece}, in routing order
         self._failed = None
         self._written = False
@@ -256,9 +259,14 @@ class Router:
         shapes = [(terminal.layer, terminal.box, net)
                   for net in sorted(self._terminals) for terminal in self._terminals[net]]
         shapes += self._obstacles
+        pitch = kit.PITCH_DBU
         for layer, box, owner in shapes:
             if layer != "Metal1":
                 self._block(layer, box, owner)
+                continue
+            for ix in range(-(-box.left // pitch), box.right // pitch + 1):
+                for iy in range(-(-box.bottom // pitch), box.top // pitch + 1):
+                    self._metal1.setdefault((ix, iy), set()).add(owner)
         for net in sorted(self._terminals):
             try:
                 self._groups[net] = self._find_groups(net, shapes)
@@ -269,6 +277,7 @@ class Router:
             # in turn, so a landing stays usable only while two nodes on each side are clear.
             for group in self._groups[net]:
                 for node in group.landings:
+                    self._landing.setdefault(node, set()).add(net)
                     layer, ix, iy = node
                     for offset in range(-2, 3):
                         spot = (layer, ix + offset, iy) if layer in HORIZONTAL else (layer, ix, iy + offset)
@@ -348,6 +357,8 @@ class Router:
     def _free(self, node, net, owner):
         if not self._inside(node) or self._foreign(self._blocked.get(node), net):
             return False
+        if self._reserved.get(node, net) != net:
+            return False
         # Wire ends on neighbouring nodes of one track would come too close.
         for spot in (node, *_along(node)):
             holder = owner.get(spot)
@@ -361,6 +372,8 @@ class Router:
     def _blocker(self, node, net, owner):
         if not self._inside(node):
             return "the edge of the routing area"
+        if self._reserved.get(node, net) != net:
+            return f"the flank of {self._reserved[node]}'s crossing"
         for spot in (node, *_along(node)):
             holder = owner.get(spot)
             if holder is not None and holder != net:
@@ -575,12 +588,13 @@ class Router:
             self._check_axis(axis_x)
             groups = {net: self._start(net) for net in (net_a, net_b)}
             self._check_mirror(net_a, net_b, axis_x)
-            owner, pieces = self._pair(net_a, net_b, axis_x, groups)
+            owner, pieces, reserved = self._pair(net_a, net_b, axis_x, groups)
         except RouteError:
             self._failed = self._failed or f"{net_a!r}/{net_b!r}"
             raise
         self._owner = owner
         self._routes.update(pieces)
+        self._reserved.update(reserved)
 
     def _check_axis(self, axis_x):
         if isinstance(axis_x, bool) or not isinstance(axis_x, int) or (2 * axis_x) % kit.PITCH_DBU:
@@ -634,14 +648,11 @@ class Router:
             pieces[net]["left"] = piece
             pieces[partner]["right"] = piece.mirrored(mirror)
 
+        reserved = {}
         if sides[net_a][0] and sides[net_a][1]:
-            crossing_a, crossing_b = self._cross(net_a, net_b, axis_x, sides, pieces, owner)
-            for net, piece in ((net_a, crossing_a), (net_b, crossing_b)):
-                base = pieces[net]["left"].metal | pieces[net]["right"].metal
-                claim = self._claimer(net, piece, owner)
-                claim(set(piece.metal), set())
-                self._fill(net, piece, base, PAIR_LAYERS, owner, claim)
-                pieces[net]["crossing"] = piece
+            crossing, reserved = self._cross(net_a, net_b, k, sides, pieces, owner)
+            for net in (net_a, net_b):
+                pieces[net]["crossing"] = crossing[net]
 
         for net, partner in ((net_a, net_b), (net_b, net_a)):
             others = dict(self._owner)
@@ -649,101 +660,268 @@ class Router:
                 others.update(dict.fromkeys(piece.metal, partner))
             for piece in pieces[net].values():
                 self._check_clear(net, piece, others)
-        return owner, pieces
+        return owner, pieces, reserved
 
-    def _cross(self, net_a, net_b, axis_x, sides, pieces, owner):
-        """One crossing of the axis for each net: B's is A's mirrored and moved by one track."""
-        k = 2 * axis_x // kit.PITCH_DBU
+    def _cross(self, net_a, net_b, k, sides, pieces, owner):
+        """A Z-shaped crossing for A, and for B its mirror image with the Metal2 run moved by one or two tracks.
+
+        A's run on the crossing row ends in Metal3 legs that leave it in opposite
+        directions. Moving B's run shortens one of B's legs and lengthens the other by
+        as much, so both nets carry the same metal and vias.
+        """
         image = _Mirror(k, net_b)
         sources = self._ends(net_a, sides[net_a][0], image)
         sources.update({node: 0 for node in pieces[net_a]["left"].metal})
         targets = self._ends(net_a, sides[net_a][1], image)
         targets.update({node: 0 for node in pieces[net_a]["right"].metal})
 
-        rows = [node[2] for node in list(sources) + list(targets)]
-        middle = min(rows) + max(rows)
-        for row in sorted(self._rows, key=lambda row: (abs(2 * row - middle), row)):
-            keep = self._crossing_keep(k, row)
-            for dy in (1, -1):
-                shifted = _Mirror(k, net_b, dy)
-                path = self._search(net_a, sources, targets, PAIR_LAYERS, owner, keep, shifted)
-                if path is None:
+        # A first pass keeps the crossing off the landings of nets not yet routed, since a
+        # run beside a landing can shut it off; the second pass only makes them dearer.
+        # Of the crossings that can be built, the one whose two runs are surrounded most
+        # alike wins, and then the cheapest.
+        for spare in (True, False):
+            found = sorted(self._z_paths(net_a, net_b, k, sources, targets, owner, spare))
+            for _, _, row, dy, rise, path, first, last in found:
+                built = self._z_pair(net_a, net_b, k, row, dy, rise, (path, first, last), sides, pieces, owner)
+                if built is not None:
+                    crossing, reserved, trial = built
+                    owner.update(trial)
+                    return crossing, reserved
+        raise RouteError(f"mirror pair {net_a}/{net_b}: no Metal2 track lets {net_a} and {net_b} cross "
+                         f"the axis at x = {_um(k * kit.PITCH_DBU / 2)} um in mirrored Z-shaped crossings "
+                         f"one or two tracks apart")
+
+    def _z_paths(self, net_a, net_b, k, sources, targets, owner, spare):
+        """The cheapest Z-shaped path for A on each crossing row and shape, with how alike the runs' surroundings are.
+
+        Yields (unlikeness, cost, row, dy, rise, path, first, last), where path[first:last + 1]
+        is the Metal2 run, the right leg leaves it towards rise and the left leg the other way,
+        and B's run lies dy tracks over. The leg that B's moved run shortens is longer than
+        |dy| pitches in A's path. With spare, no node of the crossing or its image lies within
+        two nodes of a landing of a net not yet routed.
+        """
+        image = _Mirror(k, net_b)
+        via_cost = VIA_COST["Via2"]
+
+        def clear(node, net):
+            return self._free(node, net, owner) and not (spare and self._crowded(node, net))
+
+        def crowd(node):
+            return CROWD if self._crowded(node, net_a) else 0
+
+        def allowed(node, side):
+            reach = 2 if node[0] in HORIZONTAL else 1
+            return (node[0] in PAIR_LAYERS and self._inside(node) and side * (2 * node[1] - k) >= reach
+                    and clear(node, net_a) and clear(image(node), net_b))
+
+        # Each half is searched once: costs from the sources on the left, and to the
+        # targets on the right, each node's crowding paid where a path enters it.
+        def half(seeds, side, forward):
+            best, parent, heap = {}, {}, []
+            for node in sorted(seeds):
+                if allowed(node, side):
+                    best[node] = seeds[node] + (crowd(node) if forward else 0)
+                    parent[node] = None
+                    heapq.heappush(heap, (best[node], node))
+            while heap:
+                cost, node = heapq.heappop(heap)
+                if cost > best[node]:
                     continue
-                built = self._mirror_crossing(net_a, net_b, path, shifted, sides, pieces, owner)
-                if built:
-                    return built
+                for step, price in self._moves(node, PAIR_LAYERS, net_a, image):
+                    if not allowed(step, side):
+                        continue
+                    total = cost + price + (crowd(step) if forward else crowd(node))
+                    if total < best.get(step, float("inf")):
+                        best[step] = total
+                        parent[step] = node
+                        heapq.heappush(heap, (total, step))
+            return best, parent
 
-        def plain(node):
-            return node[0] in HORIZONTAL or 2 * node[1] != k
+        into, before = half(sources, -1, True)
+        out, after = half(targets, 1, False)
 
-        if self._search(net_a, sources, targets, PAIR_LAYERS, owner, plain) is None:
-            what = f"the right half of its mirror pair with {net_b}"
-            raise self._explain(net_a, sources, targets, PAIR_LAYERS, owner, plain, None, what)
-        raise RouteError(f"mirror pair {net_a}/{net_b}: no Metal2 track lets {net_a} and {net_b} "
-                         f"cross the axis at x = {_um(axis_x)} um on neighbouring tracks")
+        def chain(parent, node):
+            nodes = [node]
+            while parent[nodes[-1]] is not None:
+                nodes.append(parent[nodes[-1]])
+            return nodes
 
-    @staticmethod
-    def _crossing_keep(k, row):
-        # Horizontal nodes next to the axis only on the crossing row, and no
-        # vertical track on the axis, since its image would be the same track.
-        def keep(node):
-            layer, ix, iy = node
-            if layer in HORIZONTAL:
-                return abs(2 * ix - k) > 1 or iy == row
-            return 2 * ix != k
-        return keep
+        left_columns = [ix for ix in self._columns if 2 * ix < k]
+        right_columns = [ix for ix in self._columns if 2 * ix > k]
+        for row in self._rows:
+            for dy in (1, -1, 2, -2):
+                if row + dy not in self._rows:
+                    continue
+                free = {ix: clear(("Metal2", ix, row), net_a) and clear(("Metal2", k - ix, row + dy), net_b)
+                        for ix in self._columns}
+                # Every run holds the columns next to the axis.
+                if not all(free.get(ix, False) for ix in range((k - 1) // 2, k // 2 + 2)):
+                    continue
+                for rise in (1, -1):
+                    lengths = {side: abs(dy) + 1 if side * rise * dy > 0 else 1 for side in (-1, 1)}
 
-    def _mirror_crossing(self, net_a, net_b, path, shifted, sides, pieces, owner):
-        image = _Mirror(shifted.k, net_b)
-        dy = shifted.dy
-        tree_a = pieces[net_a]["left"].metal | pieces[net_a]["right"].metal
+                    def leg(ix, side):
+                        direction = rise * side
+                        nodes = [("Metal3", ix, row + direction * step) for step in range(lengths[side] + 1)]
+                        if all(self._inside(node) and clear(node, net_a) for node in nodes):
+                            if self._via_free(("Via2", ix, row), net_a):
+                                return nodes
+                        return None
+
+                    entries = {}
+                    for ix in left_columns:
+                        nodes = leg(ix, -1)
+                        if nodes and free[ix] and nodes[-1] in into:
+                            entries[ix] = (into[nodes[-1]] + len(nodes[:-1]) * STEP + via_cost
+                                           + sum(crowd(node) for node in nodes[:-1]) + crowd(("Metal2", ix, row)), nodes)
+                    exits = {}
+                    for ix in right_columns:
+                        nodes = leg(ix, 1)
+                        if nodes and free[ix] and nodes[-1] in out:
+                            exits[ix] = (out[nodes[-1]] + len(nodes[:-1]) * STEP + via_cost
+                                         + sum(crowd(node) for node in nodes), nodes)
+                    best = None
+                    for first_ix, (cost_in, _) in entries.items():
+                        run = 0
+                        for ix in range(first_ix + 1, self._columns.stop):
+                            if not free[ix]:
+                                break
+                            run += STEP + crowd(("Metal2", ix, row))
+                            if ix in exits and first_ix + ix != k:
+                                total = cost_in + run + exits[ix][0]
+                                if best is None or (total, first_ix, ix) < best:
+                                    best = (total, first_ix, ix)
+                    if best is None:
+                        continue
+                    total, first_ix, last_ix = best
+                    left_leg, right_leg = entries[first_ix][1], exits[last_ix][1]
+                    path = chain(before, left_leg[-1])[::-1] + left_leg[-2::-1]
+                    first = len(path)
+                    path += [("Metal2", ix, row) for ix in range(first_ix, last_ix + 1)]
+                    last = len(path) - 1
+                    path += right_leg[:-1] + chain(after, right_leg[-1])
+                    yield (self._unlike(row, dy, (first_ix, last_ix), (net_a, net_b), owner), total, row, dy, rise,
+                           path, first, last)
+
+    def _z_pair(self, net_a, net_b, k, row, dy, rise, found, sides, pieces, owner):
+        """Both crossings and their reserved flanks, or None where B's image, a fill or a flank is not free
+        or the two nets would carry different metal."""
+        path, first, last = found
+        image = _Mirror(k, net_b)
+        toward = 1 if dy > 0 else -1
+        columns = (path[first][1], path[last][1])
         metal_a, vias_a = _path_shapes(path)
-        metal_b = {shifted(node) for node in metal_a}
-        vias_b = {shifted(via) for via in vias_a}
-
-        # Join each end of B's crossing to B's own tree or terminal, with a
-        # one-track Metal3 jog where the shifted end misses it.
-        ends = [(path[0], path[1] if len(path) > 1 else None)]
-        if len(path) > 1:
-            ends.append((path[-1], path[-2]))
-        for end, beside in ends:
-            joint = image(end)
-            if end not in tree_a:
-                side = sides[net_a][0] if end[1] < joint[1] else sides[net_a][1]
-                group = next(group for group in side if end in group.landings)
-                facing = sides[net_b][1] if side is sides[net_a][0] else sides[net_b][0]
+        for end, side in ((path[0], 0), (path[-1], 1)):
+            if end not in pieces[net_a]["left" if side == 0 else "right"].metal:
+                group = next(group for group in sides[net_a][side] if end in group.landings)
                 if group.via1:
                     vias_a.add(("Via1", end[1], end[2]))
-                if shifted(end) in {node for other in facing for node in other.landings}:
-                    if group.via1:
-                        vias_b.add(("Via1", *shifted(end)[1:]))
-                    continue
-                if group.via1:
-                    vias_b.add(("Via1", joint[1], joint[2]))
-            metal_b.add(joint)
-            if joint[0] not in HORIZONTAL:
-                continue
-            if beside == ("Metal3", end[1], end[2]):
-                # The path leaves this end through a via, so B's Metal3 runs on to the joint instead.
-                metal_b.discard(shifted(end))
-                vias_b.discard(shifted(("Via2", end[1], end[2])))
-                metal_b.add(("Metal3", joint[1], joint[2]))
-                vias_b.add(("Via2", joint[1], joint[2]))
-            else:
-                metal_b |= {("Metal3", joint[1], joint[2]), ("Metal3", joint[1], joint[2] + dy)}
-                vias_b |= {("Via2", joint[1], joint[2]), ("Via2", joint[1], joint[2] + dy)}
+
+        # B: A's image, with the run one track over and the legs joined to it
+        metal_b = {("Metal2", k - node[1], row + dy) if first <= index <= last else image(node)
+                   for index, node in enumerate(path)}
+        for ix, direction in zip(columns, (-rise, rise)):
+            for step in range(abs(dy)):
+                if direction == toward:
+                    metal_b.discard(("Metal3", k - ix, row + toward * step))
+                else:
+                    metal_b.add(("Metal3", k - ix, row + toward * (step + 1)))
+        run_ends = {("Via2", ix, row) for ix in columns}
+        vias_b = {("Via2", k - via[1], row + dy) if via in run_ends else image(via) for via in vias_a}
 
         if metal_a & metal_b:
             return None
         trial = dict(owner)
-        trial.update({node: net_a for node in metal_a})
-        trial.update({node: net_b for node in metal_b})
-        for net, metal in ((net_b, metal_b), (net_a, metal_a)):
+        trial.update(dict.fromkeys(metal_a, net_a))
+        trial.update(dict.fromkeys(metal_b, net_b))
+        for net, metal, vias in ((net_a, metal_a, vias_a), (net_b, metal_b, vias_b)):
             if not all(node[0] in PAIR_LAYERS and self._free(node, net, trial) for node in metal):
                 return None
-        if not all(self._via_free(via, net_b) for via in vias_b):
+            if not all(self._via_free(via, net) for via in vias):
+                return None
+
+        if not self._landings_open(metal_a | metal_b, (net_a, net_b), trial):
             return None
-        return _Piece(metal_a, vias_a), _Piece(metal_b, vias_b)
+
+        crossing = {net_a: _Piece(metal_a, vias_a), net_b: _Piece(metal_b, vias_b)}
+        try:
+            for net, piece in crossing.items():
+                base = pieces[net]["left"].metal | pieces[net]["right"].metal
+                self._fill(net, piece, base, PAIR_LAYERS, trial, self._claimer(net, piece, trial))
+        except RouteError:
+            return None
+        carried = [self._carried(net, [*pieces[net].values(), crossing[net]]) for net in (net_a, net_b)]
+        if carried[0] != carried[1]:
+            return None
+
+        # Each run has its partner on one side. The two tracks on its other side are kept
+        # free of nets routed later, over the run and a node past each end, except beside a landing.
+        reserved = {}
+        low, high = min(columns), max(columns)
+        flanks = [(net_a, range(low - 1, high + 2), row - toward * away) for away in (1, 2)]
+        flanks += [(net_b, range(k - high - 1, k - low + 2), row + dy + toward * away) for away in (1, 2)]
+        flanks += [(net_a, range(low - 1, high + 2), row + toward * step) for step in range(1, abs(dy))]
+        for net, span, iy in flanks:
+            for ix in span:
+                node = ("Metal2", ix, iy)
+                if self._inside(node) and node not in trial and not self._shuts_landing(node, (net_a, net_b)):
+                    reserved[node] = net
+        return crossing, reserved, trial
+
+    def _unlike(self, row, dy, columns, nets, owner):
+        """How differently other nets surround the two run rows, mirrored about the channel between them.
+
+        Outside the crossings the pair is its own mirror image, so B's run sees on its side
+        what A's side holds one track over. Nodes near the runs count more than far ones.
+        """
+        score = 0
+        toward = 1 if dy > 0 else -1
+        low, high = min(columns) - 2, max(columns) + 2
+        for away, weight in ((0, 4), (1, 2), (2, 1)):
+            for ix in range(low, high + 1):
+                here = self._occupants(ix, row - toward * away, nets, owner)
+                there = self._occupants(ix, row + dy + toward * away, nets, owner)
+                score += weight * sum(1 for layer in here if here[layer] != there[layer])
+        return score
+
+    def _occupants(self, ix, iy, nets, owner):
+        """Nets other than nets that occupy a node, layer by layer."""
+        found = {"Metal1": frozenset(self._metal1.get((ix, iy), ()))}
+        for layer in METALS:
+            node = (layer, ix, iy)
+            names = set(self._blocked.get(node, ())) | {owner.get(node), self._reserved.get(node)}
+            found[layer] = frozenset(names)
+        return {layer: names - set(nets) - {None} for layer, names in found.items()}
+
+    def _landings_open(self, metal, nets, owner):
+        """Whether every group of a net not yet routed that lands beside this metal keeps a usable landing."""
+        near = {name for node in metal for spot in (node, *_along(node)) for name in self._landing.get(spot, ())}
+        for net in sorted(near - set(nets) - set(self._routes)):
+            groups = self._groups[net] if not isinstance(self._groups[net], RouteError) else []
+            for group in groups:
+                if not any(self._free(landing, net, owner)
+                           and any(self._free(step, net, owner) for step in (*_along(landing), ("Metal3", *landing[1:])))
+                           for landing in group.landings):
+                    return False
+        return True
+
+    def _shuts_landing(self, node, nets):
+        """Whether keeping node free of other nets would leave a landing of a net not yet routed without its neighbour."""
+        return any(name not in nets and name not in self._routes
+                   for spot in (node, *_along(node)) for name in self._landing.get(spot, ()))
+
+    def _carried(self, net, parts):
+        """Merged area of each wiring layer and the count of each via layer, over a net's pieces."""
+        metal = set().union(*(part.metal for part in parts))
+        vias = set().union(*(part.vias for part in parts))
+        carried = {}
+        for layer, box in self._draw(net, metal, vias):
+            if layer in VIAS:
+                carried[layer] = carried.get(layer, 0) + 1
+        for layer in METALS:
+            region = db.Region([box for name, box in self._draw(net, metal, set()) if name == layer])
+            carried[layer] = region.merged().area()
+        return carried
 
     def route_symmetric(self, net, axis_x, layers=("Metal2", "Metal3")):
         """Route one net as its own mirror image about the vertical line x = axis_x."""
@@ -837,6 +1015,9 @@ class Router:
             pieces = {piece: pieces[piece]}
         metal = set().union(*(part.metal for part in pieces.values()))
         vias = set().union(*(part.vias for part in pieces.values()))
+        return self._draw(net, metal, vias)
+
+    def _draw(self, net, metal, vias):
         drawn = []
         for layer in METALS:
             for start, end in _runs(layer, metal):

@@ -87,9 +87,16 @@ def place_block(top, block, y_bottom):
     return trans, [terminal.moved(trans) for terminal in block.terminals], block.box.transformed(trans)
 
 
-def label(layout, top, net, layer_name, box):
+def largest(shapes, what):
+    metal = [(name, box) for name, box in shapes if name.startswith("Metal")]
+    if not metal:
+        raise LayoutError(f"{what} has no routed metal to label")
+    return max(metal, key=lambda item: (item[1].area(), item[0], -item[1].left, -item[1].bottom))
+
+
+def label(layout, top, net, layer_name, point):
     text_layer = kit.layer(layout, f"{layer_name}.text")
-    top.shapes(text_layer).insert(db.Text(net, db.Trans(box.center())))
+    top.shapes(text_layer).insert(db.Text(net, db.Trans(point)))
 
 
 def build(sizes=SIZES, output=OUTPUT):
@@ -162,19 +169,26 @@ def build(sizes=SIZES, output=OUTPUT):
                   -((-outline.right) // PITCH) * PITCH, -((-outline.top) // PITCH) * PITCH)
     router = Router(layout, top, area)
     router.add_terminals(terminals)
-    for net_a, net_b in PAIRS:
-        router.route_pair(net_a, net_b, 0)
     for net in SINGLES:
         router.route_symmetric(net, 0)
+    for net_a, net_b in PAIRS:
+        router.route_pair(net_a, net_b, 0)
     router.write()
 
     # PORT LABELS
-    for net in PORTS:
-        shapes = [(layer_name, box) for layer_name, box in router.shapes(net) if layer_name.startswith("Metal")]
-        if not shapes:
-            raise LayoutError(f"port {net} has no routed metal to label")
-        layer_name, box = max(shapes, key=lambda item: (item[1].area(), item[0], -item[1].left, -item[1].bottom))
-        label(layout, top, net, layer_name, box)
+    # The label is where the extracted netlist's port node sits, so the two nets of a pair
+    # are labelled at mirror points and a common net on the axis.
+    for net_a, net_b in [pair for pair in PAIRS if set(pair) <= set(PORTS)]:
+        layer_name, box = largest(router.shapes(net_a, "left"), net_a)
+        point = box.center()
+        label(layout, top, net_a, layer_name, point)
+        label(layout, top, net_b, layer_name, db.Point(-point.x, point.y))
+    for net in [net for net in SINGLES if net in PORTS]:
+        shapes = router.shapes(net) + [(terminal.layer, terminal.box) for terminal in terminals
+                                       if terminal.net == net]
+        shapes = [(name, box) for name, box in shapes if box.left == -box.right]
+        layer_name, box = largest(shapes, f"{net} on the axis")
+        label(layout, top, net, layer_name, box.center())
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     layout.write(output)
