@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of YAMP and the StrongARM comparator was read by three reviewers before any layout existed. Their findings (R1 to R10) and the cases of a second reading of the plan (S1 onwards) are tracked here with the part of the project that answers each one. A row whose part is not built yet says so, and its open item is on ``signoff/pending``.
+The plan of YAMP and the StrongARM comparator was read by three reviewers before any layout existed. Their findings (R1 to R10), the cases of a second reading of the plan (S1 onwards) and the cases found in the project's own runs (T1 onwards) are tracked here with the part of the project that answers each one. A row whose part is not built yet says so, and its open item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
    * - R2
      - A common-centroid pattern such as ``DABBAD`` maps A onto A under the block's mirror axis. Routed as a mirror pair, the mirrored P route lands on P again and the router refuses it; routed apart, P and Q get unequal wire and an offset of 1 to 3 mV.
      - high
-     - Mirror pairs use antisymmetric patterns (``DAABBD`` / ``DBBAAD``), and ``yamp.array`` refuses any other pattern for a mirror pair. A net of a pair whose units sit on both sides of the axis crosses it once, on a Metal2 track next to its partner's crossing, because a crossing wire can't be its own mirror image. The common nets (tail, clk, vss, vdd) are routed as their own mirror images, so they load P and Q alike.
-     - ``tests/test_array.py`` (``DABBAD`` refused), the centroid check on the comparator, the swap_fingers fault, and ``tests/test_strongarm_layout.py`` (device layers, the pairs' halves and the common nets mirror about the axis). The crossings leave inp/inn and P/Q a few pitches of wire apart; that test case fails and is listed as ``yamp:miss:pair_crossing_balance``.
+     - Mirror pairs use antisymmetric patterns (``DAABBD`` / ``DBBAAD``), and ``yamp.array`` refuses any other pattern for a mirror pair. A net of a pair whose units sit on both sides of the axis crosses it once, because a crossing wire can't be its own mirror image. The first net's crossing is Z-shaped, and the second's is its mirror image with the Metal2 run one or two tracks over, so both carry the same metal and vias (T1). The common nets (tail, clk, vss, vdd) are routed as their own mirror images, so they load P and Q alike.
+     - ``tests/test_array.py`` (``DABBAD`` refused), the centroid check on the comparator, the swap_fingers fault, and ``tests/test_strongarm_layout.py`` (device layers, the pairs' halves and the common nets mirror about the axis, and each pair's two nets carry equal metal and vias).
    * - R3
      - The join_outputs fault as first planned moved outp's Metal2 onto outn's track before the router's short check, so the layout build stopped with an error and a crash is no catch. Had the check been bypassed, the moved wire would have lain exactly on outn's and no DRC rule could see it.
      - high
@@ -35,8 +35,8 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
    * - R5
      - Running every configuration in ``make test``, and ten 4 ns restarts per offset sample, would take CI far past 60 minutes.
      - high
-     - ``make test`` names its one configuration (``signoff/strongarm.toml``); ``make mc500`` is the only way to the 500-sample run. The offset bench will cost at most 10 transient solves per sample.
-     - The stage times measured on the first layout (``doc/run_times.md``). Projected from them, a plain transient decide bench at 21 corners and a ten-cycle offset search over 120 samples would overrun their budgets on 2 cores, so both benches must be faster; they are not built yet.
+     - ``make test`` names its one configuration (``signoff/strongarm.toml``); ``make mc500`` is the only way to the 500-sample run. The offset bench searches inside one transient of 26 ns, so a sample costs one transient solve.
+     - The stage times in ``doc/run_times.md``. The offset rows' 120 samples and the trip point's nine runs are measured there. The decide bench is not built yet.
    * - R6
      - The energy row integrated v times i at an ideal clock source, which returns on the falling edge what it gave on the rising one, so about 40 fJ of clock energy read as 3 fJ.
      - medium
@@ -60,10 +60,15 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
    * - R10
      - An offset search pinned at its bound gives sigma = 0 over 40 samples and passes.
      - medium
-     - The offset search will first check that -50 mV and +50 mV decide opposite ways, and print no figure otherwise.
-     - Not built yet (offset bench). ``strongarm:spec:offset_sigma`` is pending.
+     - The offset bench's first two cycles hold -50 mV and +50 mV. Where they decide alike, its post ``yamp.benches.offset`` prints no figure and exits with an error, which fails the run.
+     - ``tests/test_offset_search.py`` (records whose bound cycles decide alike, either way, are refused) and ``tests/test_offset_bench.py`` (a planted 80 mV offset gives no figure).
    * - S1
      - With an SR latch on the outputs, the outputs hold the last decision through reset. An unresolved decision after a correct one at full swing then counts as correct, and the delay measure can cross VDD/2 on the wrong edge.
      - medium
      - The block's outputs are the resetting outp and outn of the StrongARM itself; any SR latch stays outside the block. The decide bench must count a decision as wrong unless both outputs were high just before its clock edge.
      - Not built yet (decide bench). The rule stands in the reason of ``strongarm:spec:decisions`` on the pending list.
+   * - T1
+     - The extracted netlist of the first layout tripped at -1.2 mV at tt and -2.5 mV at ff_1v32_125 at 0.6 V common mode, and at -7 to -9.5 mV at 1.0 V, with mismatch off, while the schematic trips within 0.05 mV. Each pair's second net crossed the axis one track off its partner with Metal3 jogs, so inn carried 1.14 um more Metal3 and two more Via2 than inp, and the crossings saw different neighbours. At 1.0 V, 0.1 fF between clk and one output alone moves the trip point by 4.9 mV.
+     - high
+     - The first net of a pair crosses in a Z, whose legs leave the Metal2 run in opposite directions. The second net's crossing is its mirror image with the run one or two tracks over, so its legs are shortened and lengthened alike and both nets carry the same metal and vias. The crossing row is the one whose two runs are surrounded most alike, the two tracks beyond each run are kept free of nets routed later, and the common nets are routed first. Port labels of a pair sit at mirror points, and those of the common nets on the axis. The attempts and their figures are in ``doc/trip_point.md``.
+     - The row ``trip_point`` in ``signoff/strongarm.toml`` (the offset bench with mismatch off at tt, ff_1v32_125 and ss_1v08_m40, at 0.45, 0.6 and 1.0 V), ``tests/test_trip_point.py`` (plain transients 0.1 mV either side of the searched figure decide opposite ways), and ``tests/test_strongarm_layout.py`` (equal metal and vias on every pair). The row is still missed at some points and printed, not binding; the miss is ``yamp:miss:trip_point``.

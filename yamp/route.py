@@ -675,36 +675,32 @@ class Router:
         targets = self._ends(net_a, sides[net_a][1], image)
         targets.update({node: 0 for node in pieces[net_a]["right"].metal})
 
-        # A first pass keeps the crossing off the landings of nets not yet routed, since a
-        # run beside a landing can shut it off; the second pass only makes them dearer.
         # Of the crossings that can be built, the one whose two runs are surrounded most
-        # alike wins, and then the cheapest.
-        for spare in (True, False):
-            found = sorted(self._z_paths(net_a, net_b, k, sources, targets, owner, spare))
-            for _, _, row, dy, rise, path, first, last in found:
-                built = self._z_pair(net_a, net_b, k, row, dy, rise, (path, first, last), sides, pieces, owner)
-                if built is not None:
-                    crossing, reserved, trial = built
-                    owner.update(trial)
-                    return crossing, reserved
+        # alike wins, and then the cheapest. Landings of nets not yet routed only make a
+        # crossing dearer, and _z_pair refuses one that would shut a terminal off.
+        for _, _, row, dy, rise, path, first, last in sorted(self._z_paths(net_a, net_b, k, sources, targets, owner)):
+            built = self._z_pair(net_a, net_b, k, row, dy, rise, (path, first, last), sides, pieces, owner)
+            if built is not None:
+                crossing, reserved, trial = built
+                owner.update(trial)
+                return crossing, reserved
         raise RouteError(f"mirror pair {net_a}/{net_b}: no Metal2 track lets {net_a} and {net_b} cross "
                          f"the axis at x = {_um(k * kit.PITCH_DBU / 2)} um in mirrored Z-shaped crossings "
                          f"one or two tracks apart")
 
-    def _z_paths(self, net_a, net_b, k, sources, targets, owner, spare):
+    def _z_paths(self, net_a, net_b, k, sources, targets, owner):
         """The cheapest Z-shaped path for A on each crossing row and shape, with how alike the runs' surroundings are.
 
         Yields (unlikeness, cost, row, dy, rise, path, first, last), where path[first:last + 1]
         is the Metal2 run, the right leg leaves it towards rise and the left leg the other way,
         and B's run lies dy tracks over. The leg that B's moved run shortens is longer than
-        |dy| pitches in A's path. With spare, no node of the crossing or its image lies within
-        two nodes of a landing of a net not yet routed.
+        |dy| pitches in A's path.
         """
         image = _Mirror(k, net_b)
         via_cost = VIA_COST["Via2"]
 
         def clear(node, net):
-            return self._free(node, net, owner) and not (spare and self._crowded(node, net))
+            return self._free(node, net, owner)
 
         def crowd(node):
             return CROWD if self._crowded(node, net_a) else 0

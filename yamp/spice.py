@@ -58,7 +58,7 @@ def bench_deck(bench, netlist, corner, params=None):
     head = [lines[0], *model_lines(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
             f'.include "{netlist.resolve()}"']
     # The last .param wins, as in signoff's runs, so the bench's own defaults give way.
-    tail = [f".param {name}={value:g}" for name, value in (params or {}).items()]
+    tail = [f".param {name}={float(value):.12g}" for name, value in (params or {}).items()]
     return "\n".join(head + body + tail + [".end", ""])
 
 

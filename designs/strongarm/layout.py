@@ -179,7 +179,10 @@ def build(sizes=SIZES, output=OUTPUT):
     # The label is where the extracted netlist's port node sits, so the two nets of a pair
     # are labelled at mirror points and a common net on the axis.
     for net_a, net_b in [pair for pair in PAIRS if set(pair) <= set(PORTS)]:
-        layer_name, box = largest(router.shapes(net_a, "left"), net_a)
+        # A net whose left units need no tree is labelled on a unit's terminal instead.
+        left = [(terminal.layer, terminal.box) for terminal in terminals
+                if terminal.net == net_a and terminal.box.right <= 0]
+        layer_name, box = largest(router.shapes(net_a, "left") or left, net_a)
         point = box.center()
         label(layout, top, net_a, layer_name, point)
         label(layout, top, net_b, layer_name, db.Point(-point.x, point.y))

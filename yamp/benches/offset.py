@@ -71,7 +71,7 @@ def check_input(record, cycle, expected_mv):
 
 def search(record, vdd):
     """The trip point in mV, from the bound cycles and the successive-approximation cycles."""
-    if not vdd > 0:
+    if not (vdd > 0 and math.isfinite(vdd)):
         raise SearchError(f"vdd must be a positive voltage, not {vdd!r}")
 
     # BOUNDS
@@ -105,7 +105,12 @@ def main(argv=None):
         log = args.log or (os.path.join(os.environ["SIGNOFF_DIR"], "run.log") if "SIGNOFF_DIR" in os.environ else None)
         if log is None:
             raise SearchError("give the log, or run as a signoff post with SIGNOFF_DIR set")
-        vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+        vdd = args.vdd
+        if vdd is None:
+            try:
+                vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+            except ValueError:
+                raise SearchError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a voltage") from None
         try:
             text = Path(log).read_text()
         except OSError as error:
@@ -115,8 +120,9 @@ def main(argv=None):
         print(f"offset search failed: {error}", file=sys.stderr)
         return 1
     if result.inverted:
-        print("offset search: +50 mV left outp below outn at the end of evaluation, so the latch had not "
-              "taken over and the search used the opposite sense")
+        print("offset search: +50 mV left outp below outn at the end of evaluation, so the search used the "
+              "opposite sense; with the cycles unresolved this is the gate coupling from P and Q before the "
+              "latch takes over, and with them resolved the outputs or inputs are swapped")
     if result.unresolved:
         cycles = ", ".join(str(cycle) for cycle in result.unresolved)
         print(f"offset search: cycles {cycles} did not resolve to VDD/2 and were read by the sign of outp - outn")

@@ -1,0 +1,61 @@
+# Trip point of the extracted comparator
+
+With mismatch off, the schematic of the comparator trips within 0.05 mV of zero, because both halves are alike by construction. The extracted block trips where its wiring makes the two halves differ. We hold this figure within ±0.2 mV at tt, ff_1v32_125 and ss_1v08_m40, at common modes of 0.45, 0.6 and 1.0 V (the row `trip_point` in `signoff/strongarm.toml`). The figure is printed by signoff on every run. It is not binding yet, because it is missed at some points and the locked pending list has no room for a new binding row. The miss is listed as `yamp:miss:trip_point`.
+
+## Measurement
+
+The offset bench (`designs/strongarm/benches/offset.sp`) finds the trip point in one 26 ns transient. Cycle 1 holds −50 mV and cycle 2 holds +50 mV, and the two must decide opposite ways, otherwise no figure is printed (design review R10). Cycles 3 to 12 are a successive-approximation search from 0 V with a first step of 25 mV, halved every cycle, so the last interval is 0.1 mV wide. Each decision is the sign of outp − outn sampled at the end of evaluation. The post `yamp.benches.offset` checks that every recorded input follows from the decisions before it and prints `offset_mv`, the middle of the last interval.
+
+At ss_1v08_m40 and 0.45 V the latch has not taken over by the end of evaluation. Its outputs then still follow the gate coupling from P and Q, and their difference has the opposite sign to the input. The bench takes the sense of the decision from the +50 mV cycle, and the post says so in its output.
+
+The figure was checked in these ways:
+
+- A plain transient 0.1 mV below and 0.1 mV above the searched figure, on the extracted netlist at tt and 0.6 V, decides opposite ways (`tests/test_trip_point.py`).
+- An ideal source of +3 mV or −3 mV in series with the inp gate of the schematic gives a figure within 0.15 mV of the planted shift, the sign follows when inp and inn are swapped, and 80 mV gives no figure (`tests/test_offset_bench.py`).
+- At tt, 0.6 V and 1.0 V and at ff_1v32_125, 0.6 V, runs with a time step of 5 ps, 20 ps and 50 ps, and with reltol = 1e-4, agreed within one search step of 0.1 mV. These runs were made by hand on the netlist of attempt 5 below and are not part of CI.
+
+## What the wiring adds
+
+Each pair (inp/inn, P/Q, outp/outn) is routed as a mirror pair. Outside the places where a net crosses the axis, the two nets are exact mirror images, so only the crossings and what surrounds them can make the halves differ. We measured how much one capacitor adds, on the schematic at tt, with the same bench.
+
+| 0.1 fF added between | trip point at 0.6 V | at 1.0 V |
+| --- | --- | --- |
+| clk and outn | +0.78 mV | +4.9 mV |
+| outn and Q | −0.59 mV | −2.44 mV |
+| outn and P | −0.20 mV | −1.66 mV |
+| outn and vdd, or outn and vss | +0.20 mV | +1.27 mV |
+| clk and P | +0.49 mV | +1.07 mV |
+| P and vss, or inp and P | +0.29 mV | +0.59 mV |
+| tail and P | +0.20 mV | +0.29 mV |
+| clk and inp, or outn and outp | 0 | 0 |
+
+The latch-side nets weigh most at 1.0 V, because the input pair's gain before the latch takes over is lowest there. So ±0.2 mV at 1.0 V needs the clock's coupling to the two outputs matched within about 4 aF, and their other couplings within about 15 aF. At ss_1v08_m40 and 0.45 V, 0.01 fF between clk and outn moves the figure by −0.59 mV, so ±0.2 mV there needs the clock coupling matched within about 3 aF.
+
+## Attempts
+
+Every attempt keeps the devices and the floorplan of the first layout. Each figure below was measured with the offset bench through `yamp.spice` (one run folder and one thread a run), on the netlist that `signoff extract signoff/strongarm.toml` wrote for that attempt's layout. The script that ran the nine points was not committed. Figures are in mV, at 0.45, 0.6 and 1.0 V common mode.
+
+| attempt | what changed | tt | ff_1v32_125 | ss_1v08_m40 |
+| --- | --- | --- | --- | --- |
+| 0 | the first layout (af66546): each pair's second net crosses one track off its partner, with Metal3 jogs | −0.54, −1.22, −6.98 | −1.51, −2.49, −9.52 | +3.47, −0.54, −9.42 |
+| 1 | Z-shaped crossings: the partner's run one track over, legs shortened and lengthened alike, so both nets carry equal metal and vias; the outer track beside each run kept free | −0.05, +0.15, +2.59 | −0.44, −0.44, +0.15 | −0.15, +0.34, +8.15 |
+| 2 | port labels at mirror points, and vdd, vss and clk on the axis | +0.34, +0.73, +6.49 | +0.63, +1.03, +5.52 | −2.69, +0.54, +11.47 |
+| 3 | the crossing row chosen by how alike the two runs are surrounded; two outer tracks kept free | −0.34, −0.54, −0.44 | −0.63, −0.83, −0.63 | −1.32, −0.34, +0.44 |
+| 4 | tail, clk, vss and vdd routed before the pairs, so that the choice sees them | +0.05, +0.15, +0.73 | +0.15, +0.24, +0.93 | −3.76, +0.05, +0.73 |
+| 5 | the partner's run one or two tracks over, each half of the crossing searched once | −0.15, −0.24, −0.15 | −0.24, −0.34, −0.34 | −4.35, −0.15, −0.15 |
+| 6 | as 5, with other nets mapped through the mirror when the surroundings are compared (rejected) | +0.15, +0.24, +0.83 | +0.24, +0.34, +0.73 | −2.00, +0.24, +0.63 |
+| 7 | as 5, with the pairs routed in the order inp/inn, P/Q, outn/outp (rejected) | +0.15, +0.15, +0.44 | +0.15, +0.24, +0.44 | −1.32, +0.15, +0.24 |
+| 8 | as 5, without the first pass that kept crossings two nodes off other nets' landings; a crossing that would shut a landing is refused instead (adopted) | +0.05, +0.15, +0.24 | +0.15, +0.15, +0.24 | −3.37, +0.05, +0.24 |
+| 9 | as 8, with lateral Metal2 neighbours weighted above crossings when the surroundings are compared (rejected) | +0.15, +0.24, +0.73 | +0.24, +0.34, +0.73 | −2.49, +0.15, +0.63 |
+
+Attempt 2 made things worse, but it was kept. A port's label is where the bench drives the net, so labels off the mirror points make the halves differ by construction. In attempt 0 the off-axis labels happened to cancel part of the crossing's imbalance.
+
+Attempt 6 was rejected on analysis as well as on its figures. B's run sees the mirror image of whatever A's side holds one or two tracks over, so the surroundings of the two runs must be compared net for net as they are, without mapping.
+
+The adopted layout's figures at the nine points are in signoff's table of each run (`build/signoff/strongarm/spec/table.md`, row `trip_point`).
+
+## What is left
+
+- At 1.0 V and at ff_1v32_125, 0.6 V the figure lies one or two search steps outside the limit. The largest differences left in the extracted netlist of attempt 8 were tail−P against tail−Q (0.11 fF), clk−P against clk−Q (0.03 fF) and clk−inp against clk−inn (0.10 fF, which moves nothing with ideal input sources). The tail difference alone accounts for about 0.2 to 0.3 mV.
+- At ss_1v08_m40 and 0.45 V the block decides nothing within the evaluation (design review R4). The figure there reads clock feedthrough, and matching it within 3 aF is out of reach for crossings that can't be exact mirror images. The second input path of the reach study changes this point, and the figure will be measured again on that layout.
+- A pair can't cross its own mirror axis as an exact image, since the two runs would overlap. A crossing channel in the floorplan, with nothing but the two runs between two quiet tracks, is the next attempt for the remaining points.
