@@ -24,7 +24,7 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 | `signoff` | sign-off: DRC, LVS, extraction, the specification table, rebuilt views and faults |
 | KLayout 0.30 | layout scripts (`klayout -zz -r`) and `klayout.db` under Python 3.11 |
 | xschem | schematic and netlist |
-| Magic, Netgen, ngspice | run by signoff for extraction, LVS and benches |
+| Magic, Netgen, ngspice | run by signoff for extraction, LVS and benches; ngspice also by the tests, through `yamp.spice` |
 | Python 3.11 with pytest | tests |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 
@@ -50,9 +50,9 @@ The committed netlist must equal the one just built, which signoff holds with `[
 
 | path | contents |
 | --- | --- |
-| `yamp/` | the library: kit data, devices, placement, primitives, guard rings, router, own checks |
-| `designs/strongarm/` | sizes, schematic generator, schematic, committed netlist, layout script |
+| `yamp/` | the library: kit data, devices, placement, primitives, guard rings, router, own checks, own ngspice runs (`yamp.spice`) and the offset bench's post (`yamp.benches.offset`) |
+| `designs/strongarm/` | sizes, schematic generator, schematic, committed netlist, layout script, benches |
 | `signoff/` | signoff configurations, the locked limits files and `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for planted-bug patches |
-| `doc/` | datasheets and study notes |
+| `doc/` | the design review table, run times and study notes (the trip point of the extracted block) |
 | `build/` | everything generated (not committed) |

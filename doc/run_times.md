@@ -26,3 +26,16 @@ Both benches must therefore be faster than a plain transient at this step size. 
 ## Seen in the probe
 
 The probe alternates +1 mV and -1 mV at 0.6 V common mode. At the end of evaluation in the last two cycles, outp - outn was +0.22 V and -0.07 V, both of the right sign but below VDD/2 (0.54 V). With the hand-written first-cut sizes the comparator doesn't resolve 1 mV within the 1 ns evaluation at ss_1v08_m40. Sizing it is the next change.
+
+## Offset bench
+
+The offset bench runs its whole search in one 26 ns transient, so each sample and each point of the trip-point row costs one transient solve (design review R5). These times were measured on the adopted layout of the trip-point study (attempt 8 in `doc/trip_point.md`, 11.84 x 26.26 um), on the same 8-core machine on 2026-12-19.
+
+| run | wall time |
+| --- | --- |
+| one offset run at ss_1v08_m40, 0.6 V, ngspice on one thread (three runs through `yamp.spice`) | 5.4, 6.8 and 6.9 s |
+| one offset run at tt, 0.6 V | 7.9 s |
+| signoff spec, 120 offset samples and the trip point's nine points, all cores | 160 s |
+| pytest with the offset tests (310 tests) | 46 s |
+
+The bench limits the time step to 20 ps, where the run-time probe above used 2 ps; 5 ps and 50 ps gave the same trip points within one search step. The 129 runs of the spec check take about 15 core-minutes, or about 8 minutes on 2 cores, against the 10 minutes that the plan gives the offset rows. This is a projection from the 8-core figures, not a run on 2 cores.
