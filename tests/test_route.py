@@ -128,6 +128,35 @@ def mirrored(shapes, axis_x):
     return sorted((layer, box.transformed(flip)) for layer, box in shapes)
 
 
+def carried(router, net):
+    shapes = router.shapes(net)
+    wires = {layer: region(shapes, layer).area() for layer in ("Metal2", "Metal3")}
+    vias = {layer: sum(1 for name, _ in shapes if name == layer) for layer in ("Via1", "Via2")}
+    return wires, vias
+
+
+def crossing_run(router, net, axis_x):
+    over = [box for layer, box in router.shapes(net, "crossing")
+            if layer == "Metal2" and box.left < axis_x < box.right]
+    assert len(over) == 1, f"{net} crosses the axis on Metal2 {len(over)} times"
+    return over[0]
+
+
+def leg_directions(router, net, axis_x):
+    """For each end of a net's crossing run, the ways its Metal3 leaves the run (1 up, -1 down)."""
+    shapes = router.shapes(net, "crossing")
+    run = crossing_run(router, net, axis_x)
+    y = run.center().y
+    ends = [box.center() for layer, box in shapes
+            if layer == "Via2" and box.center().y == y and run.contains(box.center())]
+    directions = []
+    for end in ends:
+        legs = [box for layer, box in shapes if layer == "Metal3" and box.contains(end)]
+        ways = {1 for leg in legs if leg.top > y + P // 2} | {-1 for leg in legs if leg.bottom < y - P // 2}
+        directions.append(tuple(sorted(ways)))
+    return sorted(directions)
+
+
 # OWN RULE CHECK
 
 @pytest.mark.parametrize("wire_width, fails", [(200, False), (190, True)])
@@ -463,6 +492,114 @@ def test_pair_refuses_a_terminal_across_the_axis():
     layout, cell, router = router_with(terminals)
     with pytest.raises(RouteError, match="straddles the mirror axis"):
         router.route_pair("p", "q", 10 * P)
+
+
+# PAIR CROSSINGS
+
+
+
+@pytest.mark.parametrize("order", ["pq", "qp"])
+@pytest.mark.parametrize("k, left_a, left_b, blocked, tracks", [
+    (20, [(4, 4), (6, 4)], [(4, 9), (6, 9)], [], 1),
+    (21, [(4, 4), (6, 4)], [(4, 9), (6, 9)], [], 1),
+    (20, [(3, 5)], [(5, 12)], [], 1),
+    (21, [(3, 5)], [(5, 12)], [], 1),
+    (20, [(4, 14), (7, 10)], [(3, 4)], [], 1),
+    (21, [(4, 14), (7, 10)], [(3, 4)], [], 1),
+    (20, [(4, 4), (6, 4)], [(4, 9), (6, 9)], [7], 2),  # row 7 blocked on the axis
+    (21, [(4, 4), (6, 4)], [(4, 9), (6, 9)], [7], 2),
+    # Cheapest ways to a leg here run along the leg itself, which once left the second net
+    # open or the first with a dead stub.
+    (20, [(4, 12)], [(2, 10), (5, 3)], [], (1, 2)),
+    (21, [(6, 15)], [(3, 4), (3, 14)], [], (1, 2)),
+])
+def test_pair_crossings_are_balanced(k, left_a, left_b, blocked, tracks, order):
+    axis_x = k * P // 2
+    terminals = pair_terminals(k, left_a, left_b)
+    layout, cell, router = router_with(terminals, nodes=22)
+    for row in blocked:
+        wall = db.Box(axis_x - 100, row * P - 100, axis_x + 100, row * P + 100)
+        router.add_obstacle("Metal2", wall, net="w")
+    first, second = order
+    router.route_pair(first, second, axis_x)
+    router.write()
+
+    assert rule_violations(layout, cell) == []
+    for net in "pq":
+        assert connected(router, net, terminals)
+    assert carried(router, "p") == carried(router, "q")
+
+    # Z shape for the first net, the second one's run moved off it
+    assert leg_directions(router, first, axis_x) == [(-1,), (1,)]
+    runs = [crossing_run(router, net, axis_x).center().y for net in order]
+    assert abs(runs[1] - runs[0]) in [count * P for count in (tracks if isinstance(tracks, tuple) else (tracks,))]
+
+
+@pytest.mark.parametrize("row, keeper", [(3, "p"), (7, "q"), (8, "q")])
+def test_later_net_keeps_off_the_crossing_flanks(row, keeper):
+    axis_x = 10 * P
+    terminals = pair_terminals(20, [(4, 4), (6, 4)], [(4, 9), (6, 9)]) + [pad("n", 2, row), pad("n", 19, row)]
+
+    # alone
+    layout, cell, router = router_with(terminals, nodes=22)
+    router.route("n")
+    straight = db.Box(2 * P - 150, row * P - 100, 19 * P + 150, row * P + 100)
+    assert [box for layer, box in router.shapes("n") if layer == "Metal2"] == [straight]
+
+    # after the pair
+    layout, cell, router = router_with(terminals, nodes=22)
+    router.route_pair("p", "q", axis_x)
+    router.route("n")
+    router.write()
+    run = crossing_run(router, keeper, axis_x)
+    assert abs(run.center().y - row * P) in (P, 2 * P)
+    flank = db.Region(db.Box(run.left - P, row * P - 100, run.right + P, row * P + 100))
+    assert region(router.shapes("n"), "Metal2").interacting(flank).is_empty()
+    assert connected(router, "n", terminals)
+    assert rule_violations(layout, cell) == []
+
+    # Metal2 only, with no way round
+    layout, cell, router = router_with(terminals, nodes=22)
+    router.route_pair("p", "q", axis_x)
+    with pytest.raises(RouteError, match=f"route of n would touch the flank of {keeper}'s crossing on Metal2"):
+        router.route("n", layers=("Metal2",))
+
+
+@pytest.mark.parametrize("k", [20, 21])
+@pytest.mark.parametrize("kept", [True, False])
+def test_crossing_leaves_a_single_landing_open(monkeypatch, k, kept):
+    # The cheapest crossing runs q on row 6 up to c's only landing at (15, 6). With the
+    # landing check switched off that crossing is taken and c can't be routed.
+    axis_x = k * P // 2
+    terminals = pair_terminals(k, [(4, 4), (6, 4)], [(4, 9), (6, 9)]) + [pad("c", 15, 6), pad("c", 15, 20)]
+    if not kept:
+        monkeypatch.setattr(Router, "_landings_open", lambda self, metal, nets, owner: True)
+    layout, cell, router = router_with(terminals, nodes=22)
+    router.route_pair("p", "q", axis_x)
+    if kept:
+        router.route("c")
+        router.write()
+        assert rule_violations(layout, cell) == []
+        for net in "pqc":
+            assert connected(router, net, terminals)
+    else:
+        with pytest.raises(RouteError, match=r"route of c would touch q on Metal2 at \(6.3, 2.52\) um"):
+            router.route("c")
+
+
+# A landing on the second net's side once failed the pair, because crowding was priced on
+# the first net's nodes only.
+@pytest.mark.parametrize("spot", [(14, 9), (6, 9)])
+def test_pair_routes_beside_a_single_landing_on_either_side(spot):
+    terminals = [pad("p", 4, 4), pad("p", 16, 9), pad("q", 4, 9), pad("q", 16, 4),
+                 pad("c", *spot), pad("c", spot[0], 18)]
+    layout, cell, router = router_with(terminals)
+    router.route_pair("p", "q", 10 * P)
+    router.route("c")
+    router.write()
+    assert rule_violations(layout, cell) == []
+    for net in "pqc":
+        assert connected(router, net, terminals)
 
 
 # SYMMETRIC NETS

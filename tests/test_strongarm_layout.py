@@ -12,11 +12,18 @@ PAIRS = [("inp", "inn"), ("outn", "outp"), ("P", "Q")]
 MIRROR = db.Trans(db.Trans.M90)  # x -> -x about the block's axis
 
 
-@pytest.fixture(scope="module")
-def block(root, tmp_path_factory):
+# The interleaved input rows keep 4 A and 4 B units, so sizes.toml still matches.
+INPUT_PATTERNS = {"shipped": None, "interleaved": ["DABABD", "DBABAD"]}
+
+
+@pytest.fixture(scope="module", params=list(INPUT_PATTERNS))
+def block(request, root, tmp_path_factory):
+    # Each build loads its own module object, so a patched pattern never reaches the shipped one.
     spec = importlib.util.spec_from_file_location("strongarm_layout", root / "designs" / "strongarm" / "layout.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    if INPUT_PATTERNS[request.param] is not None:
+        module.INPUT_ROWS = INPUT_PATTERNS[request.param]
     output = tmp_path_factory.mktemp("layout") / "strongarm.gds"
     layout, top, router = module.build(output=str(output))
     return module, layout, top, router, output
@@ -62,6 +69,18 @@ def test_pair_nets_carry_equal_metal(block, net_a, net_b):
     router = block[3]
     carried = [carried_metal(router, net) for net in (net_a, net_b)]
     assert carried[0] == carried[1], f"{net_a} carries {carried[0]}, {net_b} carries {carried[1]}"
+
+
+@pytest.mark.parametrize("net_a, net_b", PAIRS)
+def test_pair_runs_lie_one_or_two_tracks_apart(block, net_a, net_b):
+    router = block[3]
+    rows = []
+    for net in (net_a, net_b):
+        runs = [box for name, box in router.shapes(net, piece="crossing")
+                if name == "Metal2" and box.left < 0 < box.right]
+        assert len(runs) == 1, f"{net} crosses the axis on Metal2 {len(runs)} times"
+        rows.append(runs[0].center().y)
+    assert abs(rows[0] - rows[1]) in (kit.PITCH_DBU, 2 * kit.PITCH_DBU)
 
 
 @pytest.mark.parametrize("net", ["tail", "clk", "vss", "vdd"])

@@ -24,6 +24,7 @@ STEP = 1
 VIA_COST = {"Via1": 2, "Via2": 2, "Via3": 6}
 CROWD = 6  # crossing a landing of a net not yet routed
 PENALTY = 1000  # taking another net's node, only when a failure is explained
+LEG_TRIALS = 12  # pairs of crossing legs tried on one row before the row is given up
 GRID = 5  # manufacturing grid, dbu
 
 
@@ -678,23 +679,28 @@ class Router:
         # Of the crossings that can be built, the one whose two runs are surrounded most
         # alike wins, and then the cheapest. Landings of nets not yet routed only make a
         # crossing dearer, and _z_pair refuses one that would shut a terminal off.
-        for _, _, row, dy, rise, path, first, last in sorted(self._z_paths(net_a, net_b, k, sources, targets, owner)):
-            built = self._z_pair(net_a, net_b, k, row, dy, rise, (path, first, last), sides, pieces, owner)
-            if built is not None:
-                crossing, reserved, trial = built
-                owner.update(trial)
-                return crossing, reserved
+        # Where every crossing found runs its legs along A's own trees, and B's image of it
+        # then falls apart, the search is made again with the legs kept off the trees.
+        trees = pieces[net_a]["left"].metal | pieces[net_a]["right"].metal
+        for apart in (set(), trees):
+            for _, _, row, dy, rise, path, first, last in sorted(self._z_paths(net_a, net_b, k, sources, targets,
+                                                                               owner, apart)):
+                built = self._z_pair(net_a, net_b, k, row, dy, rise, (path, first, last), sides, pieces, owner)
+                if built is not None:
+                    crossing, reserved, trial = built
+                    owner.update(trial)
+                    return crossing, reserved
         raise RouteError(f"mirror pair {net_a}/{net_b}: no Metal2 track lets {net_a} and {net_b} cross "
                          f"the axis at x = {_um(k * kit.PITCH_DBU / 2)} um in mirrored Z-shaped crossings "
                          f"one or two tracks apart")
 
-    def _z_paths(self, net_a, net_b, k, sources, targets, owner):
+    def _z_paths(self, net_a, net_b, k, sources, targets, owner, apart):
         """The cheapest Z-shaped path for A on each crossing row and shape, with how alike the runs' surroundings are.
 
         Yields (unlikeness, cost, row, dy, rise, path, first, last), where path[first:last + 1]
         is the Metal2 run, the right leg leaves it towards rise and the left leg the other way,
         and B's run lies dy tracks over. The leg that B's moved run shortens is longer than
-        |dy| pitches in A's path.
+        |dy| pitches in A's path. The run and the legs but their far ends keep off the nodes apart.
         """
         image = _Mirror(k, net_b)
         via_cost = VIA_COST["Via2"]
@@ -702,8 +708,9 @@ class Router:
         def clear(node, net):
             return self._free(node, net, owner)
 
+        # Crowding counts on A's node and on its image, which B takes.
         def crowd(node):
-            return CROWD if self._crowded(node, net_a) else 0
+            return CROWD * (self._crowded(node, net_a) + self._crowded(image(node), net_b))
 
         def allowed(node, side):
             reach = 2 if node[0] in HORIZONTAL else 1
@@ -749,7 +756,7 @@ class Router:
                 if row + dy not in self._rows:
                     continue
                 free = {ix: clear(("Metal2", ix, row), net_a) and clear(("Metal2", k - ix, row + dy), net_b)
-                        for ix in self._columns}
+                        and ("Metal2", ix, row) not in apart for ix in self._columns}
                 # Every run holds the columns next to the axis.
                 if not all(free.get(ix, False) for ix in range((k - 1) // 2, k // 2 + 2)):
                     continue
@@ -759,7 +766,7 @@ class Router:
                     def leg(ix, side):
                         direction = rise * side
                         nodes = [("Metal3", ix, row + direction * step) for step in range(lengths[side] + 1)]
-                        if all(self._inside(node) and clear(node, net_a) for node in nodes):
+                        if all(self._inside(node) and clear(node, net_a) for node in nodes) and apart.isdisjoint(nodes[:-1]):
                             if self._via_free(("Via2", ix, row), net_a):
                                 return nodes
                         return None
@@ -776,7 +783,7 @@ class Router:
                         if nodes and free[ix] and nodes[-1] in out:
                             exits[ix] = (out[nodes[-1]] + len(nodes[:-1]) * STEP + via_cost
                                          + sum(crowd(node) for node in nodes), nodes)
-                    best = None
+                    runs = []
                     for first_ix, (cost_in, _) in entries.items():
                         run = 0
                         for ix in range(first_ix + 1, self._columns.stop):
@@ -784,18 +791,22 @@ class Router:
                                 break
                             run += STEP + crowd(("Metal2", ix, row))
                             if ix in exits and first_ix + ix != k:
-                                total = cost_in + run + exits[ix][0]
-                                if best is None or (total, first_ix, ix) < best:
-                                    best = (total, first_ix, ix)
-                    if best is None:
+                                runs.append((cost_in + run + exits[ix][0], first_ix, ix))
+
+                    # A half whose best way to its leg runs along the leg or the run doubles back,
+                    # and B's moved run would then cut its image or leave a stub, so the next
+                    # cheapest pair of legs is tried.
+                    for total, first_ix, last_ix in sorted(runs)[:LEG_TRIALS]:
+                        left_leg, right_leg = entries[first_ix][1], exits[last_ix][1]
+                        path = chain(before, left_leg[-1])[::-1] + left_leg[-2::-1]
+                        first = len(path)
+                        path += [("Metal2", ix, row) for ix in range(first_ix, last_ix + 1)]
+                        last = len(path) - 1
+                        path += right_leg[:-1] + chain(after, right_leg[-1])
+                        if len(set(path)) == len(path):
+                            break
+                    else:
                         continue
-                    total, first_ix, last_ix = best
-                    left_leg, right_leg = entries[first_ix][1], exits[last_ix][1]
-                    path = chain(before, left_leg[-1])[::-1] + left_leg[-2::-1]
-                    first = len(path)
-                    path += [("Metal2", ix, row) for ix in range(first_ix, last_ix + 1)]
-                    last = len(path) - 1
-                    path += right_leg[:-1] + chain(after, right_leg[-1])
                     yield (self._unlike(row, dy, (first_ix, last_ix), (net_a, net_b), owner), total, row, dy, rise,
                            path, first, last)
 
@@ -827,6 +838,11 @@ class Router:
 
         if metal_a & metal_b:
             return None
+        for net, metal, vias in ((net_a, metal_a, vias_a), (net_b, metal_b, vias_b)):
+            parts = [*pieces[net].values(), _Piece(metal, vias)]
+            if not self._whole(net, set().union(*(part.metal for part in parts)),
+                               set().union(*(part.vias for part in parts))):
+                return None
         trial = dict(owner)
         trial.update(dict.fromkeys(metal_a, net_a))
         trial.update(dict.fromkeys(metal_b, net_b))
@@ -888,6 +904,32 @@ class Router:
             names = set(self._blocked.get(node, ())) | {owner.get(node), self._reserved.get(node)}
             found[layer] = frozenset(names)
         return {layer: names - set(nets) - {None} for layer, names in found.items()}
+
+    def _whole(self, net, metal, vias):
+        """Whether a net's metal and terminal groups form one piece."""
+        groups = self._groups[net]
+        parent = {node: node for node in metal}
+        parent.update({index: index for index in range(len(groups))})
+
+        def find(item):
+            while parent[item] != item:
+                parent[item] = parent[parent[item]]
+                item = parent[item]
+            return item
+
+        for node in metal:
+            layer, ix, iy = node
+            links = [spot for spot in _along(node) if spot in metal]
+            index = STACK.index(layer)
+            for other in STACK[index - 1:index] + STACK[index + 1:index + 2]:
+                if (other, ix, iy) in metal and (_via(layer, other), ix, iy) in vias:
+                    links.append((other, ix, iy))
+            for number, group in enumerate(groups):
+                if node in group.landings and (not group.via1 or ("Via1", ix, iy) in vias):
+                    links.append(number)
+            for link in links:
+                parent[find(node)] = find(link)
+        return len({find(item) for item in parent}) == 1
 
     def _landings_open(self, metal, nets, owner):
         """Whether every group of a net not yet routed that lands beside this metal keeps a usable landing."""
