@@ -558,11 +558,14 @@ def test_later_net_keeps_off_the_crossing_flanks(row, keeper):
     assert connected(router, "n", terminals)
     assert rule_violations(layout, cell) == []
 
-    # Metal2 only, with no way round
+    # Metal2 only, with no way round, the flank is taken rather than the route refused
     layout, cell, router = router_with(terminals, nodes=22)
     router.route_pair("p", "q", axis_x)
-    with pytest.raises(RouteError, match=f"route of n would touch the flank of {keeper}'s crossing on Metal2"):
-        router.route("n", layers=("Metal2",))
+    router.route("n", layers=("Metal2",))
+    router.write()
+    assert not region(router.shapes("n"), "Metal2").interacting(flank).is_empty()
+    assert connected(router, "n", terminals)
+    assert rule_violations(layout, cell) == []
 
 
 @pytest.mark.parametrize("k", [20, 21])

@@ -24,6 +24,7 @@ STEP = 1
 VIA_COST = {"Via1": 2, "Via2": 2, "Via3": 6}
 CROWD = 6  # crossing a landing of a net not yet routed
 PENALTY = 1000  # taking another net's node, only when a failure is explained
+FLANK = 40  # running beside a pair's crossing, on a track kept for its flank
 LEG_TRIALS = 12  # pairs of crossing legs tried on one row before the row is given up
 GRID = 5  # manufacturing grid, dbu
 
@@ -358,8 +359,6 @@ class Router:
     def _free(self, node, net, owner):
         if not self._inside(node) or self._foreign(self._blocked.get(node), net):
             return False
-        if self._reserved.get(node, net) != net:
-            return False
         # Wire ends on neighbouring nodes of one track would come too close.
         for spot in (node, *_along(node)):
             holder = owner.get(spot)
@@ -373,8 +372,6 @@ class Router:
     def _blocker(self, node, net, owner):
         if not self._inside(node):
             return "the edge of the routing area"
-        if self._reserved.get(node, net) != net:
-            return f"the flank of {self._reserved[node]}'s crossing"
         for spot in (node, *_along(node)):
             holder = owner.get(spot)
             if holder is not None and holder != net:
@@ -396,6 +393,9 @@ class Router:
                 cost = None
                 if node[0] in layers and (keep is None or keep(node)):
                     cost = CROWD if self._crowded(node, net) else 0
+                    # A later net takes a crossing's flank only where a way round costs more.
+                    if self._reserved.get(node, net) != net:
+                        cost += FLANK
                     free = self._free(node, net, owner)
                     if mirror is not None:
                         free = free and self._free(mirror(node), mirror.partner, owner)
@@ -708,9 +708,11 @@ class Router:
         def clear(node, net):
             return self._free(node, net, owner)
 
-        # Crowding counts on A's node and on its image, which B takes.
+        # Crowding and another pair's flanks count on A's node and on its image, which B takes.
         def crowd(node):
-            return CROWD * (self._crowded(node, net_a) + self._crowded(image(node), net_b))
+            crowded = CROWD * (self._crowded(node, net_a) + self._crowded(image(node), net_b))
+            return crowded + FLANK * ((self._reserved.get(node, net_a) != net_a)
+                                      + (self._reserved.get(image(node), net_b) != net_b))
 
         def allowed(node, side):
             reach = 2 if node[0] in HORIZONTAL else 1
