@@ -37,5 +37,6 @@ The offset bench runs its whole search in one 26 ns transient, so each sample an
 | one offset run at tt, 0.6 V | 7.9 s |
 | signoff spec, 120 offset samples and the trip point's nine points, all cores | 160 s |
 | pytest with the offset tests (310 tests) | 46 s |
+| `.ci/run` whole on a clean clone of commit 831953e, with an empty HOME (366 tests, signoff with the 129 offset runs, faults) | 3 min 50 s |
 
 The bench limits the time step to 20 ps, where the run-time probe above used 2 ps; 5 ps and 50 ps gave the same trip points within one search step. The 129 runs of the spec check take about 15 core-minutes, or about 8 minutes on 2 cores, against the 10 minutes that the plan gives the offset rows. This is a projection from the 8-core figures, not a run on 2 cores.

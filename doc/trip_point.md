@@ -48,7 +48,7 @@ Every attempt keeps the devices and the floorplan of the first layout. Each figu
 | 8 | as 5, without the first pass that kept crossings two nodes off other nets' landings; a crossing that would shut a landing is refused instead (adopted) | +0.05, +0.15, +0.24 | +0.15, +0.15, +0.24 | −3.37, +0.05, +0.24 |
 | 9 | as 8, with lateral Metal2 neighbours weighted above crossings when the surroundings are compared (rejected) | +0.15, +0.24, +0.73 | +0.24, +0.34, +0.73 | −2.49, +0.15, +0.63 |
 
-After attempt 8, the router was mended where a crossing's path doubled back along one of its own legs, which could leave the second net open or with a dead stub (cases in `tests/test_route.py`). The comparator's crossings do not double back, and its nine figures came out the same.
+After attempt 8, the router was mended where a crossing's path doubled back along one of its own legs, which could leave the second net open or with a dead stub (cases in `tests/test_route.py`). The comparator's crossings do not double back, and its nine figures came out the same. The tracks beside each run were then made dearer for nets routed later instead of barred to them, because the bar left the layout of the swap_fingers fault with no route for Q. The comparator's extracted netlist came out the same.
 
 Attempt 2 made things worse, but it was kept. A port's label is where the bench drives the net, so labels off the mirror points make the halves differ by construction. In attempt 0 the off-axis labels happened to cancel part of the crossing's imbalance.
 
