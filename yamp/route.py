@@ -193,7 +193,7 @@ class Router:
         self._landing = {}  # landing node -> nets that land there
         self._metal1 = {}  # (ix, iy) -> nets whose Metal1 terminal covers the node
         self._owner = {}  # metal node -> routed net
-        self._reserved = {}  # Metal2 node beside a pair's crossing -> the net whose flank it keeps
+        self._reserved = {}  # Metal2 node beside a pair's crossing -> the net whose flank it is, dear for others
         self._routes = {}  # net -> {piece name: _Piece}, in routing order
         self._failed = None
         self._written = False
@@ -705,9 +705,6 @@ class Router:
         image = _Mirror(k, net_b)
         via_cost = VIA_COST["Via2"]
 
-        def clear(node, net):
-            return self._free(node, net, owner)
-
         # Crowding and another pair's flanks count on A's node and on its image, which B takes.
         def crowd(node):
             crowded = CROWD * (self._crowded(node, net_a) + self._crowded(image(node), net_b))
@@ -717,7 +714,7 @@ class Router:
         def allowed(node, side):
             reach = 2 if node[0] in HORIZONTAL else 1
             return (node[0] in PAIR_LAYERS and self._inside(node) and side * (2 * node[1] - k) >= reach
-                    and clear(node, net_a) and clear(image(node), net_b))
+                    and self._free(node, net_a, owner) and self._free(image(node), net_b, owner))
 
         # Each half is searched once: costs from the sources on the left, and to the
         # targets on the right, each node's crowding paid where a path enters it.
@@ -757,7 +754,7 @@ class Router:
             for dy in (1, -1, 2, -2):
                 if row + dy not in self._rows:
                     continue
-                free = {ix: clear(("Metal2", ix, row), net_a) and clear(("Metal2", k - ix, row + dy), net_b)
+                free = {ix: self._free(("Metal2", ix, row), net_a, owner) and self._free(("Metal2", k - ix, row + dy), net_b, owner)
                         and ("Metal2", ix, row) not in apart for ix in self._columns}
                 # Every run holds the columns next to the axis.
                 if not all(free.get(ix, False) for ix in range((k - 1) // 2, k // 2 + 2)):
@@ -768,7 +765,7 @@ class Router:
                     def leg(ix, side):
                         direction = rise * side
                         nodes = [("Metal3", ix, row + direction * step) for step in range(lengths[side] + 1)]
-                        if all(self._inside(node) and clear(node, net_a) for node in nodes) and apart.isdisjoint(nodes[:-1]):
+                        if all(self._inside(node) and self._free(node, net_a, owner) for node in nodes) and apart.isdisjoint(nodes[:-1]):
                             if self._via_free(("Via2", ix, row), net_a):
                                 return nodes
                         return None
@@ -826,7 +823,7 @@ class Router:
                 if group.via1:
                     vias_a.add(("Via1", end[1], end[2]))
 
-        # B: A's image, with the run one track over and the legs joined to it
+        # B: A's image, with the run dy tracks over and the legs joined to it
         metal_b = {("Metal2", k - node[1], row + dy) if first <= index <= last else image(node)
                    for index, node in enumerate(path)}
         for ix, direction in zip(columns, (-rise, rise)):
@@ -868,8 +865,8 @@ class Router:
         if carried[0] != carried[1]:
             return None
 
-        # Each run has its partner on one side. The two tracks on its other side are kept
-        # free of nets routed later, over the run and a node past each end, except beside a landing.
+        # Each run has its partner on one side. The two tracks on its other side, over the run
+        # and a node past each end, are made dear for nets routed later, except beside a landing.
         reserved = {}
         low, high = min(columns), max(columns)
         flanks = [(net_a, range(low - 1, high + 2), row - toward * away) for away in (1, 2)]
@@ -886,7 +883,7 @@ class Router:
         """How differently other nets surround the two run rows, mirrored about the channel between them.
 
         Outside the crossings the pair is its own mirror image, so B's run sees on its side
-        what A's side holds one track over. Nodes near the runs count more than far ones.
+        what A's side holds dy tracks over. Nodes near the runs count more than far ones.
         """
         score = 0
         toward = 1 if dy > 0 else -1
@@ -954,13 +951,10 @@ class Router:
         """Merged area of each wiring layer and the count of each via layer, over a net's pieces."""
         metal = set().union(*(part.metal for part in parts))
         vias = set().union(*(part.vias for part in parts))
-        carried = {}
-        for layer, box in self._draw(net, metal, vias):
-            if layer in VIAS:
-                carried[layer] = carried.get(layer, 0) + 1
+        drawn = self._draw(net, metal, vias)
+        carried = {layer: sum(1 for name, _ in drawn if name == layer) for layer in VIAS}
         for layer in METALS:
-            region = db.Region([box for name, box in self._draw(net, metal, set()) if name == layer])
-            carried[layer] = region.merged().area()
+            carried[layer] = db.Region([box for name, box in drawn if name == layer]).merged().area()
         return carried
 
     def route_symmetric(self, net, axis_x, layers=("Metal2", "Metal3")):
