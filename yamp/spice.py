@@ -32,10 +32,17 @@ class Corner:
             raise SpiceError(f"process {self.process!r} is not one of {', '.join(PROCESSES)}")
 
 
-def model_lines(corner):
+def model_lines(corner, seed=None):
+    """The kit's MOS models at the corner; a seed (1 or more) draws one mismatch sample."""
     folder = Path(kit.pdk_root(), kit.KIT, "libs.tech", "ngspice", "models")
-    return [f".lib {folder / 'cornerMOSlv.lib'} mos_{corner.process}",
-            f".lib {folder / 'cornerMOShv.lib'} mos_{corner.process}"]
+    if seed is None:
+        section = f"mos_{corner.process}"
+    elif isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise SpiceError(f"a mismatch seed is a whole number of at least 1, not {seed!r}")
+    else:
+        section = f"mos_{corner.process}_mismatch"
+    lines = [f".lib {folder / 'cornerMOSlv.lib'} {section}", f".lib {folder / 'cornerMOShv.lib'} {section}"]
+    return lines + [f".option seed={seed}"] * (seed is not None)
 
 
 def spiceinit():
@@ -47,7 +54,7 @@ def spiceinit():
     return "\n".join(["set num_threads=1", *(f"osdi '{path}'" for path in models)]) + "\n"
 
 
-def bench_deck(bench, netlist, corner, params=None):
+def bench_deck(bench, netlist, corner, params=None, seed=None):
     """A whole deck: the bench with its title, the kit's models at the corner, and the cell's netlist."""
     bench, netlist = Path(bench), Path(netlist)
     for path in (bench, netlist):
@@ -55,7 +62,7 @@ def bench_deck(bench, netlist, corner, params=None):
             raise SpiceError(f"{path} is not there")
     lines = bench.read_text().split("\n")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    head = [lines[0], *model_lines(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+    head = [lines[0], *model_lines(corner, seed), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
             f'.include "{netlist.resolve()}"']
     # The last .param wins, as in signoff's runs, so the bench's own defaults give way.
     tail = [f".param {name}={float(value):.12g}" for name, value in (params or {}).items()]
