@@ -8,10 +8,11 @@ XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 KLAYOUT_PATH = $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
 SCHEMATIC := designs/strongarm/strongarm.sch
+SIZES := build/sizing/sizes.toml
 NETLIST := build/netlist/strongarm.spice
 GDS := build/gds/strongarm.gds
 
-.PHONY: all kit deps schematic netlist layout signoff check check-centroid check-guard test views clean time-transient
+.PHONY: all kit deps sizes schematic netlist layout signoff check check-centroid check-guard test views clean time-transient
 
 all: netlist layout
 
@@ -23,6 +24,14 @@ kit:
 # machine that has both needs no registry.
 deps:
 	@$(PYTHON) -c 'import klayout.db, pytest' 2>/dev/null || $(PYTHON) -m pip install -e ".[test]"
+
+# SIZING
+# Device data from the kit's models, then the sizes. The schematic and the layout read
+# the committed copy in designs/, which make views refreshes and signoff holds equal.
+sizes: kit
+	@mkdir -p build/sizing
+	$(PYTHON) -m yamp.sizing.devices --out build/sizing/devices.json --runs build/sizing/runs
+	$(PYTHON) -m yamp.sizing.strongarm --data build/sizing/devices.json --out $(SIZES)
 
 # SCHEMATIC AND NETLIST
 schematic:
@@ -43,7 +52,9 @@ netlist: kit schematic
 	@! grep -n -F "$(CURDIR)/" $(NETLIST) || \
 		{ echo "error: $(NETLIST) names a path of this machine" >&2; rm -f $(NETLIST); exit 1; }
 
-views: netlist
+views: sizes
+	cp $(SIZES) designs/strongarm/sizes.toml
+	$(MAKE) --no-print-directory netlist
 	cp $(NETLIST) designs/strongarm/strongarm.spice
 
 # LAYOUT
@@ -52,7 +63,7 @@ layout: kit
 	KLAYOUT_PATH="$(KLAYOUT_PATH)" $(KLAYOUT) -zz -r designs/strongarm/layout.py
 
 # SIGN-OFF
-signoff: deps netlist layout
+signoff: deps sizes netlist layout
 	$(SIGNOFF) run signoff/strongarm.toml
 
 # OWN CHECKS
@@ -71,7 +82,7 @@ $(GDS):
 
 # TESTS
 # Signoff runs even when pytest fails, so that one CI run shows both.
-test: deps netlist layout
+test: deps sizes netlist layout
 	@$(PYTHON) -m pytest -q tests; tests=$$?; \
 	$(MAKE) --no-print-directory check; checks=$$?; \
 	$(SIGNOFF) run signoff/strongarm.toml; status=$$?; \

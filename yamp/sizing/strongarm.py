@@ -1,0 +1,278 @@
+"""StrongARM comparator sizing from the noise and offset relations and the kit's device data."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from yamp.sizing import devices
+
+GENERATOR = "yamp.sizing.strongarm"
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+GAMMA = 1.0  # channel noise factor; 2/3 is the long-channel value, and short channels run higher
+FINGERS = 2  # every unit is S D S
+LENGTH = 0.13  # um, every device at the kit's shortest gate for speed
+
+# TARGETS
+# Forty samples estimate a sigma to about 11% (one over the square root of 80), so the
+# prediction is held under 3.5 mV to leave the 4 mV limit that margin.
+OFFSET_TARGET_MV = 3.5
+TAIL_CORNER = "tt"
+RESET_WINDOW_NS = 0.97  # clock low, between the edges
+RESET_CONSTANTS = 5  # time constants of a reset within the low phase
+RESET_VDS = 0.1  # V, the drain-source voltage of the tail and reset operating points
+OUTPUT_LOAD_F = 5e-15  # bench load on each output
+
+# FLOORPLAN
+# Unit counts are fixed by the layout's patterns; the sizing chooses the finger widths.
+UNITS = {"M0": 2, "M1": 4, "M2": 4, "M3": 2, "M4": 2, "M5": 2, "M6": 2, "M7": 1, "M8": 1, "M9": 1, "M10": 1}
+ROLES = {
+    "M0": ("tail", "lv_nmos"),
+    "M1": ("input pair, inp side", "lv_nmos"),
+    "M2": ("input pair, inn side", "lv_nmos"),
+    "M3": ("latch NMOS, outn side", "lv_nmos"),
+    "M4": ("latch NMOS, outp side", "lv_nmos"),
+    "M5": ("latch PMOS, outn side", "lv_pmos"),
+    "M6": ("latch PMOS, outp side", "lv_pmos"),
+    "M7": ("reset of P", "lv_pmos"),
+    "M8": ("reset of Q", "lv_pmos"),
+    "M9": ("reset of outn", "lv_pmos"),
+    "M10": ("reset of outp", "lv_pmos"),
+}
+
+# GRIDS (um)
+# Input fingers are multiples of 50 nm, so that 80% of one is still on the kit's 10 nm grid.
+INPUT_FINGERS = [round(0.05 * step, 2) for step in range(20, 81)]
+LATCH_FINGERS = [round(0.1 * step, 1) for step in range(4, 31)]
+SWITCH_FINGERS = [round(0.1 * step, 1) for step in range(4, 41)]
+
+
+class SizingError(RuntimeError):
+    """The relations can't be met on the grids, or the device data can't be used."""
+
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    offset_mv: float
+    preamp_mv: float
+    latch_mv: float  # at the latch's own input, before division by the gain
+    gain: float
+    noise_uv: float
+    integration_ps: float
+
+
+def width(finger, units):
+    return finger * FINGERS * units
+
+
+def instances(units):
+    return FINGERS * units
+
+
+def pair_variance(avt, terms, op, finger, units):
+    """Variance (V^2) of the input-referred difference of two devices, each of units two-finger units."""
+    total = width(finger, units)
+    area = avt ** 2 / (total * LENGTH)
+    length = (op["s_l"] * terms["dl"] / LENGTH) ** 2
+    breadth = (op["s_w"] * terms["dw"] / finger) ** 2
+    # Every finger is an instance with its own L and W draw, so these terms fall with the instance count.
+    per_instance = (length + breadth) / (instances(units) * op["gm_id"] ** 2)
+    return 2 * (area + per_instance)
+
+
+def gain(data):
+    """Gain from the input to the outputs when the PMOS latch takes over.
+
+    The input pair's difference current first integrates on P and Q while they fall by a
+    latch NMOS threshold, and then, passed by the latch NMOS as cascodes, on the outputs
+    while they fall by a PMOS threshold. The latch pairs' own mismatch counts from there.
+    """
+    ops = data["ops"]
+    return ops["input"]["gm_id"] * (ops["latch_n"]["vth"] + ops["latch_p"]["vth"])
+
+
+def node_capacitance(data, input_finger, latch_n_finger, reset_finger):
+    ops = data["ops"]
+    return (ops["input"]["cdd_per_um"] * width(input_finger, UNITS["M1"])
+            + ops["latch_n"]["cdd_per_um"] * width(latch_n_finger, UNITS["M3"])
+            + ops["reset_p"]["cdd_per_um"] * width(reset_finger, UNITS["M7"]))
+
+
+def integration_time(data, input_finger, latch_n_finger, reset_finger):
+    """Seconds for P to fall by a latch NMOS threshold at the input device's current."""
+    current = data["ops"]["input"]["id_per_um"] * width(input_finger, UNITS["M1"])
+    return node_capacitance(data, input_finger, latch_n_finger, reset_finger) * data["ops"]["latch_n"]["vth"] / current
+
+
+def noise_density(temp_c, gm_input, gm_load):
+    """Input-referred thermal noise density (V^2/Hz) of one side, the reference thesis's relation (4.6)."""
+    return 4 * BOLTZMANN * (temp_c + KELVIN) * GAMMA * (1 / gm_input + gm_load / gm_input ** 2)
+
+
+def noise_rms(temp_c, gm_input, gm_load, integration_s):
+    """rms input noise (V) of the pair after integrating for integration_s, whose noise bandwidth is 1/(2T)."""
+    return math.sqrt(2 * noise_density(temp_c, gm_input, gm_load) / (2 * integration_s))
+
+
+def predict(name, data, mismatch, fingers):
+    ops, avt = data["ops"], data["avt"]
+    preamp = pair_variance(avt["lv_nmos"], mismatch["lv_nmos"], ops["input"], fingers["M1"], UNITS["M1"])
+    latch = (pair_variance(avt["lv_nmos"], mismatch["lv_nmos"], ops["latch_n"], fingers["M3"], UNITS["M3"])
+             + pair_variance(avt["lv_pmos"], mismatch["lv_pmos"], ops["latch_p"], fingers["M5"], UNITS["M5"]))
+    amplification = gain(data)
+    offset = math.sqrt(preamp + latch / amplification ** 2)
+
+    gm_input = ops["input"]["gm_id"] * ops["input"]["id_per_um"] * width(fingers["M1"], UNITS["M1"])
+    gm_load = ops["latch_p"]["gm_id"] * ops["latch_p"]["id_per_um"] * width(fingers["M5"], UNITS["M5"])
+    integration = integration_time(data, fingers["M1"], fingers["M3"], fingers["M7"])
+    noise = noise_rms(data["temp"], gm_input, gm_load, integration)
+    return Prediction(name, offset * 1e3, math.sqrt(preamp) * 1e3, math.sqrt(latch) * 1e3, amplification,
+                      noise * 1e6, integration * 1e12)
+
+
+def smallest(grid, accept, what):
+    for finger in grid:
+        if accept(finger):
+            return finger
+    raise SizingError(f"no {what} finger up to {grid[-1]} um meets its relation")
+
+
+def tail_finger(corners, input_finger):
+    """The least tail finger that sinks both input devices' current with at most RESET_VDS across it.
+
+    This holds at the typical corner only. At ff_1v32_125 the pair draws about 2.4 times as
+    much at 0.6 V, and there the tail is left to limit the current, which also limits the energy.
+    """
+    if TAIL_CORNER not in corners:
+        raise SizingError(f"the device data has no {TAIL_CORNER} corner to size the tail at")
+    data = corners[TAIL_CORNER]
+
+    def sinks(finger):
+        return (data["ops"]["tail"]["id_per_um"] * width(finger, UNITS["M0"])
+                >= 2 * data["ops"]["input"]["id_per_um"] * width(input_finger, UNITS["M1"]))
+
+    return smallest(SWITCH_FINGERS, sinks, "tail")
+
+
+def reset_finger(corners, node, what):
+    """The least reset finger that settles its node within the low phase at every corner."""
+
+    def settles(finger):
+        for data in corners.values():
+            resistance = RESET_VDS / (data["ops"]["reset_p"]["id_per_um"] * width(finger, UNITS["M7"]))
+            if RESET_CONSTANTS * resistance * node(data, finger) > RESET_WINDOW_NS * 1e-9:
+                return False
+        return True
+
+    return smallest(SWITCH_FINGERS, settles, what)
+
+
+def output_capacitance(data, latch_n_finger, latch_p_finger, reset_finger_w):
+    ops = data["ops"]
+    return (OUTPUT_LOAD_F + ops["reset_p"]["cdd_per_um"] * width(reset_finger_w, UNITS["M9"])
+            + (ops["latch_n"]["cdd_per_um"] + ops["latch_n"]["cgg_per_um"]) * width(latch_n_finger, UNITS["M3"])
+            + (ops["latch_p"]["cdd_per_um"] + ops["latch_p"]["cgg_per_um"]) * width(latch_p_finger, UNITS["M5"]))
+
+
+def switch_fingers(corners, input_finger, latch_n_finger, latch_p_finger):
+    """Tail and reset fingers, the least that meet their drop and settling relations at every corner."""
+    tail = tail_finger(corners, input_finger)
+    internal = reset_finger(
+        corners, lambda data, finger: node_capacitance(data, input_finger, latch_n_finger, finger), "reset of P and Q")
+    outputs = reset_finger(
+        corners, lambda data, finger: output_capacitance(data, latch_n_finger, latch_p_finger, finger),
+        "reset of the outputs")
+    return tail, internal, outputs
+
+
+def size(data):
+    """Finger widths and predictions. The least width of the pairs that meets the offset target wins.
+
+    Noise is predicted and not held, since its row is a stretch one. Its relation still
+    favours this choice, because the least PMOS latch has the least load gm.
+    """
+    corners, mismatch = data["corners"], data["mismatch"]
+    if TAIL_CORNER not in corners:
+        raise SizingError(f"the device data has no {TAIL_CORNER} corner to size the tail at")
+    candidates = sorted(
+        (width(input_finger, UNITS["M1"]) + width(latch_n_finger, UNITS["M3"]) + width(latch_p_finger, UNITS["M5"]),
+         input_finger, latch_n_finger, latch_p_finger)
+        for input_finger in INPUT_FINGERS for latch_n_finger in LATCH_FINGERS for latch_p_finger in LATCH_FINGERS)
+    tails, internals, outputs = {}, {}, {}
+
+    def remember(table, key, make):
+        if key not in table:
+            try:
+                table[key] = make()
+            except SizingError:
+                table[key] = None
+        return table[key]
+
+    for _, input_finger, latch_n_finger, latch_p_finger in candidates:
+        fingers = {
+            "M0": remember(tails, input_finger, lambda: tail_finger(corners, input_finger)),
+            "M1": input_finger, "M3": latch_n_finger, "M5": latch_p_finger,
+            "M7": remember(internals, (input_finger, latch_n_finger), lambda: reset_finger(
+                corners, lambda data, finger: node_capacitance(data, input_finger, latch_n_finger, finger),
+                "reset of P and Q")),
+            "M9": remember(outputs, (latch_n_finger, latch_p_finger), lambda: reset_finger(
+                corners, lambda data, finger: output_capacitance(data, latch_n_finger, latch_p_finger, finger),
+                "reset of the outputs")),
+        }
+        if None in fingers.values():
+            continue
+        predictions = [predict(name, corner, mismatch, fingers) for name, corner in corners.items()]
+        if all(prediction.offset_mv <= OFFSET_TARGET_MV for prediction in predictions):
+            pairs = {"M2": "M1", "M4": "M3", "M6": "M5", "M8": "M7", "M10": "M9"}
+            return fingers | {name: fingers[partner] for name, partner in pairs.items()}, predictions
+    raise SizingError(f"no sizes on the grids meet {OFFSET_TARGET_MV} mV offset at every sizing corner")
+
+
+def render(finger_w, predictions, source):
+    lines = [
+        f"# Generated by {GENERATOR} from {source} (make sizes). Edit the sizing code, not this file.",
+        "# Every device is built from identical two-finger units (S D S); w = 2 * finger_w * units.",
+        "",
+        "[block]",
+        'name = "strongarm"',
+        "vdd = 1.2",
+    ]
+    for name, (role, flavour) in ROLES.items():
+        lines += ["", f"[device.{name}]", f'role = "{role}"', f'flavour = "{flavour}"', f"l = {LENGTH}",
+                  f"finger_w = {finger_w[name]}", f"units = {UNITS[name]}"]
+    lines += ["", "# PREDICTIONS", "# Offset and noise from the sizing relations at each sizing corner, input-referred."]
+    for prediction in predictions:
+        lines += ["", f"[prediction.{prediction.corner}]",
+                  f"offset_sigma_mv = {prediction.offset_mv:.2f}",
+                  f"preamp_sigma_mv = {prediction.preamp_mv:.2f}",
+                  f"latch_sigma_mv = {prediction.latch_mv:.2f}",
+                  f"gain = {prediction.gain:.2f}",
+                  f"noise_uv = {prediction.noise_uv:.0f}",
+                  f"integration_ps = {prediction.integration_ps:.1f}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the StrongARM comparator from the kit's device data.")
+    parser.add_argument("--data", default="build/sizing/devices.json")
+    parser.add_argument("--out", default="build/sizing/sizes.toml")
+    args = parser.parse_args(argv)
+    try:
+        data = devices.load(args.data)
+        finger_w, predictions = size(data)
+    except (devices.DeviceDataError, SizingError) as error:
+        print(f"sizing: error: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(finger_w, predictions, Path(args.data).as_posix()))
+    for prediction in predictions:
+        print(f"{prediction.corner}: offset sigma {prediction.offset_mv:.2f} mV, noise {prediction.noise_uv:.0f} uV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
