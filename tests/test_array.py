@@ -106,6 +106,66 @@ def test_bad_placement_request_is_refused(layout, rows, devices, message):
     assert not list(layout.each_cell())
 
 
+# FRAMED UNITS
+NARROW = ("lv_nmos", 2.0, 0.13)
+
+
+def test_unequal_pair_in_one_frame_mirrors_its_terminals(layout):
+    frame = INPUT[1]
+    block = common_centroid_pair(layout, "pair", ["DAABBD", "DBBAAD"], INPUT + (frame,), NARROW + (frame,),
+                                 NETS_A, NETS_B, "vss")
+    placement = block.placement
+
+    by_place = {(record.row, record.column): record for record in placement.units}
+    mirror = db.Trans(db.Trans.M90, 2 * placement.axis_x, 0)
+    for record in placement.units:
+        partner = by_place[(record.row, 5 - record.column)]
+        for pin in ("G", "D", "S"):
+            assert sorted(box.transformed(mirror) for box in record.terminals[pin]) == sorted(partner.terminals[pin])
+    heights = {"A": set(), "B": set()}
+    for record in placement.units:
+        if not record.dummy:
+            heights[record.letter] |= {gate.height() for gate in record.gate_boxes}
+    assert heights == {"A": {2500}, "B": {2000}}
+    # Units stand on the row's bottom, so B's gates centre 0.25 um below A's.
+    (ax, ay), (bx, by) = placement.centroids["A"], placement.centroids["B"]
+    assert ax == pytest.approx(bx) and ay - by == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("order", ["framed first", "plain first"])
+def test_unit_cache_keys_on_the_frame(layout, order):
+    devices = {"A": NARROW, "B": NARROW + (2.5,)}
+    if order == "plain first":
+        devices = {"A": NARROW + (2.5,), "B": NARROW}
+    placement = place(layout, "row", ["DABD"], devices)
+
+    units = {record.letter: record.unit for record in placement.units}
+    assert units["A"] is not units["B"]
+    assert {units["A"].frame, units["B"].frame} == {2.0, 2.5}
+    assert {units["A"].cell.name, units["B"].cell.name} == {"row_w2_l0p13", "row_w2_l0p13_f2p5"}
+
+
+def test_frame_of_the_finger_width_shares_the_plain_unit(layout):
+    placement = place(layout, "row", ["DABD"], {"A": NARROW, "B": {"flavour": "lv_nmos", "finger_w": 2.0,
+                                                                    "l": 0.13, "frame": 2.0}})
+
+    units = {record.letter: record.unit for record in placement.units}
+    assert units["A"] is units["B"]
+    assert units["A"].cell.name == "row_w2_l0p13"
+
+
+@pytest.mark.parametrize("spec, message", [
+    (NARROW + (1.99,), r"devices\['A'\]: frame 1.99 um is narrower"),
+    (NARROW + (2.005,), r"devices\['A'\]: frame 2.005 um is not a multiple"),
+    ({"flavour": "lv_nmos", "finger_w": 2.0, "l": 0.13, "frame": "wide"}, r"devices\['A'\]: frame must be a number"),
+    (NARROW + (2.5, 3.0), r"devices\['A'\] must be"),
+])
+def test_bad_frame_is_refused_before_placing(layout, spec, message):
+    with pytest.raises(ValueError, match=message):
+        place(layout, "bad", ["DAAD"], {"A": spec})
+    assert not list(layout.each_cell())
+
+
 # PRIMITIVES
 def test_pair_terminals_carry_their_nets(layout):
     block = common_centroid_pair(layout, "pair", ["DAABBD", "DBBAAD"], INPUT, INPUT, NETS_A, NETS_B, "vss")

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import require_tool
 from yamp import guard, kit
-from yamp.device import make_unit
+from yamp.device import DeviceError, make_unit
 
 PITCH = kit.PITCH_DBU
 LANDINGS = ((105, 145), (145, 105))  # half sizes of a Via1 landing on Metal1, both orientations
@@ -109,6 +109,76 @@ def test_gate_boxes_hold_the_finger_width(layout):
     assert centre == 0
 
 
+# FRAMED UNITS
+# (flavour, finger_w, l, frame), the last one frame just past finger_w
+FRAMED = [
+    ("lv_nmos", 2.0, 0.13, 2.5), ("lv_pmos", 0.3, 0.13, 1.0), ("hv_nmos", 0.5, 0.45, 1.0),
+    ("lv_nmos", 2.5, 0.13, 2.51),
+]
+
+
+def flat(unit, name):
+    return db.Region(unit.cell.begin_shapes_rec(kit.layer(unit.cell.layout(), name))).merged()
+
+
+@pytest.mark.parametrize("flavour, finger_w, l, frame", FRAMED)
+def test_framed_unit_has_the_terminals_and_tile_of_the_frame_width(flavour, finger_w, l, frame, layout):
+    framed = make_unit(layout, flavour, finger_w, l, frame=frame)
+    wide = make_unit(layout, flavour, frame, l)
+    narrow = make_unit(layout, flavour, finger_w, l)
+
+    assert framed.terminals == wide.terminals
+    assert framed.access == wide.access
+    assert (framed.tile, framed.pitch_x, framed.pitch_y) == (wide.tile, wide.pitch_x, wide.pitch_y)
+    for name in ("Metal1", "GatPoly"):
+        assert (flat(framed, name) ^ flat(wide, name)).is_empty(), name
+    assert (flat(framed, "Activ") ^ flat(narrow, "Activ")).is_empty()
+    assert framed.gate_boxes == narrow.gate_boxes
+    assert framed.frame == frame and narrow.frame == finger_w
+
+
+@pytest.mark.parametrize("flavour, finger_w, l, frame", FRAMED)
+def test_framed_unit_keeps_the_unit_rules(flavour, finger_w, l, frame, layout):
+    unit = make_unit(layout, flavour, finger_w, l, frame=frame)
+    metal = metal1(unit)
+    space = kit.to_dbu(kit.rule("M1_b"))
+
+    regions = {pin: region_of(boxes) for pin, boxes in unit.terminals.items()}
+    assert (metal - regions["G"] - regions["D"] - regions["S"]).is_empty()
+    for pin in ("G", "D", "S"):
+        assert (unit.access[pin].x, unit.access[pin].y) in access_nodes(regions[pin])
+    for dx, dy in ((unit.pitch_x, 0), (0, unit.pitch_y), (unit.pitch_x, unit.pitch_y)):
+        assert metal.separation_check(metal.moved(dx, dy), space).is_empty(), (dx, dy)
+    # Every gate finger still runs in one piece from the active into the bar.
+    assert flat(unit, "GatPoly").count() == 1
+
+
+def test_frame_of_the_finger_width_draws_the_plain_unit(layout):
+    plain = make_unit(layout, "lv_nmos", 2.5, 0.13)
+    other = db.Layout()
+    other.dbu = kit.DBU
+    same = make_unit(other, "lv_nmos", 2.5, 0.13, frame=2.5)
+
+    assert same.cell.name == plain.cell.name
+    assert same.terminals == plain.terminals and same.tile == plain.tile
+    for name in kit.LAYERS:
+        assert (flat(same, name) ^ flat(plain, name)).is_empty(), name
+
+
+def test_framed_cell_names_carry_the_frame(layout):
+    assert make_unit(layout, "lv_nmos", 2.0, 0.13, frame=2.5).cell.name == "lv_nmos_w2_l0p13_f2p5"
+    assert make_unit(layout, "lv_nmos", 2.0, 0.13, frame=2.5, dummy=True).cell.name == "lv_nmos_w2_l0p13_f2p5_dummy"
+
+
+def test_frame_variant_already_in_use_is_kept(layout):
+    wide = make_unit(layout, "lv_nmos", 2.5, 0.13)
+    make_unit(layout, "lv_nmos", 2.0, 0.13, frame=2.5)
+
+    names = sorted(cell.name for cell in layout.each_cell())
+    assert names == sorted(["nmos", "nmos$1", "lv_nmos_w2p5_l0p13", "lv_nmos_w2_l0p13_f2p5"])
+    assert flat(wide, "Activ").bbox().height() == 2500
+
+
 def test_dummy_joins_gate_drain_and_source(layout):
     unit = make_unit(layout, "lv_nmos", 1.0, 0.13, dummy=True)
 
@@ -130,6 +200,18 @@ def test_dummy_joins_gate_drain_and_source(layout):
 def test_bad_request_names_the_parameter_and_writes_nothing(arguments, parameter, layout):
     with pytest.raises(ValueError, match=rf"\b{parameter}\b"):
         make_unit(layout, *arguments)
+    assert not list(layout.each_cell())
+
+
+@pytest.mark.parametrize("finger_w, frame, message", [
+    (2.5, 2.49, "narrower than finger_w"),
+    (2.0, 2.505, "not a multiple of 10 nm"),
+    (2.0, "2.5u", "must be a number"),
+    (0.15, 0.5, "places its fingers and columns differently"),
+])
+def test_bad_frame_is_refused_and_writes_nothing(finger_w, frame, message, layout):
+    with pytest.raises(DeviceError, match=rf"frame .*{message}"):
+        make_unit(layout, "lv_nmos", finger_w, 0.13, frame=frame)
     assert not list(layout.each_cell())
 
 

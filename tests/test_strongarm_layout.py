@@ -151,3 +151,14 @@ def test_unreadable_sizes_are_refused(block, tmp_path, garbled):
     with pytest.raises(module.LayoutError, match="can't read the sizes"):
         module.build(sizes=str(sizes), output=str(output))
     assert not output.exists()
+
+
+# FRAMES
+def test_equal_input_pair_draws_no_framed_unit(block, root):
+    _, layout, _, _, _ = block
+    with open(root / "designs" / "strongarm" / "sizes.toml", "rb") as handle:
+        devices = tomllib.load(handle)["device"]
+    assert devices["M1"]["finger_w"] == devices["M2"]["finger_w"]
+
+    framed = [cell.name for cell in layout.each_cell() if "_f" in cell.name]
+    assert framed == []

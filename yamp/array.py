@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from yamp import kit
-from yamp.device import TILE_FILL, check_request, make_unit
+from yamp.device import TILE_FILL, check_request, is_framed, make_unit
 
 PITCH = kit.PITCH_DBU
 DUMMY = "D"
@@ -44,20 +44,22 @@ class Placement:
 
 
 def unit_spec(value, what):
-    """(flavour, finger_w, l) from a tuple or a mapping."""
+    """(flavour, finger_w, l, frame) from a tuple or a mapping, with frame None unless wider than finger_w."""
     if isinstance(value, dict):
         try:
-            value = (value["flavour"], value["finger_w"], value["l"])
+            value = (value["flavour"], value["finger_w"], value["l"], value.get("frame"))
         except KeyError as error:
             raise PatternError(f"{what} lacks {error.args[0]!r}") from None
-    if not isinstance(value, (tuple, list)) or len(value) != 3:
-        raise PatternError(f"{what} must be (flavour, finger_w, l), not {value!r}")
-    flavour, finger_w, l = value
+    if not isinstance(value, (tuple, list)) or len(value) not in (3, 4):
+        raise PatternError(f"{what} must be (flavour, finger_w, l) or (flavour, finger_w, l, frame), not {value!r}")
+    flavour, finger_w, l = value[:3]
+    frame = value[3] if len(value) == 4 else None
     try:
-        check_request(flavour, finger_w, l)
+        check_request(flavour, finger_w, l, frame=frame)
     except ValueError as error:
         raise PatternError(f"{what}: {error}") from None
-    return (flavour, float(finger_w), float(l))
+    frame = float(frame) if is_framed(finger_w, frame) else None
+    return (flavour, float(finger_w), float(l), frame)
 
 
 def check_rows(rows):
@@ -153,9 +155,10 @@ def place(layout, name, rows, devices, mirror_pairs=(), dummy=None, kit_name=kit
     def unit_for(spec, is_dummy):
         key = spec + (is_dummy,)
         if key not in built:
-            flavour, finger_w, l = spec
-            label = f"{name}_w{finger_w:g}_l{l:g}".replace(".", "p") + ("_dummy" if is_dummy else "")
-            built[key] = make_unit(layout, flavour, finger_w, l, dummy=is_dummy, name=label)
+            flavour, finger_w, l, frame = spec
+            label = f"{name}_w{finger_w:g}_l{l:g}" + (f"_f{frame:g}" if frame is not None else "")
+            label = label.replace(".", "p") + ("_dummy" if is_dummy else "")
+            built[key] = make_unit(layout, flavour, finger_w, l, dummy=is_dummy, name=label, frame=frame)
         return built[key]
 
     # A refused pattern leaves no unit cells behind, so the caller's layout is

@@ -29,6 +29,7 @@ class Unit:
     flavour: str
     finger_w: float  # um
     l: float  # um
+    frame: float  # um, the finger width that terminals and tile are laid out for
     dummy: bool
     terminals: dict  # "G", "D", "S" -> list of Metal1 boxes, access boxes first
     access: dict  # "G", "D", "S" -> a routing node inside the terminal
@@ -55,7 +56,7 @@ def on_grid(value_um, step_um=0.01):
     return abs(steps - round(steps)) < 1e-6
 
 
-def check_request(flavour, finger_w, l, kit_name=kit.KIT):
+def check_request(flavour, finger_w, l, kit_name=kit.KIT, frame=None):
     kit.check_kit(kit_name)
     if flavour not in kit.DEVICES:
         raise DeviceError(f"flavour {flavour!r} is unknown; choose one of {', '.join(kit.DEVICES)}")
@@ -72,6 +73,17 @@ def check_request(flavour, finger_w, l, kit_name=kit.KIT):
         raise DeviceError(f"l {l} um is below the {flavour} minimum of {l_min} um")
     if not on_grid(l):
         raise DeviceError(f"l {l} um is not a multiple of 10 nm")
+    if frame is not None:
+        if not isinstance(frame, (int, float)) or isinstance(frame, bool):
+            raise DeviceError(f"frame must be a number in um, not {frame!r}")
+        if frame < finger_w - 1e-9:
+            raise DeviceError(f"frame {frame} um is narrower than finger_w {finger_w} um")
+        if not on_grid(frame):
+            raise DeviceError(f"frame {frame} um is not a multiple of 10 nm")
+
+
+def is_framed(finger_w, frame):
+    return frame is not None and kit.to_dbu(frame) > kit.to_dbu(finger_w)
 
 
 def micron_string(value):
@@ -94,12 +106,19 @@ def pcell_region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(kit.layer(layout, name)))
 
 
-def make_unit(layout, flavour, finger_w, l, dummy=False, kit_name=kit.KIT, name=None):
-    check_request(flavour, finger_w, l, kit_name)
-    kit.load_library()
-    pcell_name, model, _, _, _ = kit.DEVICES[flavour]
+def cell_indices(layout):
+    return {cell.cell_index() for cell in layout.each_cell()}
 
-    # PCELL VARIANT
+
+def delete_new_cells(layout, existing):
+    new = [index for index in cell_indices(layout) if index not in existing]
+    if new:
+        layout.delete_cells(new)
+
+
+def pcell_variant(layout, flavour, finger_w, l):
+    """A two-finger PCell variant with its active box, gate fingers and Metal1 columns."""
+    pcell_name, model, _, _, _ = kit.DEVICES[flavour]
     params = {"model": model, "w": micron_string(2 * finger_w), "l": micron_string(l), "ng": "2"}
     device = layout.create_cell(pcell_name, kit.LIBRARY, params)
     if device is None:
@@ -114,6 +133,46 @@ def make_unit(layout, flavour, finger_w, l, dummy=False, kit_name=kit.KIT, name=
         raise kit.KitError(
             f"{pcell_name} with w={params['w']} l={params['l']} ng=2 drew {len(fingers)} gate fingers, "
             f"{len(columns)} Metal1 columns and {len(contacts)} contacts; expected 2, 3 and some")
+    return device, activ, fingers, columns
+
+
+def frame_variant(layout, flavour, finger_w, frame, l, activ, fingers, columns):
+    """The active, fingers and columns of the frame-width PCell, moved onto the unit's own PCell."""
+    # The variant is only read, so it is deleted again unless another unit uses it.
+    existing = cell_indices(layout)
+    try:
+        _, frame_activ, frame_fingers, frame_columns = pcell_variant(layout, flavour, frame, l)
+    finally:
+        delete_new_cells(layout, existing)
+
+    shift = db.Vector(activ.left - frame_activ.left, activ.bottom - frame_activ.bottom)
+    frame_activ = frame_activ.moved(shift)
+    frame_fingers = [box.moved(shift) for box in frame_fingers]
+    frame_columns = [box.moved(shift) for box in frame_columns]
+    for own, wide in zip([activ] + fingers + columns, [frame_activ] + frame_fingers + frame_columns):
+        if (own.left, own.right, own.bottom) != (wide.left, wide.right, wide.bottom):
+            raise DeviceError(
+                f"frame {frame} um can't hold finger_w {finger_w} um: the {flavour} PCell places its "
+                f"fingers and columns differently at the two widths")
+    return frame_activ, frame_fingers, frame_columns
+
+
+def make_unit(layout, flavour, finger_w, l, dummy=False, kit_name=kit.KIT, name=None, frame=None):
+    check_request(flavour, finger_w, l, kit_name, frame)
+    kit.load_library()
+    framed = is_framed(finger_w, frame)
+
+    # PCELL VARIANT
+    existing = cell_indices(layout)
+    device, activ, fingers, columns = pcell_variant(layout, flavour, finger_w, l)
+    frame_activ, frame_fingers, frame_columns = activ, fingers, columns
+    if framed:
+        try:
+            frame_activ, frame_fingers, frame_columns = frame_variant(
+                layout, flavour, finger_w, frame, l, activ, fingers, columns)
+        except ValueError:
+            delete_new_cells(layout, existing)
+            raise
 
     # PLACEMENT OF THE PCELL
     # The drain column sits on the unit's central track (x = 0) and the source
@@ -130,11 +189,13 @@ def make_unit(layout, flavour, finger_w, l, dummy=False, kit_name=kit.KIT, name=
     shift = db.Trans(-activ.center().x, bottom - activ.bottom)
     activ = activ.transformed(shift)
     fingers = [box.transformed(shift) for box in fingers]
-    columns = [box.transformed(shift) for box in columns]
+    frame_activ = frame_activ.transformed(shift)
+    frame_fingers = [box.transformed(shift) for box in frame_fingers]
+    frame_columns = [box.transformed(shift) for box in frame_columns]
 
     # DERIVED HEIGHTS
     drain_length = up_to_grid(round(kit.rule("M1_d") / (land_long * kit.DBU) / kit.DBU), 10) + 10
-    drain_top = max(activ.top, PITCH + land_long // 2, activ.bottom + drain_length)
+    drain_top = max(frame_activ.top, PITCH + land_long // 2, activ.bottom + drain_length)
     cont = rule_dbu("Cnt_a")
     poly_pad = cont + 2 * rule_dbu("Cnt_d")
     gate_pad_h = poly_pad
@@ -147,7 +208,8 @@ def make_unit(layout, flavour, finger_w, l, dummy=False, kit_name=kit.KIT, name=
 
     # CELL
     if name is None:
-        name = f"{flavour}_w{finger_w:g}_l{l:g}".replace(".", "p") + ("_dummy" if dummy else "")
+        name = (f"{flavour}_w{finger_w:g}_l{l:g}" + (f"_f{frame:g}" if framed else "")).replace(".", "p")
+        name += "_dummy" if dummy else ""
     cell = layout.create_cell(name)
     cell.insert(db.CellInstArray(device.cell_index(), shift))
 
@@ -156,13 +218,23 @@ def make_unit(layout, flavour, finger_w, l, dummy=False, kit_name=kit.KIT, name=
         return box
 
     # GATE BAR AND POLY CONTACT
-    bar_bottom = activ.top + rule_dbu("Gat_d")
-    bar_top = max(fingers[0].top + rule_dbu("Gat_d"), bar_bottom + rule_dbu("Gat_b"))
+    bar_bottom = frame_activ.top + rule_dbu("Gat_d")
+    bar_top = max(frame_fingers[0].top + rule_dbu("Gat_d"), bar_bottom + rule_dbu("Gat_b"))
     draw("GatPoly", db.Box(fingers[0].left, bar_bottom, fingers[1].right, bar_top))
     draw("GatPoly", db.Box(-poly_pad // 2, bar_bottom, poly_pad // 2, gate_y + poly_pad // 2))
     draw("Cont", db.Box(-cont // 2, gate_y - cont // 2, cont // 2, gate_y + cont // 2))
     gate_pad = draw("Metal1", db.Box(-gate_pad_w // 2, gate_y - gate_pad_h // 2,
                                      gate_pad_w // 2, gate_y + gate_pad_h // 2))
+
+    # FRAME
+    # In a framed unit the fingers and source columns run on over the field up to
+    # where the frame-width PCell ends them, so its bar and terminals are that unit's.
+    left_source, right_source = frame_columns[0], frame_columns[2]
+    if framed:
+        for finger, wide in zip(fingers, frame_fingers):
+            draw("GatPoly", db.Box(finger.left, finger.top, finger.right, wide.top))
+        draw("Metal1", left_source)
+        draw("Metal1", right_source)
 
     # DRAIN COLUMN
     drain = draw("Metal1", db.Box(-land_long // 2, activ.bottom, land_long // 2, drain_top))
@@ -170,7 +242,6 @@ def make_unit(layout, flavour, finger_w, l, dummy=False, kit_name=kit.KIT, name=
     # SOURCE STRAP
     # The strap stays at minimum width between its landing pads, so the gate pad
     # of the row below can sit one track under it.
-    left_source, right_source = columns[0], columns[2]
     strap = draw("Metal1", db.Box(left_source.left, -strap_half, right_source.right, strap_half))
     # A landing pad closer than M1_b to its source riser is widened to meet it,
     # to avoid a notch between the two.
@@ -203,6 +274,6 @@ def make_unit(layout, flavour, finger_w, l, dummy=False, kit_name=kit.KIT, name=
     gate_region = (pcell_region(layout, device, "Activ") & pcell_region(layout, device, "GatPoly")).merged()
     gates = sorted((polygon.bbox().transformed(shift) for polygon in gate_region.each()),
                    key=lambda box: box.left)
-    return Unit(cell=cell, flavour=flavour, finger_w=finger_w, l=l, dummy=dummy,
-                terminals=terminals, access=access, pitch_x=pitch_x, pitch_y=pitch_y,
+    return Unit(cell=cell, flavour=flavour, finger_w=finger_w, l=l, frame=frame if framed else finger_w,
+                dummy=dummy, terminals=terminals, access=access, pitch_x=pitch_x, pitch_y=pitch_y,
                 tile=tile, gate_boxes=gates)
