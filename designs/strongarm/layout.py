@@ -66,9 +66,9 @@ def load_sizes(path):
     return devices
 
 
-def spec(devices, name):
+def spec(devices, name, frame=None):
     device = devices[name]
-    return (device["flavour"], float(device["finger_w"]), float(device["l"]))
+    return (device["flavour"], float(device["finger_w"]), float(device["l"]), frame)
 
 
 def check_units(devices, name, rows, letter):
@@ -115,10 +115,13 @@ def build(sizes=SIZES, output=OUTPUT):
     top = layout.create_cell("strongarm")
 
     # DEVICE ROWS
+    # The input pair is routed as a mirror image, so where M1 and M2 differ in finger
+    # width both are drawn in the frame of the wider, which keeps their terminals equal.
     tail = primitives.device_rows(layout, "tail", TAIL_ROWS, {"T": spec(devices, "M0")},
                                   {"T": NETS["M0"]}, dummy_net="vss")
+    input_frame = max(float(devices[name]["finger_w"]) for name in ("M1", "M2"))
     input_pair = primitives.common_centroid_pair(
-        layout, "input_pair", INPUT_ROWS, spec(devices, "M1"), spec(devices, "M2"),
+        layout, "input_pair", INPUT_ROWS, spec(devices, "M1", input_frame), spec(devices, "M2", input_frame),
         NETS["M1"], NETS["M2"], dummy_net="vss")
     latch_n = primitives.cross_coupled_pair(
         layout, "latch_n", LATCH_ROWS, spec(devices, "M3"), spec(devices, "M4"),

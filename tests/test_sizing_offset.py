@@ -1,0 +1,49 @@
+import math
+import os
+import statistics
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from conftest import ROOT, require_tool
+from yamp import spice
+from yamp.benches import offset
+
+BENCH = ROOT / "designs" / "strongarm" / "benches" / "offset.sp"
+SIZES = ROOT / "designs" / "strongarm" / "sizes.toml"
+LAYOUT = ROOT / "build" / "gds" / "strongarm.gds"
+EXTRACTED = ROOT / "build" / "extracted" / "strongarm.spice"
+FAST = spice.Corner("ff", 1.32, 125)
+SAMPLES = 24  # seeds 1 to 24; the sigma of 24 samples is known to about 15%
+RATIO = 1.4  # a factor of 2, or a latch term left undivided by the gain, falls outside
+
+
+@pytest.fixture(scope="module")
+def extracted(pdk_root):
+    signoff = require_tool("signoff")
+    require_tool("ngspice")
+    if not LAYOUT.is_file():
+        pytest.fail(f"{LAYOUT.relative_to(ROOT)} is not built; run make layout first")
+    done = subprocess.run([signoff, "extract", "signoff/strongarm.toml"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not EXTRACTED.is_file():
+        pytest.fail(f"signoff extract failed:\n{done.stdout}\n{done.stderr}")
+    return EXTRACTED
+
+
+def sample(netlist, seed, folder):
+    deck = spice.bench_deck(BENCH, netlist, FAST, {"cm": 0.6}, seed=seed)
+    return offset.search(offset.read_record(spice.run(deck, folder / f"seed{seed}")), FAST.vdd).offset_mv
+
+
+# The sizing's offset relation at the corner where gm/Id is lowest, held against the
+# extracted block's own Monte Carlo (design review R7).
+def test_predicted_offset_sigma_at_ff_1v32_125(extracted, tmp_path):
+    with open(SIZES, "rb") as handle:
+        predicted = tomllib.load(handle)["prediction"]["ff_1v32_125"]["offset_sigma_mv"]
+    with ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as pool:
+        offsets = list(pool.map(lambda seed: sample(extracted, seed, tmp_path), range(1, SAMPLES + 1)))
+    measured = statistics.stdev(offsets)
+    assert abs(math.log(measured / predicted)) <= math.log(RATIO), (
+        f"predicted {predicted:.2f} mV, measured {measured:.2f} mV over {SAMPLES} samples")
