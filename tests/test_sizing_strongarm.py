@@ -115,7 +115,7 @@ def test_data_without_the_typical_corner_fails():
 
 def test_tail_just_meets_twice_the_pair_current():
     corners = {"tt": corner(1.2, 27)}
-    tail, _, _ = strongarm.switch_fingers(corners, 2.5, 1.0, 1.0)
+    tail = strongarm.tail_finger(corners, 2.5)
     pair = 2 * 40e-6 * strongarm.width(2.5, 4)
     assert 250e-6 * strongarm.width(tail, 2) >= pair
     assert 250e-6 * strongarm.width(round(tail - 0.1, 1), 2) < pair

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import tomllib
 
 import klayout.db as db
@@ -130,11 +131,10 @@ def test_units_off_the_pattern_are_refused(block, tmp_path, root):
     module = block[0]
     with open(root / "designs" / "strongarm" / "sizes.toml", "rb") as handle:
         text = handle.read().decode()
+    edited = re.sub(r"(\[device\.M1\][^\[]*?units = )4\b", r"\g<1>3", text, count=1)
+    assert edited != text, "the committed sizes give M1 no 'units = 4' to edit"
     sizes = tmp_path / "sizes.toml"
-    sizes.write_text(text.replace("[device.M1]\nrole = \"input pair, inp side\"\nflavour = \"lv_nmos\"\nl = 0.13\n"
-                                  "finger_w = 2.5\nunits = 4",
-                                  "[device.M1]\nrole = \"input pair, inp side\"\nflavour = \"lv_nmos\"\nl = 0.13\n"
-                                  "finger_w = 2.5\nunits = 3"))
+    sizes.write_text(edited)
     output = tmp_path / "strongarm.gds"
     with pytest.raises(module.LayoutError, match="M1 has 3 units"):
         module.build(sizes=str(sizes), output=str(output))

@@ -19,11 +19,8 @@ LENGTH = 0.13  # um, every device at the kit's shortest gate for speed
 # Forty samples estimate a sigma to about 11% (one over the square root of 80), so the
 # prediction is held under 3.5 mV to leave the 4 mV limit that margin.
 OFFSET_TARGET_MV = 3.5
+TAIL_VDS = 0.1  # V, the drain-source voltage of the tail operating point
 TAIL_CORNER = "tt"
-RESET_WINDOW_NS = 0.97  # clock low, between the edges
-RESET_CONSTANTS = 5  # time constants of a reset within the low phase
-RESET_VDS = 0.1  # V, the drain-source voltage of the tail and reset operating points
-OUTPUT_LOAD_F = 5e-15  # bench load on each output
 
 # FLOORPLAN
 # Unit counts are fixed by the layout's patterns; the sizing chooses the finger widths.
@@ -46,7 +43,14 @@ ROLES = {
 # Input fingers are multiples of 50 nm, so that 80% of one is still on the kit's 10 nm grid.
 INPUT_FINGERS = [round(0.05 * step, 2) for step in range(20, 81)]
 LATCH_FINGERS = [round(0.1 * step, 1) for step in range(4, 31)]
-SWITCH_FINGERS = [round(0.1 * step, 1) for step in range(4, 41)]
+TAIL_FINGERS = [round(0.1 * step, 1) for step in range(4, 41)]
+
+# RESET SWITCHES
+# Neither relation holds the reset devices. An RC estimate from the device data accepted
+# 0.5 um fingers on the output resets, and those left enough of the last decision to turn
+# +1 mV the wrong way at 0.95 and 1.0 V common mode at ss_1v08_m40 in the decide bench,
+# while 1.0 um fingers decided every such cycle right. They stay at 1.0 um.
+RESET_FINGER = 1.0
 
 
 class SizingError(RuntimeError):
@@ -95,9 +99,10 @@ def gain(data):
 
 
 def node_capacitance(data, input_finger, latch_n_finger, reset_finger):
+    """P (or Q): the input device's drain, the latch NMOS source with its gate over the channel, the reset drain."""
     ops = data["ops"]
     return (ops["input"]["cdd_per_um"] * width(input_finger, UNITS["M1"])
-            + ops["latch_n"]["cdd_per_um"] * width(latch_n_finger, UNITS["M3"])
+            + (ops["latch_n"]["cdd_per_um"] + ops["latch_n"]["cgg_per_um"]) * width(latch_n_finger, UNITS["M3"])
             + ops["reset_p"]["cdd_per_um"] * width(reset_finger, UNITS["M7"]))
 
 
@@ -141,7 +146,7 @@ def smallest(grid, accept, what):
 
 
 def tail_finger(corners, input_finger):
-    """The least tail finger that sinks both input devices' current with at most RESET_VDS across it.
+    """The least tail finger that sinks both input devices' current with at most TAIL_VDS across it.
 
     This holds at the typical corner only. At ff_1v32_125 the pair draws about 2.4 times as
     much at 0.6 V, and there the tail is left to limit the current, which also limits the energy.
@@ -154,38 +159,7 @@ def tail_finger(corners, input_finger):
         return (data["ops"]["tail"]["id_per_um"] * width(finger, UNITS["M0"])
                 >= 2 * data["ops"]["input"]["id_per_um"] * width(input_finger, UNITS["M1"]))
 
-    return smallest(SWITCH_FINGERS, sinks, "tail")
-
-
-def reset_finger(corners, node, what):
-    """The least reset finger that settles its node within the low phase at every corner."""
-
-    def settles(finger):
-        for data in corners.values():
-            resistance = RESET_VDS / (data["ops"]["reset_p"]["id_per_um"] * width(finger, UNITS["M7"]))
-            if RESET_CONSTANTS * resistance * node(data, finger) > RESET_WINDOW_NS * 1e-9:
-                return False
-        return True
-
-    return smallest(SWITCH_FINGERS, settles, what)
-
-
-def output_capacitance(data, latch_n_finger, latch_p_finger, reset_finger_w):
-    ops = data["ops"]
-    return (OUTPUT_LOAD_F + ops["reset_p"]["cdd_per_um"] * width(reset_finger_w, UNITS["M9"])
-            + (ops["latch_n"]["cdd_per_um"] + ops["latch_n"]["cgg_per_um"]) * width(latch_n_finger, UNITS["M3"])
-            + (ops["latch_p"]["cdd_per_um"] + ops["latch_p"]["cgg_per_um"]) * width(latch_p_finger, UNITS["M5"]))
-
-
-def switch_fingers(corners, input_finger, latch_n_finger, latch_p_finger):
-    """Tail and reset fingers, the least that meet their drop and settling relations at every corner."""
-    tail = tail_finger(corners, input_finger)
-    internal = reset_finger(
-        corners, lambda data, finger: node_capacitance(data, input_finger, latch_n_finger, finger), "reset of P and Q")
-    outputs = reset_finger(
-        corners, lambda data, finger: output_capacitance(data, latch_n_finger, latch_p_finger, finger),
-        "reset of the outputs")
-    return tail, internal, outputs
+    return smallest(TAIL_FINGERS, sinks, "tail")
 
 
 def size(data):
@@ -201,29 +175,17 @@ def size(data):
         (width(input_finger, UNITS["M1"]) + width(latch_n_finger, UNITS["M3"]) + width(latch_p_finger, UNITS["M5"]),
          input_finger, latch_n_finger, latch_p_finger)
         for input_finger in INPUT_FINGERS for latch_n_finger in LATCH_FINGERS for latch_p_finger in LATCH_FINGERS)
-    tails, internals, outputs = {}, {}, {}
-
-    def remember(table, key, make):
-        if key not in table:
-            try:
-                table[key] = make()
-            except SizingError:
-                table[key] = None
-        return table[key]
-
+    tails = {}
     for _, input_finger, latch_n_finger, latch_p_finger in candidates:
-        fingers = {
-            "M0": remember(tails, input_finger, lambda: tail_finger(corners, input_finger)),
-            "M1": input_finger, "M3": latch_n_finger, "M5": latch_p_finger,
-            "M7": remember(internals, (input_finger, latch_n_finger), lambda: reset_finger(
-                corners, lambda data, finger: node_capacitance(data, input_finger, latch_n_finger, finger),
-                "reset of P and Q")),
-            "M9": remember(outputs, (latch_n_finger, latch_p_finger), lambda: reset_finger(
-                corners, lambda data, finger: output_capacitance(data, latch_n_finger, latch_p_finger, finger),
-                "reset of the outputs")),
-        }
-        if None in fingers.values():
+        if input_finger not in tails:
+            try:
+                tails[input_finger] = tail_finger(corners, input_finger)
+            except SizingError:
+                tails[input_finger] = None
+        if tails[input_finger] is None:
             continue
+        fingers = {"M0": tails[input_finger], "M1": input_finger, "M3": latch_n_finger, "M5": latch_p_finger,
+                   "M7": RESET_FINGER, "M9": RESET_FINGER}
         predictions = [predict(name, corner, mismatch, fingers) for name, corner in corners.items()]
         if all(prediction.offset_mv <= OFFSET_TARGET_MV for prediction in predictions):
             pairs = {"M2": "M1", "M4": "M3", "M6": "M5", "M8": "M7", "M10": "M9"}
