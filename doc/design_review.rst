@@ -35,18 +35,18 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
    * - R5
      - Running every configuration in ``make test``, and ten 4 ns restarts per offset sample, would take CI far past 60 minutes.
      - high
-     - ``make test`` names its one configuration (``signoff/strongarm.toml``); ``make mc500`` is the only way to the 500-sample run. The offset bench searches inside one transient of 26 ns, so a sample costs one transient solve.
-     - The stage times in ``doc/run_times.md``. The offset rows' 120 samples and the trip point's nine runs are measured there. The decide bench is not built yet.
+     - ``make test`` names its one configuration (``signoff/strongarm.toml``); ``make mc500`` is the only way to the 500-sample run. The offset bench searches inside one transient of 26 ns, so a sample costs one transient solve. The decide bench runs all 30 of its cycles in one transient of 61 ns, so a corner costs one solve.
+     - The stage times in ``doc/run_times.md``, measured on the runs of the sizing change: the decide bench at 21 corners, the offset rows' 120 samples, the trip point's nine runs and the faults, shrink_input with its 40 samples among them.
    * - R6
      - The energy row integrated v times i at an ideal clock source, which returns on the falling edge what it gave on the rising one, so about 40 fJ of clock energy read as 3 fJ.
      - medium
-     - Energy will count VDD times the charge delivered into clk while it rises and stays high.
-     - Not built yet (decide bench). ``strongarm:spec:energy`` is pending.
+     - The decide bench's post (``yamp.benches.decide``) adds to the vdd energy of each whole period VDD times the charge that the clock source delivers while clk rises and stays high.
+     - ``tests/test_clock_energy.py``: on the extracted netlist at tt, the clock term of one cycle against VDD times the charge of the clk wiring capacitors, each with the swing of both its ends, plus the gate charge of the clocked devices from a second simulation of those devices alone, within 10%. ``tests/test_decide_bench.py`` holds the largest energy and the clock term against records with unequal values in both orders.
    * - R7
      - The kit draws L and W shifts for every instance without area scaling. A schematic with one instance per device and an extracted netlist with several draw different mismatch.
      - medium
-     - The schematic writes each device as the units the layout draws, one instance per unit, from ``designs/strongarm/sizes.toml``. The offset relation's per-instance term comes with the sizing code.
-     - The netlist test (instance counts equal the layout's units). The sizing test against the extracted offset bench is not built yet (``yamp:sizing``).
+     - The schematic writes each device as the extraction sees it, one instance per finger, from ``designs/strongarm/sizes.toml``. The sizing code (``yamp.sizing.strongarm``) adds to each pair's variance the kit's per-instance L and W draws, divided by the instance count and referred to the input by gm/Id, with the current's sensitivity to L and W taken from ngspice runs of the kit's models (``yamp.sizing.devices``).
+     - The netlist test (instance counts equal the layout's units), ``tests/test_sizing_strongarm.py`` (the pair variance against a hand calculation), and ``tests/test_sizing_offset.py`` (the predicted sigma at ff_1v32_125 against 24 mismatch samples of the extracted offset bench, within a factor of 1.4).
    * - R8
      - The noise bench's single-level probit reads the block's own offset as noise.
      - medium
@@ -61,14 +61,19 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - An offset search pinned at its bound gives sigma = 0 over 40 samples and passes.
      - medium
      - The offset bench's first two cycles hold -50 mV and +50 mV. Where they decide alike, its post ``yamp.benches.offset`` prints no figure and exits with an error, which fails the run.
-     - ``tests/test_offset_search.py`` (records whose bound cycles decide alike, either way, are refused) and ``tests/test_offset_bench.py`` (a planted 80 mV offset gives no figure).
+     - ``tests/test_offset_search.py`` (records whose bound cycles decide alike, either way, are refused), ``tests/test_offset_bench.py`` (a planted 80 mV offset gives no figure), and ``tests/test_staircase.py`` (a staircase of 0.05 mV steps on one mismatch sample of the extracted block agrees with the search within 0.2 mV).
    * - S1
      - With an SR latch on the outputs, the outputs hold the last decision through reset. An unresolved decision after a correct one at full swing then counts as correct, and the delay measure can cross VDD/2 on the wrong edge.
      - medium
-     - The block's outputs are the resetting outp and outn of the StrongARM itself; any SR latch stays outside the block. The decide bench must count a decision as wrong unless both outputs were high just before its clock edge.
-     - Not built yet (decide bench). The rule stands in the reason of ``strongarm:spec:decisions`` on the pending list.
+     - The block's outputs are the resetting outp and outn of the StrongARM itself; any SR latch stays outside the block. The decide bench counts a decision as wrong unless both outputs were at least 0.9 VDD just before its clock edge, and a delay only when it ends within the evaluation.
+     - ``tests/test_decide_bench.py`` (a reset level just under 0.9 VDD counts wrong and one just over counts right; a delay of 986 ps is none and one of 984 ps counts).
    * - T1
      - The extracted netlist of the first layout tripped at -1.2 mV at tt and -2.5 mV at ff_1v32_125 at 0.6 V common mode, and at -7 to -9.5 mV at 1.0 V, with mismatch off, while the schematic trips within 0.05 mV. Each pair's second net crossed the axis one track off its partner with Metal3 jogs, so inn carried 1.14 um more Metal3 and two more Via2 than inp, and the crossings saw different neighbours. At 1.0 V, 0.1 fF between clk and one output alone moves the trip point by 4.9 mV.
      - high
      - The first net of a pair crosses in a Z, whose legs leave the Metal2 run in opposite directions. The second net's crossing is its mirror image with the run one or two tracks over, so its legs are shortened and lengthened alike and both nets carry the same metal and vias. The crossing row is the one whose two runs are surrounded most alike, nets routed later pay a high price to run on the two tracks beyond each run, and the common nets are routed first. Port labels of a pair sit at mirror points, and those of the common nets on the axis. The attempts and their figures are in ``doc/trip_point.md``.
      - The row ``trip_point`` in ``signoff/strongarm.toml`` (the offset bench with mismatch off at tt, ff_1v32_125 and ss_1v08_m40, at 0.45, 0.6 and 1.0 V), ``tests/test_trip_point.py`` (plain transients 0.1 mV either side of the searched figure decide opposite ways), and ``tests/test_strongarm_layout.py`` (equal metal and vias on every pair). The row is still missed at some points and printed, not binding; the miss is ``yamp:miss:trip_point``.
+   * - T2
+     - The sizing code first chose the reset switches from an RC estimate of each node's settling within the low phase. It accepted 0.4 um and later 0.5 um fingers on the output resets, and with those the schematic decided +1 mV the wrong way right after -1 mV at 1.0 V common mode at tt, and at 0.95 and 1.0 V at ss_1v08_m40, while the same block with 1.0 um output resets decided every such cycle right.
+     - medium
+     - The reset switches are held at 1.0 um fingers in ``yamp.sizing.strongarm``, with the reason beside the value. Neither of the sizing relations covers them.
+     - The decisions and memory rows of the decide bench at every corner, which step the common mode by 50 mV from one decision pair to the next.
