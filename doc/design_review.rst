@@ -76,4 +76,4 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - The sizing code first chose the reset switches from an RC estimate of each node's settling within the low phase. It accepted 0.4 um and later 0.5 um fingers on the output resets, and with those the schematic decided +1 mV the wrong way right after -1 mV at 1.0 V common mode at tt, and at 0.95 and 1.0 V at ss_1v08_m40, while the same block with 1.0 um output resets decided every such cycle right.
      - medium
      - The reset switches are held at 1.0 um fingers in ``yamp.sizing.strongarm``, with the reason beside the value. Neither of the sizing relations covers them.
-     - The decisions and memory rows of the decide bench at every corner, which step the common mode by 50 mV from one decision pair to the next.
+     - The decisions and memory rows of the decide bench at every corner, which step the common mode by 50 mV from one decision pair to the next, and ``tests/test_staircase.py``, whose staircase on the extracted block with those resets found the trip point 1 mV from the search's.

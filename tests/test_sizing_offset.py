@@ -1,5 +1,4 @@
 import math
-import os
 import statistics
 import subprocess
 import tomllib
@@ -42,8 +41,9 @@ def sample(netlist, seed, folder):
 def test_predicted_offset_sigma_at_ff_1v32_125(extracted, tmp_path):
     with open(SIZES, "rb") as handle:
         predicted = tomllib.load(handle)["prediction"]["ff_1v32_125"]["offset_sigma_mv"]
-    with ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=min(4, spice.workers())) as pool:
         offsets = list(pool.map(lambda seed: sample(extracted, seed, tmp_path), range(1, SAMPLES + 1)))
     measured = statistics.stdev(offsets)
+    print(f"ff_1v32_125: predicted {predicted:.2f} mV, measured {measured:.2f} mV over {SAMPLES} samples")
     assert abs(math.log(measured / predicted)) <= math.log(RATIO), (
         f"predicted {predicted:.2f} mV, measured {measured:.2f} mV over {SAMPLES} samples")

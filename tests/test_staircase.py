@@ -252,6 +252,7 @@ def search_then_staircase(netlist, folder, params, seed=None):
 # that is off by a factor of 2 or runs the wrong way finds its change elsewhere or nowhere.
 def test_staircase_agrees_with_the_search(extracted, tmp_path):
     found, stair = search_then_staircase(extracted, tmp_path, {"cm": 0.6}, seed=SEED)
+    print(f"seed {SEED}: search {found.offset_mv:.4f} mV, staircase {stair.offset_mv:.4f} mV")
     assert not found.inverted and not stair.inverted
     assert abs(stair.offset_mv - found.offset_mv) <= 0.2, (
         f"seed {SEED}: search {found.offset_mv:.4f} mV, staircase {stair.offset_mv:.4f} mV ({stair.note})")

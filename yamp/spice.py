@@ -32,6 +32,14 @@ class Corner:
             raise SpiceError(f"process {self.process!r} is not one of {', '.join(PROCESSES)}")
 
 
+def workers():
+    """The cores this process may run on, as nproc counts them."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def model_lines(corner, seed=None):
     """The kit's MOS models at the corner; a seed (1 or more) draws one mismatch sample."""
     folder = Path(kit.pdk_root(), kit.KIT, "libs.tech", "ngspice", "models")

@@ -294,7 +294,7 @@ def pelgrom(differences, diode, terms):
 
 def build(folder, jobs=None):
     """Every figure at every sizing corner, each run in its own subfolder of folder."""
-    available = os.cpu_count() or 1
+    available = spice.workers()
     if jobs is not None and (isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1):
         raise DeviceDataError(f"jobs must be a whole number of at least 1, not {jobs!r}")
     folder = Path(folder)

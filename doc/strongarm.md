@@ -1,0 +1,115 @@
+# StrongARM comparator
+
+The comparator is an NMOS-input StrongARM latch on sg13_lv at 1.2 V. Clock low resets P, Q and both outputs to VDD through four PMOS switches. Clock high turns on the tail, the input pair discharges P and Q, the latch NMOS pair then pulls the outputs, and the PMOS cross-coupled pair regenerates. The outputs are the resetting outp and outn of the latch itself.
+
+## Sizes
+
+The sizes below are those of `designs/strongarm/sizes.toml`, which `make sizes` writes. Every device is built from two-finger units, and each finger is its own instance in the schematic, as the extraction sees it. All gates are 0.13 um long.
+
+| device | role | units | finger (um) | W (um) |
+| --- | --- | --- | --- | --- |
+| M0 | tail | 2 | 2.4 | 9.6 |
+| M1, M2 | input pair | 4 each | 3.85 | 30.8 each |
+| M3, M4 | latch NMOS | 2 each | 2.0 | 8.0 each |
+| M5, M6 | latch PMOS | 2 each | 1.2 | 4.8 each |
+| M7 to M10 | reset of P, Q, outn, outp | 1 each | 1.0 | 2.0 each |
+
+The unit counts are fixed by the layout's patterns, and the sizing code chooses the finger widths. The layout is 11.84 x 32.56 um (385.5 um2).
+
+## Sizing
+
+### Device data
+
+`yamp.sizing.devices` runs the kit's models in ngspice at the three sizing corners (tt, ff_1v32_125 and ss_1v08_m40), each run in its own folder on one thread. At each corner it takes an operating point for every role of the latch, each one instance of 2 um at L = 0.13 um:
+
+| operating point | device | bias |
+| --- | --- | --- |
+| input | lv NMOS | VGS = 0.6 V, VDS = VDD/2 |
+| latch_n | lv NMOS | VGS = VDD/2, VDS = VDD/2 |
+| latch_p | lv PMOS | VSG = VDD/2, VSD = VDD/2 |
+| tail | lv NMOS | VGS = VDD, VDS = 0.1 V |
+| reset_p | lv PMOS | VSG = VDD, VSD = 0.1 V |
+
+Each gives Id/W, gm/Id, gds, Cgg and Cdd per um, the threshold, and the current's sensitivity to the instance's L and W. gm, gds and the threshold are the model's own operating-point values, the capacitances come from a 1 MHz AC run, and the sensitivities from central differences of 2 nm.
+
+The threshold coefficient comes from a fixed-seed Monte Carlo of 200 diode-connected pairs (4 um by 1 um, one instance each) with the kit's mismatch sections, less the small part of the spread that the per-instance L and W draws give at that size. The L and W draws themselves (2 nm and 4 nm, one each per instance, not scaled by area) are read from the kit's mismatch file.
+
+| corner | gm/Id of the input (1/V) | Id/W of the input (uA/um) | Avt NMOS (mV um) | Avt PMOS (mV um) |
+| --- | --- | --- | --- | --- |
+| tt | 10.1 | 21.1 | 3.46 | 2.24 |
+| ff_1v32_125 | 6.5 | 50.7 | 3.90 | 2.37 |
+| ss_1v08_m40 | 16.1 | 6.4 | 3.62 | 2.09 |
+
+These figures are from `make sizes` on the sizing change. The kit states 3.9 and 2.2 mV um, and the spread of 200 pairs is about 5% of sigma. Note that the lv NMOS threshold falls as L grows from 0.13 um (reverse short-channel effect), so near threshold the current rises with L, and the L sensitivity of the input device is negative (-1.4 at tt, -2.1 at ss_1v08_m40). Only its square enters the offset.
+
+### Offset
+
+The offset follows the split of the reference thesis ("Time Interleaved SAR ADC", section 4.8.1.3), σos² = σpre² + σlatch²/G². Each pair contributes twice the variance of one device:
+
+- the area term Avt²/(W L),
+- and the per-instance terms ((s_L σL/L)² + (s_W σW/w)²) / (N (gm/Id)²), where N is the device's instance count, w its finger width, and s_L and s_W the current's sensitivities.
+
+σpre is the input pair's, and σlatch is the latch NMOS and PMOS pairs' together. The gain G is the input pair's gm/Id times Vthn + |Vthp|. The input pair's difference current integrates first on P and Q while they fall by a latch NMOS threshold, and then, passed by the latch NMOS as cascodes, on the outputs while they fall by a PMOS threshold.
+
+The gain relation was chosen against runs of the first-cut block that held mismatch on one part only. These were 20 seeds on the schematic netlist, run through `yamp.spice` by a script outside the repository. With the latch alone the spread was 1.28 mV at ff_1v32_125 and 0.99 mV at tt. The relation gives 2.47 and 0.96 mV there. A gain of (gm/Id)·Vthn times the latch NMOS's (gm/Id)·|Vthp| gave 2.83 and 0.44 mV. The relation reads high at ff_1v32_125, which is on the safe side.
+
+### Noise
+
+The noise follows the reference thesis's relation for a common-source stage with a current-source load (section 4.6), Vn² = 4kTγ (1/gm1 + gm2/gm1²) per side. Here gm1 is the input device's and gm2 the latch PMOS's, with γ = 1. The pair integrates for the time P takes to fall by a latch NMOS threshold at the input device's current, T = C_P Vthn / Id1, whose noise bandwidth is 1/(2T). That gives σn² = 2 Vn² / (2T).
+
+### Choice
+
+Of all finger widths on the grids (input 1.0 to 4.0 um in 50 nm steps, so that 80% of one is still on the kit's grid; latch 0.4 to 3.0 um in 100 nm steps), the sizing takes the least summed width of the three pairs whose predicted offset is at most 3.5 mV at every sizing corner. Forty samples estimate a sigma to about 11%, so the prediction is held that far under the 4 mV limit. The least PMOS latch that meets the offset also has the least load gm, which the noise relation favours. Noise is predicted and not held, because its row is a stretch one.
+
+The tail is the least that sinks both input devices' current at tt with at most 0.1 V across it. At ff_1v32_125 the pair would draw about 2.4 times as much, and there the tail is left to limit the current. The reset switches stay at 1.0 um fingers. An RC estimate accepted 0.5 um fingers on the output resets, and with those the decide bench decided +1 mV the wrong way right after -1 mV at 0.95 and 1.0 V at ss_1v08_m40 (design review T2).
+
+| corner | predicted offset sigma (mV) | σpre (mV) | σlatch (mV) | G | predicted noise (uV rms) | integration (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 2.77 | 2.67 | 6.65 | 8.7 | 276 | 36.0 |
+| ff_1v32_125 | 3.50 | 2.85 | 8.37 | 4.1 | 449 | 11.8 |
+| ss_1v08_m40 | 2.78 | 2.75 | 6.47 | 16.8 | 177 | 133.4 |
+
+## Results
+
+These figures are from the signoff run of `make test` on commit 53fefdc (2026-12-20, 8 cores), on the extracted netlist (`parasitics = "rc"`). The per-common-mode points are the decide bench's datasheet lines in that run's `spec/decide/<corner>/post.log`. A delay is the slower of +1 mV and -1 mV, and an energy the larger. "None" is a common mode where a decision didn't resolve within the evaluation.
+
+| cm (V) | tt delay (ps) | tt energy (fJ) | tt wrong | ss_1v08_m40 delay (ps) | ss_1v08_m40 energy (fJ) | ss_1v08_m40 wrong | ff_1v32_125 delay (ps) | ff_1v32_125 energy (fJ) | ff_1v32_125 wrong |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.45 | none | 247 | 2 | none | 81 | 2 | 394 | 400 | 0 |
+| 0.50 | 645 | 303 | 0 | none | 132 | 2 | 323 | 408 | 0 |
+| 0.55 | 470 | 310 | 0 | none | 198 | 2 | 278 | 414 | 0 |
+| 0.60 | 384 | 317 | 0 | 914 | 225 | 0 | 249 | 421 | 0 |
+| 0.65 | 339 | 324 | 0 | 761 | 245 | 0 | 231 | 431 | 0 |
+| 0.70 | 314 | 330 | 0 | 700 | 252 | 0 | 218 | 437 | 0 |
+| 0.75 | 299 | 337 | 0 | 683 | 257 | 0 | 211 | 445 | 0 |
+| 0.80 | 292 | 344 | 0 | 685 | 262 | 0 | 205 | 453 | 0 |
+| 0.85 | 289 | 350 | 0 | 700 | 267 | 0 | 203 | 461 | 0 |
+| 0.90 | 288 | 356 | 0 | 714 | 273 | 0 | 202 | 468 | 0 |
+| 0.95 | 294 | 364 | 0 | 747 | 279 | 0 | 199 | 474 | 0 |
+| 1.00 | 296 | 371 | 0 | 761 | 284 | 0 | 198 | 482 | 0 |
+
+The clock term, the largest over a run's cycles, was 84.16 fJ at tt, 66.85 fJ at ss_1v08_m40 and 104.11 fJ at ff_1v32_125. No memory decision was wrong at any of the 21 corners.
+
+The offset rows ran 40 mismatch samples at 0.6 V in the same run.
+
+| corner | offset sigma (mV) | predicted (mV) |
+| --- | --- | --- |
+| tt | 3.17 | 2.77 |
+| ff_1v32_125 | 3.27 | 3.50 |
+| ss_1v08_m40 | 3.08 | 2.78 |
+
+Mean ± 3σ at tt was -9.53 to +9.47 mV. Under the shrink_input fault it was -25.37 to -5.53 mV in that run, so the fault fails the row.
+
+### Against the specification
+
+- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 384 ps at tt and 914 ps at ss_1v08_m40, against 350 ps. The energy is 371 fJ at tt and 482 fJ at ff_1v32_125, against 150 fJ. Sizing for offset alone widened the input pair by half over the first cut (20 um to 30.8 um a side), and the latch pairs with it, which raised the energy at tt from 280 fJ to 371 fJ. Delay and energy are the subject of the reach study.
+- The low end of the common-mode range isn't decided at ss_1v08_m40 (design review R4), and at tt the 0.45 V decisions reach only 0.43 V of the 0.6 V that counts as resolved.
+- The offset, memory and area rows are met.
+
+### Accuracy of the benches
+
+- The decide bench limits its time step to 20 ps. On the extracted netlist at tt, a step of 2 ps gave a delay 1.0% longer (418.4 ps against 414.3 ps) and an energy 0.7% higher, and 5 ps agreed with 2 ps within 0.1%. These runs were on the first-cut layout, through `yamp.spice`, by a script outside the repository.
+- `tests/test_clock_energy.py` holds the clock term of one cycle against the extracted clk capacitance, each capacitor with the swing of both its ends, plus the gate charge of the clocked devices from a second simulation, within 10%. On the sized layout it read 78.60 fJ against 81.03 fJ (21.31 fF of wiring, 33.58 fF with its swings, and 22.69 fF of gate charge over VDD), and the gap is mostly the 20 ps step.
+- `tests/test_staircase.py` holds the offset search against a staircase of 0.05 mV steps on one mismatch sample (seed 3) of the extracted block, within 0.2 mV. On the sized layout the search gave -2.49 mV and the staircase -2.52 mV. With the 0.4 um reset switches of the first sizing (design review T2), they gave -3.08 and -2.10 mV. We take that to be the memory of the narrow resets, since the same seed agreed once they were 1.0 um.
+- `tests/test_sizing_offset.py` holds the predicted sigma at ff_1v32_125 against 24 samples of the extracted offset bench, within a factor of 1.4. It read 3.25 mV against the predicted 3.50 mV.
+- These three figures are from one pytest run of those tests on commit e365601, on the layout that `make test` had built.
