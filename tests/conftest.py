@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -20,6 +21,30 @@ def require_tool(name):
     return path
 
 
+# LOG RECORDS
+def value_of(text, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)$", text, re.M)
+    assert match, f"{name} is not in the log"
+    return float(match[1])
+
+
+def replaced(text, name, new):
+    edited, count = re.subn(rf"^{name}\s.*$", new, text, flags=re.M)
+    assert count == 1, f"{name} is not in the log exactly once"
+    return edited
+
+
+def wrapped_netlist(folder, wrapper):
+    """A wrapper case's text beside the committed cell, which it instances renamed to strongarm_core."""
+    folder.mkdir(parents=True, exist_ok=True)
+    core = (ROOT / "designs" / "strongarm" / "strongarm.spice").read_text()
+    assert core.count("\n.subckt strongarm clk inp inn ") == 1
+    (folder / "strongarm_core.spice").write_text(core.replace("\n.subckt strongarm ", "\n.subckt strongarm_core "))
+    netlist = folder / "strongarm.spice"
+    netlist.write_text(wrapper)
+    return netlist
+
+
 @pytest.fixture(scope="session")
 def root():
     return ROOT
@@ -31,6 +56,21 @@ def pdk_root():
     if not value or not os.path.isdir(os.path.join(value, KIT)):
         pytest.fail(f"PDK_ROOT={value!r} holds no {KIT} kit")
     return Path(value)
+
+
+@pytest.fixture(scope="session")
+def extracted(pdk_root):
+    """The netlist signoff extracts from the layout that make test has just built."""
+    signoff = require_tool("signoff")
+    require_tool("ngspice")
+    layout = ROOT / "build" / "gds" / "strongarm.gds"
+    netlist = ROOT / "build" / "extracted" / "strongarm.spice"
+    if not layout.is_file():
+        pytest.fail(f"{layout.relative_to(ROOT)} is not built; run make layout first")
+    done = subprocess.run([signoff, "extract", "signoff/strongarm.toml"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not netlist.is_file():
+        pytest.fail(f"signoff extract failed:\n{done.stdout}\n{done.stderr}")
+    return netlist
 
 
 @pytest.fixture

@@ -1,15 +1,12 @@
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT, require_tool
+from conftest import ROOT
 from yamp import spice
 from yamp.benches import decide
 
 BENCH = ROOT / "designs" / "strongarm" / "benches" / "decide.sp"
-LAYOUT = ROOT / "build" / "gds" / "strongarm.gds"
-EXTRACTED = ROOT / "build" / "extracted" / "strongarm.spice"
 TYPICAL = spice.Corner("tt", 1.2, 27)
 PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
 CYCLE = 4  # +1 mV at 0.6 V
@@ -19,19 +16,6 @@ SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 class NetlistError(RuntimeError):
     """An extracted netlist whose clock net can't be read."""
-
-
-@pytest.fixture(scope="module")
-def extracted(pdk_root):
-    """The netlist signoff extracts from the built layout."""
-    signoff = require_tool("signoff")
-    require_tool("ngspice")
-    if not LAYOUT.is_file():
-        pytest.fail(f"{LAYOUT.relative_to(ROOT)} is not built; run make layout first")
-    done = subprocess.run([signoff, "extract", "signoff/strongarm.toml"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not EXTRACTED.is_file():
-        pytest.fail(f"signoff extract failed:\n{done.stdout}\n{done.stderr}")
-    return EXTRACTED
 
 
 # NETLIST

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, require_tool
+from conftest import ROOT, require_tool, wrapped_netlist
 from yamp import spice
 from yamp.benches import decide
 
@@ -327,15 +327,6 @@ def test_post_fails_on_a_garbled_record(tmp_path):
 # RUNS
 # The committed schematic at tt gives 301 ps, 231 fJ and a clock term of 43 fJ. The ranges
 # below leave room for resizing and still catch a factor of 2 or a unit off by 1000.
-def planted_netlist(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    core = COMMITTED.read_text()
-    assert core.count("\n.subckt strongarm clk inp inn ") == 1
-    (folder / "strongarm_core.spice").write_text(core.replace("\n.subckt strongarm ", "\n.subckt strongarm_core "))
-    netlist = folder / "strongarm.spice"
-    netlist.write_text((CASES / "decide_swapped.spice").read_text())
-    return netlist
-
 
 def test_schematic_decides_every_cycle_at_typical(tmp_path, ngspice):
     folder = tmp_path / "run"
@@ -356,7 +347,7 @@ def test_schematic_decides_every_cycle_at_typical(tmp_path, ngspice):
 
 
 def test_swapped_outputs_decide_every_cycle_wrong(tmp_path, ngspice):
-    netlist = planted_netlist(tmp_path / "netlist")
+    netlist = wrapped_netlist(tmp_path / "netlist", (CASES / "decide_swapped.spice").read_text())
     text = spice.run(spice.bench_deck(BENCH, netlist, TYPICAL), tmp_path / "run")
     found = decide.judge(decide.read_record(text), TYPICAL.vdd)
     assert (found.wrong, found.memory_wrong) == (24, 2)

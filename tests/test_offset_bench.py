@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, require_tool
+from conftest import ROOT, require_tool, wrapped_netlist
 from yamp import spice
 
 BENCH = ROOT / "designs" / "strongarm" / "benches" / "offset.sp"
@@ -20,20 +20,12 @@ def ngspice(pdk_root):
 
 # HELPERS
 def planted_netlist(folder, swapped=False):
-    """The wrapper case next to the committed cell, renamed to strongarm_core."""
-    folder.mkdir(parents=True, exist_ok=True)
-    core = COMMITTED.read_text()
-    assert core.count("\n.subckt strongarm clk inp inn ") == 1
-    (folder / "strongarm_core.spice").write_text(core.replace("\n.subckt strongarm ", "\n.subckt strongarm_core "))
-
     wrapper = (CASES / "planted_offset.spice").read_text()
     if swapped:
         ports = ".subckt strongarm clk inp inn "
         assert wrapper.count(ports) == 1
         wrapper = wrapper.replace(ports, ".subckt strongarm clk inn inp ")
-    netlist = folder / "strongarm.spice"
-    netlist.write_text(wrapper)
-    return netlist
+    return wrapped_netlist(folder, wrapper)
 
 
 def run_post(folder):

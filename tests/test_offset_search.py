@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from conftest import replaced, value_of
 from yamp.benches.offset import SearchError, main, read_record, search
 
 VDD = 1.2
@@ -34,16 +35,6 @@ def search_log(trip_mv, inverted=False, swing=VDD, unresolved=()):
     return "\n".join(lines)
 
 
-def value_of(text, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)$", text, re.M)
-    assert match, f"{name} is not in the log"
-    return float(match[1])
-
-
-def replaced(text, name, new):
-    edited, count = re.subn(rf"^{name}\s.*$", new, text, flags=re.M)
-    assert count == 1, f"{name} is not in the log exactly once"
-    return edited
 
 
 def shifted(text, name, volts):

@@ -1,34 +1,17 @@
 import math
 import statistics
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-import pytest
-
-from conftest import ROOT, require_tool
+from conftest import ROOT
 from yamp import spice
 from yamp.benches import offset
 
 BENCH = ROOT / "designs" / "strongarm" / "benches" / "offset.sp"
 SIZES = ROOT / "designs" / "strongarm" / "sizes.toml"
-LAYOUT = ROOT / "build" / "gds" / "strongarm.gds"
-EXTRACTED = ROOT / "build" / "extracted" / "strongarm.spice"
 FAST = spice.Corner("ff", 1.32, 125)
 SAMPLES = 24  # seeds 1 to 24; the sigma of 24 samples is known to about 15%
 RATIO = 1.4  # a factor of 2, or a latch term left undivided by the gain, falls outside
-
-
-@pytest.fixture(scope="module")
-def extracted(pdk_root):
-    signoff = require_tool("signoff")
-    require_tool("ngspice")
-    if not LAYOUT.is_file():
-        pytest.fail(f"{LAYOUT.relative_to(ROOT)} is not built; run make layout first")
-    done = subprocess.run([signoff, "extract", "signoff/strongarm.toml"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not EXTRACTED.is_file():
-        pytest.fail(f"signoff extract failed:\n{done.stdout}\n{done.stderr}")
-    return EXTRACTED
 
 
 def sample(netlist, seed, folder):

@@ -1,19 +1,15 @@
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT, require_tool
+from conftest import ROOT, replaced, require_tool, value_of, wrapped_netlist
 from yamp import spice
 from yamp.benches import offset
 from yamp.benches.staircase import CYCLES, StaircaseError, main, read_record, staircase
 
 STAIRCASE = ROOT / "designs" / "strongarm" / "benches" / "staircase.sp"
 SEARCH = ROOT / "designs" / "strongarm" / "benches" / "offset.sp"
-COMMITTED = ROOT / "designs" / "strongarm" / "strongarm.spice"
 CASES = ROOT / "tests" / "cases"
-LAYOUT = ROOT / "build" / "gds" / "strongarm.gds"
-EXTRACTED = ROOT / "build" / "extracted" / "strongarm.spice"
 TYPICAL = spice.Corner("tt", 1.2, 27)
 VDD = TYPICAL.vdd
 SEED = 3
@@ -39,16 +35,6 @@ def stair_log(trip_mv, start_mv=-1.0, step_mv=STEP_MV, inverted=False, swing=VDD
     return "\n".join(lines)
 
 
-def value_of(text, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)$", text, re.M)
-    assert match, f"{name} is not in the log"
-    return float(match[1])
-
-
-def replaced(text, name, new):
-    edited, count = re.subn(rf"^{name}\s.*$", new, text, flags=re.M)
-    assert count == 1, f"{name} is not in the log exactly once"
-    return edited
 
 
 def doubled(text, name, new_name=None):
@@ -212,28 +198,6 @@ def test_post_with_no_change(tmp_path, capsys):
 
 
 # SECOND MEASUREMENT
-@pytest.fixture(scope="module")
-def extracted(pdk_root):
-    """The netlist signoff extracts from the current layout."""
-    signoff = require_tool("signoff")
-    require_tool("ngspice")
-    if not LAYOUT.is_file():
-        pytest.fail(f"{LAYOUT.relative_to(ROOT)} is not built; run make layout first")
-    done = subprocess.run([signoff, "extract", "signoff/strongarm.toml"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not EXTRACTED.is_file():
-        pytest.fail(f"signoff extract failed:\n{done.stdout}\n{done.stderr}")
-    return EXTRACTED
-
-
-def planted_netlist(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    core = COMMITTED.read_text()
-    assert core.count("\n.subckt strongarm clk inp inn ") == 1
-    (folder / "strongarm_core.spice").write_text(core.replace("\n.subckt strongarm ", "\n.subckt strongarm_core "))
-    netlist = folder / "strongarm.spice"
-    netlist.write_text((CASES / "planted_offset.spice").read_text())
-    return netlist
-
 
 def search_then_staircase(netlist, folder, params, seed=None):
     text = spice.run(spice.bench_deck(SEARCH, netlist, TYPICAL, params, seed=seed), folder / "search")
@@ -261,7 +225,7 @@ def test_staircase_agrees_with_the_search(extracted, tmp_path):
 @pytest.mark.parametrize("planted_mv", [3.0])
 def test_staircase_finds_the_planted_offset(tmp_path, pdk_root, planted_mv):
     require_tool("ngspice")
-    netlist = planted_netlist(tmp_path / "netlist")
+    netlist = wrapped_netlist(tmp_path / "netlist", (CASES / "planted_offset.spice").read_text())
     found, stair = search_then_staircase(netlist, tmp_path, {"cm": 0.6, "planted": planted_mv * 1e-3})
     assert not stair.inverted
     assert abs(stair.offset_mv - found.offset_mv) <= 0.1, (

@@ -1,30 +1,11 @@
-import subprocess
-
-import pytest
-
-from conftest import ROOT, require_tool
+from conftest import ROOT
 from yamp import spice
 from yamp.benches import offset
 
 BENCH = ROOT / "designs" / "strongarm" / "benches" / "offset.sp"
 CHECK = ROOT / "tests" / "cases" / "trip_check.sp"
-LAYOUT = ROOT / "build" / "gds" / "strongarm.gds"
-EXTRACTED = ROOT / "build" / "extracted" / "strongarm.spice"
 TYPICAL = spice.Corner("tt", 1.2, 27)
 STEP_MV = 0.1
-
-
-@pytest.fixture(scope="module")
-def extracted(pdk_root):
-    """The netlist signoff extracts from the layout that make test has just built."""
-    signoff = require_tool("signoff")
-    require_tool("ngspice")
-    if not LAYOUT.is_file():
-        pytest.fail(f"{LAYOUT.relative_to(ROOT)} is not built; run make layout first")
-    done = subprocess.run([signoff, "extract", "signoff/strongarm.toml"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not EXTRACTED.is_file():
-        pytest.fail(f"signoff extract failed:\n{done.stdout}\n{done.stderr}")
-    return EXTRACTED
 
 
 def last_sign(netlist, vin_mv, folder):

@@ -1,12 +1,11 @@
 """Reads the decide bench's record and prints its decisions, delay and energy."""
 
-import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from yamp import benches
 
 CYCLES = 30
 MEMORY = (1, 3)
@@ -183,24 +182,9 @@ def report(verdict):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", nargs="?", help="the bench's log (default: $SIGNOFF_DIR/run.log)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
+    args = benches.parser(__doc__).parse_args(argv)
     try:
-        log = args.log or (os.path.join(os.environ["SIGNOFF_DIR"], "run.log") if "SIGNOFF_DIR" in os.environ else None)
-        if log is None:
-            raise DecideError("give the log, or run as a signoff post with SIGNOFF_DIR set")
-        vdd = args.vdd
-        if vdd is None:
-            try:
-                vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-            except ValueError:
-                raise DecideError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a voltage") from None
-        try:
-            text = Path(log).read_text()
-        except OSError as error:
-            raise DecideError(f"can't read {log}: {error.strerror}") from None
+        text, vdd = benches.log_and_vdd(args, DecideError)
         verdict = judge(read_record(text), vdd)
     except DecideError as error:
         print(f"decide post failed: {error}", file=sys.stderr)

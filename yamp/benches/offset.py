@@ -1,12 +1,11 @@
 """Reads the offset bench's record of its search and prints offset_mv."""
 
-import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from yamp import benches
 
 BOUND_MV = 50.0
 FIRST_STEP_MV = 25.0
@@ -97,24 +96,9 @@ def search(record, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", nargs="?", help="the bench's log (default: $SIGNOFF_DIR/run.log)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
+    args = benches.parser(__doc__).parse_args(argv)
     try:
-        log = args.log or (os.path.join(os.environ["SIGNOFF_DIR"], "run.log") if "SIGNOFF_DIR" in os.environ else None)
-        if log is None:
-            raise SearchError("give the log, or run as a signoff post with SIGNOFF_DIR set")
-        vdd = args.vdd
-        if vdd is None:
-            try:
-                vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-            except ValueError:
-                raise SearchError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a voltage") from None
-        try:
-            text = Path(log).read_text()
-        except OSError as error:
-            raise SearchError(f"can't read {log}: {error.strerror}") from None
+        text, vdd = benches.log_and_vdd(args, SearchError)
         result = search(read_record(text), vdd)
     except SearchError as error:
         print(f"offset search failed: {error}", file=sys.stderr)
