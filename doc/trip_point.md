@@ -56,8 +56,20 @@ Attempt 6 was rejected on analysis as well as on its figures. B's run sees the m
 
 The adopted layout's figures at the nine points are in signoff's table of each run (`build/signoff/strongarm/spec/table.md`, row `trip_point`).
 
+## On the sized block
+
+The sizing change (`doc/strongarm.md`) kept the router and the floorplan of attempt 8 and widened the input and latch pairs. Signoff's run of `make test` on commit 53fefdc gave these figures, in mV at 0.45, 0.6 and 1.0 V:
+
+| corner | figures |
+| --- | --- |
+| tt | +0.05, −0.05, −0.15 |
+| ff_1v32_125 | −0.05, −0.15, −0.24 |
+| ss_1v08_m40 | −0.34, +0.05, −0.05 |
+
+Seven of the nine points are met. The two misses are at ff_1v32_125, 1.0 V (one search step out) and at ss_1v08_m40, 0.45 V, where the block still decides nothing within the evaluation.
+
 ## What is left
 
-- At 1.0 V and at ff_1v32_125, 0.6 V the figure lies one or two search steps outside the limit. The largest differences left in the extracted netlist of attempt 8 were tail−P against tail−Q (0.11 fF), clk−P against clk−Q (0.03 fF) and clk−inp against clk−inn (0.10 fF, which moves nothing with ideal input sources). The tail difference alone accounts for about 0.2 to 0.3 mV.
+- On the layout of attempt 8, at 1.0 V and at ff_1v32_125, 0.6 V the figure lay one or two search steps outside the limit. The largest differences left in the extracted netlist of attempt 8 were tail−P against tail−Q (0.11 fF), clk−P against clk−Q (0.03 fF) and clk−inp against clk−inn (0.10 fF, which moves nothing with ideal input sources). The tail difference alone accounts for about 0.2 to 0.3 mV.
 - At ss_1v08_m40 and 0.45 V the block decides nothing within the evaluation (design review R4). The figure there reads clock feedthrough, and matching it within 3 aF is out of reach for crossings that can't be exact mirror images. The second input path of the reach study changes this point, and the figure will be measured again on that layout.
 - A pair can't cross its own mirror axis as an exact image, since the two runs would overlap. A crossing channel in the floorplan, with nothing but the two runs between two quiet tracks, is the next attempt for the remaining points.
