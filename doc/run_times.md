@@ -1,6 +1,41 @@
 # Run times
 
-These times plan the CI budget of the design review's finding R5. They were measured on the comparator's first layout (commit a5ccd52, 11.84 x 26.26 um), on an 8-core machine (Xeon at 2.0 GHz) on 2026-12-19, by one `make test` and then three runs of `make time-transient`. No test asserts a time.
+These times plan the CI budget of the design review's finding R5. No test asserts a time.
+
+## CI on 2 cores
+
+The stage table below was measured on the sized comparator (11.84 x 32.56 um). It comes from one clean clone of commit e365601 with a copy of `../shared` beside it, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-20, so that every process of the run shared two cores of the 8-core machine (Xeon at 2.0 GHz). The run ended with SIGNOFF OPEN and exit status 0 after 1272 s (21.2 minutes), against the 60 minutes that CI may take.
+
+| stage | budget | measured on 2 cores |
+| --- | --- | --- |
+| installs, device data and sizing, schematic netlist, layout, own checks | 8 min | under 1 min, the remainder of the whole run |
+| pytest (579 tests) | 4 min | 266 s |
+| signoff drc, lvs and pex | 4 min | 39 s |
+| decide at 21 corners, offset with 40 samples at 3 corners, trip point at 9 points | 18 min | 647 s |
+| faults (6 entries; shrink_input runs the 40 samples of offset_3sigma again) | 12 min | 321 s |
+| noise and kickback (stretch) | 4 min | not built |
+| classab | 4 min | not built |
+| whole run | 60 min | 1272 s |
+
+signoff prints each check's time, and these do not quite add up to the whole, so the first row is an estimate by difference. pytest runs over its 4-minute budget, since its tests of the extracted block (the staircase, the predicted offset with 24 samples at ff_1v32_125, the clock term and the trip point) run ngspice on two cores. The whole run keeps 39 minutes of slack, so no bench was made faster.
+
+The same `make test` on all 8 cores took 658 s, of which pytest took 173 s, the spec 162 s and the faults 306 s.
+
+## Benches on one thread
+
+| run | wall time |
+| --- | --- |
+| one decide run (61 ns) on the extracted netlist of the first-cut layout at tt, through `yamp.spice` | 11.0 and 12.9 s |
+| the same at ss_1v08_m40 | 8.9 and 11.5 s |
+| the same at tt with the step limited to 5 ps and 2 ps | 43.0 and 94.7 s |
+| one staircase run (41 cycles) on the extracted netlist of the first-cut layout at tt | 11.7 s |
+| the device data of `make sizes` (three corners, six 200-pair Monte Carlo decks) | 17.0 s on one core, 8.3 s on two |
+
+The decide bench keeps its 20 ps step, since 2 ps changed the delay by 1.0% and the energy by 0.7% (`doc/strongarm.md`) at eight times the cost.
+
+## First layout
+
+These times were measured on the comparator's first layout (commit a5ccd52, 11.84 x 26.26 um), on the same machine on 2026-12-19, by one `make test` and then three runs of `make time-transient`.
 
 | stage | wall time |
 | --- | --- |
@@ -14,7 +49,7 @@ These times plan the CI budget of the design review's finding R5. They were meas
 
 The transient covers 21 ns, so the extracted netlist (44 devices, 32 dummy devices, 492 wiring resistors) costs about 0.9 s of one core per simulated ns at ss_1v08_m40. The layout of commit 31036ef took 24.6 s in one run while other jobs shared the machine.
 
-## What follows for the benches
+### What followed for the benches
 
 These are projections from the measurements above, not runs.
 
@@ -23,7 +58,7 @@ These are projections from the measurements above, not runs.
 
 Both benches must therefore be faster than a plain transient at this step size. Corners and samples are not cut.
 
-## Seen in the probe
+### Seen in the probe
 
 The probe alternates +1 mV and -1 mV at 0.6 V common mode. At the end of evaluation in the last two cycles, outp - outn was +0.22 V and -0.07 V, both of the right sign but below VDD/2 (0.54 V). With the hand-written first-cut sizes the comparator doesn't resolve 1 mV within the 1 ns evaluation at ss_1v08_m40. Sizing it is the next change.
 
@@ -39,4 +74,4 @@ The offset bench runs its whole search in one 26 ns transient, so each sample an
 | pytest with the offset tests (310 tests) | 46 s |
 | `.ci/run` whole on a clean clone of commit 831953e, with an empty HOME (366 tests, signoff with the 129 offset runs, faults) | 3 min 50 s |
 
-The bench limits the time step to 20 ps, where the run-time probe above used 2 ps; 5 ps and 50 ps gave the same trip points within one search step. The 129 runs of the spec check take about 15 core-minutes, or about 8 minutes on 2 cores, against the 10 minutes that the plan gives the offset rows. This is a projection from the 8-core figures, not a run on 2 cores.
+The bench limits the time step to 20 ps, where the run-time probe above used 2 ps; 5 ps and 50 ps gave the same trip points within one search step. The 129 runs of the spec check take about 15 core-minutes, or about 8 minutes on 2 cores, against the 10 minutes that the plan gives the offset rows. This was a projection from the 8-core figures. The 2-core run at the top of this note has since measured the whole spec stage, decide bench included.
