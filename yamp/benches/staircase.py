@@ -1,11 +1,11 @@
 """Reads the staircase bench's record and prints staircase_mv, the input at which the decision turns."""
 
-import argparse
 import math
 import re
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
+
+from yamp import benches
 
 CYCLES = 41
 RECORD = re.compile(r"^\s*(diff|vid)(\d{2,3})\s*=\s*(\S+)\s*$")
@@ -100,16 +100,10 @@ def staircase(record, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", help="the bench's log")
-    parser.add_argument("--vdd", type=float, required=True, help="supply in V")
-    args = parser.parse_args(argv)
+    args = benches.parser(__doc__).parse_args(argv)
     try:
-        try:
-            text = Path(args.log).read_text()
-        except OSError as error:
-            raise StaircaseError(f"can't read {args.log}: {error.strerror}") from None
-        result = staircase(read_record(text), args.vdd)
+        text, vdd = benches.log_and_vdd(args, StaircaseError)
+        result = staircase(read_record(text), vdd)
     except StaircaseError as error:
         print(f"staircase failed: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ These times plan the CI budget of the design review's finding R5. No test assert
 
 ## CI on 2 cores
 
-The stage table below was measured on the sized comparator (11.84 x 32.56 um). It comes from one clean clone of commit e365601 with a copy of `../shared` beside it, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-20, so that every process of the run shared two cores of the 8-core machine (Xeon at 2.0 GHz). The run ended with SIGNOFF OPEN and exit status 0 after 1272 s (21.2 minutes), against the 60 minutes that CI may take.
+The stage table below was measured on the sized comparator (11.84 x 32.56 um). It comes from one clean clone of commit e365601, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-20, so that every process of the run shared two cores of the 8-core machine (Xeon at 2.0 GHz). The run ended with SIGNOFF OPEN and exit status 0 after 1272 s (21.2 minutes), against the 60 minutes that CI may take.
 
 | stage | budget | measured on 2 cores |
 | --- | --- | --- |
