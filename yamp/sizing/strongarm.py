@@ -19,7 +19,7 @@ LENGTH = 0.13  # um, every device at the kit's shortest gate for speed
 # Forty samples estimate a sigma to about 11% (one over the square root of 80), so the
 # prediction is held under 3.5 mV to leave the 4 mV limit that margin.
 OFFSET_TARGET_MV = 3.5
-TAIL_VDS = 0.1  # V, the drain-source voltage of the tail operating point
+TAIL_VDS = devices.OPS["tail"][2][0]  # V across the tail at its operating point
 TAIL_CORNER = "tt"
 
 # FLOORPLAN
