@@ -143,3 +143,77 @@ def test_garbled_device_data_fails(tmp_path, capsys):
     path.write_text(json.dumps(data({"tt": corner(1.2, 27)}))[:-40])
     assert strongarm.main(["--data", str(path), "--out", str(tmp_path / "sizes.toml")]) == 1
     assert "sizing: error" in capsys.readouterr().err
+
+
+# STUDY POINT
+POINT = """[point]
+name = "trial"
+[group.tail]
+finger_w = 2.0
+units = 2
+[group.input]
+finger_w = 3.0
+units = 6
+[group.latch_n]
+finger_w = 1.5
+units = 4
+[group.latch_p]
+finger_w = 0.8
+units = 2
+[group.reset_pq]
+finger_w = 0.5
+units = 1
+[group.reset_out]
+finger_w = 1.0
+units = 1
+"""
+
+
+def test_point_sets_fingers_and_units(tmp_path):
+    path = tmp_path / "point.toml"
+    path.write_text(POINT)
+    name, finger_w, units = strongarm.load_point(path)
+    assert name == "trial"
+    assert (finger_w["M2"], units["M2"], finger_w["M4"], units["M4"]) == (3.0, 6, 1.5, 4)
+    assert (finger_w["M8"], finger_w["M10"], units["M10"]) == (0.5, 1.0, 1)
+
+    predictions = strongarm.size_point(data({"tt": corner(1.2, 27)}), finger_w, units, name)
+    import tomllib
+    parsed = tomllib.loads(strongarm.render(finger_w, predictions, "build/sizing/devices.json", units))
+    assert parsed["device"]["M1"]["units"] == 6 and parsed["device"]["M0"]["units"] == 2
+
+    # Six units of 3 um carry 24 instances against 8 in the least-width search's four units.
+    wide = strongarm.predict("tt", corner(1.2, 27), MISMATCH, finger_w, units)
+    narrow = strongarm.predict("tt", corner(1.2, 27), MISMATCH, finger_w, strongarm.UNITS)
+    assert wide.preamp_mv < narrow.preamp_mv
+
+
+def test_point_over_the_offset_target_is_refused(tmp_path):
+    path = tmp_path / "point.toml"
+    path.write_text(POINT.replace("finger_w = 3.0\nunits = 6", "finger_w = 1.0\nunits = 2"))
+    name, finger_w, units = strongarm.load_point(path)
+    with pytest.raises(SizingError, match="point trial predicts .* at tt, over the 3.5 mV target"):
+        strongarm.size_point(data({"tt": corner(1.2, 27)}), finger_w, units, name)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("[group.reset_out]\nfinger_w = 1.0\nunits = 1\n", ""), "exactly the groups"),
+    (("finger_w = 1.5", "finger_w = 1.505"), "off the kit's 10 nm grid"),
+    (("finger_w = 1.5", "finger_w = 0.1"), "0.15 to 10 um"),
+    (("units = 4", "units = 4.0"), "whole number"),
+    (("units = 4", "units = true"), "whole number"),
+    (("[point]", "[point"), "can't read the point"),
+])
+def test_bad_point_is_refused(tmp_path, edit, message):
+    path = tmp_path / "point.toml"
+    path.write_text(POINT.replace(*edit, 1))
+    with pytest.raises(SizingError, match=message):
+        strongarm.load_point(path)
+
+
+def test_missing_point_file_fails(tmp_path, capsys, root):
+    path = root / "build" / "sizing" / "devices.json"
+    out = tmp_path / "sizes.toml"
+    assert strongarm.main(["--data", str(path), "--out", str(out), "--point", str(tmp_path / "absent.toml")]) == 1
+    assert "can't read the point" in capsys.readouterr().err
+    assert not out.exists()

@@ -13,8 +13,12 @@ PAIRS = [("inp", "inn"), ("outn", "outp"), ("P", "Q")]
 MIRROR = db.Trans(db.Trans.M90)  # x -> -x about the block's axis
 
 
-# The interleaved input rows keep 4 A and 4 B units, so sizes.toml still matches.
-INPUT_PATTERNS = {"shipped": None, "interleaved": ["DABABD", "DBABAD"]}
+# The interleaved input rows alternate A and B, and keep the unit counts of sizes.toml.
+def interleaved(units):
+    return ["D" + ("AB" * units)[:units] + "D", "D" + ("BA" * units)[:units] + "D"]
+
+
+INPUT_PATTERNS = {"shipped": None, "interleaved": interleaved}
 
 
 @pytest.fixture(scope="module", params=list(INPUT_PATTERNS))
@@ -24,7 +28,7 @@ def block(request, root, tmp_path_factory):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     if INPUT_PATTERNS[request.param] is not None:
-        module.INPUT_ROWS = INPUT_PATTERNS[request.param]
+        module.input_rows = INPUT_PATTERNS[request.param]
     output = tmp_path_factory.mktemp("layout") / "strongarm.gds"
     layout, top, router = module.build(output=str(output))
     return module, layout, top, router, output
@@ -112,17 +116,11 @@ def test_units_drawn_equal_sizes(block, root):
     module, _, _, _, _ = block
     with open(root / "designs" / "strongarm" / "sizes.toml", "rb") as handle:
         devices = tomllib.load(handle)["device"]
-    drawn = {
-        "M0": sum(row.count("T") for row in module.TAIL_ROWS),
-        "M1": sum(row.count("A") for row in module.INPUT_ROWS),
-        "M2": sum(row.count("B") for row in module.INPUT_ROWS),
-        "M3": sum(row.count("A") for row in module.LATCH_ROWS),
-        "M4": sum(row.count("B") for row in module.LATCH_ROWS),
-    }
-    drawn["M5"] = sum(row.count("A") for row in module.LATCH_P_ROWS)
-    drawn["M6"] = sum(row.count("B") for row in module.LATCH_P_ROWS)
-    for letter, name in module.RESET_LETTERS.items():
-        drawn[name] = sum(row.count(letter) for row in module.RESET_ROWS)
+    rows = module.patterns(devices)
+    letters = {"M0": ("tail", "T"), "M1": ("input", "A"), "M2": ("input", "B"), "M3": ("latch_n", "A"),
+               "M4": ("latch_n", "B"), "M5": ("latch_p", "A"), "M6": ("latch_p", "B")}
+    letters |= {name: ("reset", letter) for letter, name in module.RESET_LETTERS.items()}
+    drawn = {name: sum(row.count(letter) for row in rows[block]) for name, (block, letter) in letters.items()}
     assert drawn == {name: entry["units"] for name, entry in devices.items()}
 
 
@@ -131,12 +129,13 @@ def test_units_off_the_pattern_are_refused(block, tmp_path, root):
     module = block[0]
     with open(root / "designs" / "strongarm" / "sizes.toml", "rb") as handle:
         text = handle.read().decode()
-    edited = re.sub(r"(\[device\.M1\][^\[]*?units = )4\b", r"\g<1>3", text, count=1)
-    assert edited != text, "the committed sizes give M1 no 'units = 4' to edit"
+    units = tomllib.loads(text)["device"]["M1"]["units"]
+    edited = re.sub(r"(\[device\.M1\][^\[]*?units = )\d+\b", rf"\g<1>{units - 1}", text, count=1)
+    assert edited != text, "the committed sizes give M1 no 'units' to edit"
     sizes = tmp_path / "sizes.toml"
     sizes.write_text(edited)
     output = tmp_path / "strongarm.gds"
-    with pytest.raises(module.LayoutError, match="M1 has 3 units"):
+    with pytest.raises(module.LayoutError, match=f"M1 has {units - 1} units"):
         module.build(sizes=str(sizes), output=str(output))
     assert not output.exists()
 

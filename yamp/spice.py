@@ -77,8 +77,15 @@ def bench_deck(bench, netlist, corner, params=None, seed=None):
     return "\n".join(head + body + tail + [".end", ""])
 
 
-def run(deck, folder):
-    """Run a deck in its own folder and return the log text; any error raises SpiceError."""
+def run(deck, folder, may_fail=()):
+    """Run a deck in its own folder and return the log text; any error raises SpiceError.
+
+    A failed measure named in may_fail (lower case) is let through, as a bench's may_fail
+    list does in signoff, and the post must then read it as missing.
+    """
+    if isinstance(may_fail, str):
+        raise SpiceError(f"may_fail is a collection of measure names, not the string {may_fail!r}")
+    allowed = {name.lower() for name in may_fail}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -91,14 +98,21 @@ def run(deck, folder):
         raise SpiceError("ngspice is not on PATH") from None
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
-    trouble = [line.strip() for line in text.split("\n") if TROUBLE.search(line)]
-    failed = [match[1] or match[2] for match in map(FAILED.match, text.split("\n")) if match]
+    lines = [line for line in text.split("\n") if not excused(line, allowed)]
+    trouble = [line.strip() for line in lines if TROUBLE.search(line)]
+    failed = [match[1] or match[2] for match in map(FAILED.match, lines) if match]
     if done.returncode != 0 or trouble or failed:
         why = trouble[:2] or [f"measure {name} failed" for name in failed[:2]] or [f"exit code {done.returncode}"]
         raise SpiceError(f"ngspice failed in {folder}: {'; '.join(why)}")
     if "Doing analysis at TEMP" not in text:
         raise SpiceError(f"ngspice ran no analysis in {folder}")
     return text
+
+
+def excused(line, may_fail):
+    """True where the line reports the failure of a measure that may fail."""
+    match = FAILED.match(line)
+    return bool(match) and (match[1] or match[2]).lower() in may_fail
 
 
 def values(text):

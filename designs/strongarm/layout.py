@@ -18,14 +18,24 @@ SIZES = os.path.join(ROOT, "designs", "strongarm", "sizes.toml")
 OUTPUT = os.path.join(ROOT, "build", "gds", "strongarm.gds")
 
 # PATTERNS
-# Rows from the bottom; D is a dummy. Mirror pairs must be antisymmetric about the axis.
-TAIL_ROWS = ["DTTD"]
-INPUT_ROWS = ["DAABBD", "DBBAAD"]
-LATCH_ROWS = ["DABD", "DBAD"]
+# Rows from the bottom; D is a dummy. Mirror pairs must be antisymmetric about the axis,
+# so a pair of n units a side takes two rows, n/2 of each device to a side of the axis.
 RESET_ROWS = ["DFCEGD"]
 RESET_LETTERS = {"C": "M7", "E": "M8", "F": "M9", "G": "M10"}
 RESET_PAIRS = [("C", "E"), ("F", "G")]
-LATCH_P_ROWS = ["DABD", "DBAD"]
+
+
+def tail_rows(units):
+    return ["D" + "T" * units + "D"]
+
+
+def pair_rows(units):
+    half = units // 2
+    return ["D" + "A" * half + "B" * half + "D", "D" + "B" * half + "A" * half + "D"]
+
+
+input_rows = latch_rows = latch_p_rows = pair_rows
+
 
 # NETS
 NETS = {
@@ -78,6 +88,29 @@ def check_units(devices, name, rows, letter):
                          f"but the pattern {rows} draws {drawn}")
 
 
+def patterns(devices):
+    """Each block's rows, from the unit counts in the sizes."""
+    for name in devices:
+        units = devices[name]["units"]
+        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+            raise LayoutError(f"{name} has {units!r} units in sizes.toml, not a whole number of at least 1")
+    rows = {"tail": tail_rows(devices["M0"]["units"]), "reset": RESET_ROWS}
+    for block, rule, (name_a, name_b) in (("input", input_rows, ("M1", "M2")), ("latch_n", latch_rows, ("M3", "M4")),
+                                          ("latch_p", latch_p_rows, ("M5", "M6"))):
+        units = devices[name_a]["units"]
+        if devices[name_b]["units"] != units or units % 2:
+            raise LayoutError(f"{name_a} has {units} units and {name_b} {devices[name_b]['units']} in sizes.toml, "
+                              f"but a mirrored pair takes the same even count a side")
+        rows[block] = rule(units)
+    for name, block, letter in (("M0", "tail", "T"), ("M1", "input", "A"), ("M2", "input", "B"),
+                                ("M3", "latch_n", "A"), ("M4", "latch_n", "B"),
+                                ("M5", "latch_p", "A"), ("M6", "latch_p", "B")):
+        check_units(devices, name, rows[block], letter)
+    for letter, name in RESET_LETTERS.items():
+        check_units(devices, name, RESET_ROWS, letter)
+    return rows
+
+
 def place_block(top, block, y_bottom):
     """Place a block with its axis on x = 0 and its tiles from y_bottom up, units on the grid."""
     dx = -block.axis_x
@@ -101,13 +134,7 @@ def label(layout, top, net, layer_name, point):
 
 def build(sizes=SIZES, output=OUTPUT):
     devices = load_sizes(sizes)
-    for name, rows, letter in (("M0", TAIL_ROWS, "T"), ("M1", INPUT_ROWS, "A"), ("M2", INPUT_ROWS, "B"),
-                               ("M3", LATCH_ROWS, "A"), ("M4", LATCH_ROWS, "B")):
-        check_units(devices, name, rows, letter)
-    for name, rows, letter in (("M5", LATCH_P_ROWS, "A"), ("M6", LATCH_P_ROWS, "B")):
-        check_units(devices, name, rows, letter)
-    for letter, name in RESET_LETTERS.items():
-        check_units(devices, name, RESET_ROWS, letter)
+    rows = patterns(devices)
 
     layout = db.Layout()
     layout.dbu = kit.DBU
@@ -117,21 +144,21 @@ def build(sizes=SIZES, output=OUTPUT):
     # DEVICE ROWS
     # The input pair is routed as a mirror image, so where M1 and M2 differ in finger
     # width both are drawn in the frame of the wider, which keeps their terminals equal.
-    tail = primitives.device_rows(layout, "tail", TAIL_ROWS, {"T": spec(devices, "M0")},
+    tail = primitives.device_rows(layout, "tail", rows["tail"], {"T": spec(devices, "M0")},
                                   {"T": NETS["M0"]}, dummy_net="vss")
     input_frame = max(float(devices[name]["finger_w"]) for name in ("M1", "M2"))
     input_pair = primitives.common_centroid_pair(
-        layout, "input_pair", INPUT_ROWS, spec(devices, "M1", input_frame), spec(devices, "M2", input_frame),
+        layout, "input_pair", rows["input"], spec(devices, "M1", input_frame), spec(devices, "M2", input_frame),
         NETS["M1"], NETS["M2"], dummy_net="vss")
     latch_n = primitives.cross_coupled_pair(
-        layout, "latch_n", LATCH_ROWS, spec(devices, "M3"), spec(devices, "M4"),
+        layout, "latch_n", rows["latch_n"], spec(devices, "M3"), spec(devices, "M4"),
         NETS["M3"], NETS["M4"], dummy_net="vss")
     resets = primitives.device_rows(
         layout, "reset", RESET_ROWS, {letter: spec(devices, name) for letter, name in RESET_LETTERS.items()},
         {letter: NETS[name] for letter, name in RESET_LETTERS.items()}, dummy_net="vdd",
         mirror_pairs=RESET_PAIRS)
     latch_p = primitives.cross_coupled_pair(
-        layout, "latch_p", LATCH_P_ROWS, spec(devices, "M5"), spec(devices, "M6"),
+        layout, "latch_p", rows["latch_p"], spec(devices, "M5"), spec(devices, "M6"),
         NETS["M5"], NETS["M6"], dummy_net="vdd")
 
     # FLOORPLAN
@@ -204,5 +231,6 @@ def build(sizes=SIZES, output=OUTPUT):
     return layout, top, router
 
 
+# klayout -rd sizes=FILE -rd output=FILE sets these names for the script.
 if __name__ == "__main__":
-    build()
+    build(globals().get("sizes", SIZES), globals().get("output", OUTPUT))

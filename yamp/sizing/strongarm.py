@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,8 +24,11 @@ TAIL_VDS = devices.OPS["tail"][2][0]  # V across the tail at its operating point
 TAIL_CORNER = "tt"
 
 # FLOORPLAN
-# Unit counts are fixed by the layout's patterns; the sizing chooses the finger widths.
+# The least-width search keeps these unit counts and chooses the finger widths. A point of
+# the reach study sets both, group by group; a group's devices are drawn alike.
 UNITS = {"M0": 2, "M1": 4, "M2": 4, "M3": 2, "M4": 2, "M5": 2, "M6": 2, "M7": 1, "M8": 1, "M9": 1, "M10": 1}
+GROUPS = {"tail": ("M0",), "input": ("M1", "M2"), "latch_n": ("M3", "M4"), "latch_p": ("M5", "M6"),
+          "reset_pq": ("M7", "M8"), "reset_out": ("M9", "M10")}
 ROLES = {
     "M0": ("tail", "lv_nmos"),
     "M1": ("input pair, inp side", "lv_nmos"),
@@ -98,18 +102,19 @@ def gain(data):
     return ops["input"]["gm_id"] * (ops["latch_n"]["vth"] + ops["latch_p"]["vth"])
 
 
-def node_capacitance(data, input_finger, latch_n_finger, reset_finger):
+def node_capacitance(data, input_finger, latch_n_finger, reset_finger, units=UNITS):
     """P (or Q): the input device's drain, the latch NMOS source with its gate over the channel, the reset drain."""
     ops = data["ops"]
-    return (ops["input"]["cdd_per_um"] * width(input_finger, UNITS["M1"])
-            + (ops["latch_n"]["cdd_per_um"] + ops["latch_n"]["cgg_per_um"]) * width(latch_n_finger, UNITS["M3"])
-            + ops["reset_p"]["cdd_per_um"] * width(reset_finger, UNITS["M7"]))
+    return (ops["input"]["cdd_per_um"] * width(input_finger, units["M1"])
+            + (ops["latch_n"]["cdd_per_um"] + ops["latch_n"]["cgg_per_um"]) * width(latch_n_finger, units["M3"])
+            + ops["reset_p"]["cdd_per_um"] * width(reset_finger, units["M7"]))
 
 
-def integration_time(data, input_finger, latch_n_finger, reset_finger):
+def integration_time(data, input_finger, latch_n_finger, reset_finger, units=UNITS):
     """Seconds for P to fall by a latch NMOS threshold at the input device's current."""
-    current = data["ops"]["input"]["id_per_um"] * width(input_finger, UNITS["M1"])
-    return node_capacitance(data, input_finger, latch_n_finger, reset_finger) * data["ops"]["latch_n"]["vth"] / current
+    current = data["ops"]["input"]["id_per_um"] * width(input_finger, units["M1"])
+    return (node_capacitance(data, input_finger, latch_n_finger, reset_finger, units)
+            * data["ops"]["latch_n"]["vth"] / current)
 
 
 def noise_density(temp_c, gm_input, gm_load):
@@ -122,17 +127,17 @@ def noise_rms(temp_c, gm_input, gm_load, integration_s):
     return math.sqrt(2 * noise_density(temp_c, gm_input, gm_load) / (2 * integration_s))
 
 
-def predict(name, data, mismatch, fingers):
+def predict(name, data, mismatch, fingers, units=UNITS):
     ops, avt = data["ops"], data["avt"]
-    preamp = pair_variance(avt["lv_nmos"], mismatch["lv_nmos"], ops["input"], fingers["M1"], UNITS["M1"])
-    latch = (pair_variance(avt["lv_nmos"], mismatch["lv_nmos"], ops["latch_n"], fingers["M3"], UNITS["M3"])
-             + pair_variance(avt["lv_pmos"], mismatch["lv_pmos"], ops["latch_p"], fingers["M5"], UNITS["M5"]))
+    preamp = pair_variance(avt["lv_nmos"], mismatch["lv_nmos"], ops["input"], fingers["M1"], units["M1"])
+    latch = (pair_variance(avt["lv_nmos"], mismatch["lv_nmos"], ops["latch_n"], fingers["M3"], units["M3"])
+             + pair_variance(avt["lv_pmos"], mismatch["lv_pmos"], ops["latch_p"], fingers["M5"], units["M5"]))
     amplification = gain(data)
     offset = math.sqrt(preamp + latch / amplification ** 2)
 
-    gm_input = ops["input"]["gm_id"] * ops["input"]["id_per_um"] * width(fingers["M1"], UNITS["M1"])
-    gm_load = ops["latch_p"]["gm_id"] * ops["latch_p"]["id_per_um"] * width(fingers["M5"], UNITS["M5"])
-    integration = integration_time(data, fingers["M1"], fingers["M3"], fingers["M7"])
+    gm_input = ops["input"]["gm_id"] * ops["input"]["id_per_um"] * width(fingers["M1"], units["M1"])
+    gm_load = ops["latch_p"]["gm_id"] * ops["latch_p"]["id_per_um"] * width(fingers["M5"], units["M5"])
+    integration = integration_time(data, fingers["M1"], fingers["M3"], fingers["M7"], units)
     noise = noise_rms(data["temp"], gm_input, gm_load, integration)
     return Prediction(name, offset * 1e3, math.sqrt(preamp) * 1e3, math.sqrt(latch) * 1e3, amplification,
                       noise * 1e6, integration * 1e12)
@@ -193,7 +198,45 @@ def size(data):
     raise SizingError(f"no sizes on the grids meet {OFFSET_TARGET_MV} mV offset at every sizing corner")
 
 
-def render(finger_w, predictions, source):
+# STUDY POINT
+def load_point(path):
+    """Finger widths and unit counts of every device from a point file's [group.NAME] tables."""
+    try:
+        with open(path, "rb") as handle:
+            point = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"can't read the point in {path}: {error}") from None
+    groups = point.get("group")
+    if not isinstance(groups, dict) or sorted(groups) != sorted(GROUPS):
+        raise SizingError(f"{path} must give exactly the groups {', '.join(GROUPS)}")
+    finger_w, units = {}, {}
+    for group, names in GROUPS.items():
+        entry = groups[group]
+        finger, count = entry.get("finger_w"), entry.get("units")
+        if isinstance(finger, bool) or not isinstance(finger, (int, float)) or not 0.15 <= finger <= 10:
+            raise SizingError(f"{path}: {group} finger_w must be 0.15 to 10 um, not {finger!r}")
+        if abs(finger * 100 - round(finger * 100)) > 1e-6:
+            raise SizingError(f"{path}: {group} finger_w {finger} um is off the kit's 10 nm grid")
+        if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= 16:
+            raise SizingError(f"{path}: {group} units must be a whole number from 1 to 16, not {count!r}")
+        for name in names:
+            finger_w[name], units[name] = round(float(finger), 2), count
+    return point.get("point", {}).get("name", Path(path).stem), finger_w, units
+
+
+def size_point(data, finger_w, units, name):
+    """Predictions for a point's sizes, which must still meet the offset target at every sizing corner."""
+    corners, mismatch = data["corners"], data["mismatch"]
+    predictions = [predict(corner, values, mismatch, finger_w, units) for corner, values in corners.items()]
+    over = [prediction for prediction in predictions if prediction.offset_mv > OFFSET_TARGET_MV]
+    if over:
+        worst = max(over, key=lambda prediction: (prediction.offset_mv, prediction.corner))
+        raise SizingError(f"point {name} predicts {worst.offset_mv:.2f} mV offset sigma at {worst.corner}, "
+                          f"over the {OFFSET_TARGET_MV} mV target")
+    return predictions
+
+
+def render(finger_w, predictions, source, units=UNITS):
     lines = [
         f"# Generated by {GENERATOR} from {source} (make sizes). Edit the sizing code, not this file.",
         "# Every device is built from identical two-finger units (S D S); w = 2 * finger_w * units.",
@@ -204,7 +247,7 @@ def render(finger_w, predictions, source):
     ]
     for name, (role, flavour) in ROLES.items():
         lines += ["", f"[device.{name}]", f'role = "{role}"', f'flavour = "{flavour}"', f"l = {LENGTH}",
-                  f"finger_w = {finger_w[name]}", f"units = {UNITS[name]}"]
+                  f"finger_w = {finger_w[name]}", f"units = {units[name]}"]
     lines += ["", "# PREDICTIONS", "# Offset and noise from the sizing relations at each sizing corner, input-referred."]
     for prediction in predictions:
         lines += ["", f"[prediction.{prediction.corner}]",
@@ -221,16 +264,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the StrongARM comparator from the kit's device data.")
     parser.add_argument("--data", default="build/sizing/devices.json")
     parser.add_argument("--out", default="build/sizing/sizes.toml")
+    parser.add_argument("--point", help="a point file of the reach study, whose sizes replace the least-width search")
     args = parser.parse_args(argv)
     try:
         data = devices.load(args.data)
-        finger_w, predictions = size(data)
+        if args.point:
+            name, finger_w, units = load_point(args.point)
+            predictions = size_point(data, finger_w, units, name)
+            source = f"{Path(args.data).as_posix()} and {Path(args.point).as_posix()}"
+        else:
+            finger_w, predictions = size(data)
+            units, source = UNITS, Path(args.data).as_posix()
     except (devices.DeviceDataError, SizingError) as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(finger_w, predictions, Path(args.data).as_posix()))
+    out.write_text(render(finger_w, predictions, source, units))
     for prediction in predictions:
         print(f"{prediction.corner}: offset sigma {prediction.offset_mv:.2f} mV, noise {prediction.noise_uv:.0f} uV")
     return 0
