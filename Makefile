@@ -9,10 +9,14 @@ KLAYOUT_PATH = $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
 SCHEMATIC := designs/strongarm/strongarm.sch
 SIZES := build/sizing/sizes.toml
+REACH_POINTS := designs/strongarm/reach_points.toml
+REACH_POINT := designs/strongarm/reach_point.toml
+JOBS ?= $(shell nproc)
 NETLIST := build/netlist/strongarm.spice
 GDS := build/gds/strongarm.gds
 
-.PHONY: all kit deps sizes schematic netlist layout signoff check check-centroid check-guard test views clean time-transient
+.PHONY: all kit deps sizes schematic netlist layout signoff check check-centroid check-guard test views clean time-transient \
+	reach-points reach
 
 all: netlist layout
 
@@ -26,12 +30,26 @@ deps:
 	@$(PYTHON) -c 'import klayout.db, pytest' 2>/dev/null || $(PYTHON) -m pip install -e ".[test]"
 
 # SIZING
-# Device data from the kit's models, then the sizes. The schematic and the layout read
-# the committed copy in designs/, which make views refreshes and signoff holds equal.
+# Device data from the kit's models, then the sizes of the reach study's adopted point with
+# their predictions. The schematic and the layout read the committed copy in designs/,
+# which make views refreshes and signoff holds equal.
 sizes: kit
 	@mkdir -p build/sizing
 	$(PYTHON) -m yamp.sizing.devices --out build/sizing/devices.json --runs build/sizing/runs
-	$(PYTHON) -m yamp.sizing.strongarm --data build/sizing/devices.json --out $(SIZES)
+	$(PYTHON) -m yamp.sizing.strongarm --data build/sizing/devices.json --point $(REACH_POINT) --out $(SIZES)
+
+# REACH STUDY
+# The candidates come from the phase model's front. The sweep builds, extracts and simulates
+# each point in a run folder of its own, then rounds of the best point's neighbours, and
+# adopt writes the best point for make sizes. Rerun make views after make reach.
+reach-points: sizes
+	$(PYTHON) -m yamp.sizing.phases candidates --data build/sizing/devices.json --out $(REACH_POINTS)
+
+reach: sizes
+	$(PYTHON) -m yamp.sizing.sweep optimise --points $(REACH_POINTS) --data build/sizing/devices.json \
+		--out build/reach --rounds 5 --jobs $(JOBS)
+	$(PYTHON) -m yamp.sizing.sweep report --records build/reach/records.jsonl > build/reach/report.md
+	$(PYTHON) -m yamp.sizing.sweep adopt --records build/reach/records.jsonl --out $(REACH_POINT)
 
 # SCHEMATIC AND NETLIST
 schematic:

@@ -31,7 +31,7 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - At ss, 1.08 V and -40 °C and 0.45 V common mode the NMOS pair carries at most 0.18 uA per um, while P carries at least 0.41 fF per um. P must fall by VDD/2 before an output can, so no width decides within the 1 ns evaluation.
      - high
      - A second input path for low common modes (complementary PMOS pair, or forward body bias in the kit's isolbox) is to be studied at schematic level. Not built yet.
-     - Not built yet. The decisions row at ss_1v08_m40 and the reach study's recorded attempts will cover it. ``strongarm:spec:decisions`` is pending.
+     - Not built yet. The decisions row at ss_1v08_m40 and the reach study's recorded attempts will cover it. In the first attempt (the note "Reach study, part 1", 47 sizings of the plain StrongARM with layout and extraction), no point resolved a 0.45 V decision at ss_1v08_m40. ``strongarm:spec:decisions`` is pending.
    * - R5
      - Running every configuration in ``make test``, and ten 4 ns restarts per offset sample, would take CI far past 60 minutes.
      - high
@@ -75,5 +75,15 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
    * - T2
      - The sizing code first chose the reset switches from an RC estimate of each node's settling within the low phase. It accepted 0.4 um and later 0.5 um fingers on the output resets, and with those the schematic decided +1 mV the wrong way right after -1 mV at 1.0 V common mode at tt, and at 0.95 and 1.0 V at ss_1v08_m40, while the same block with 1.0 um output resets decided every such cycle right.
      - medium
-     - The reset switches are held at 1.0 um fingers in ``yamp.sizing.strongarm``, with the reason beside the value. Neither of the sizing relations covers them.
+     - The least-width search of ``yamp.sizing.strongarm`` holds the reset switches at 1.0 um fingers, with the reason beside the value. Neither of the sizing relations covers them. The reach study's candidates take resets from 0.8 um (T4), and its sweep judges every point by the decide bench.
      - The decisions and memory rows of the decide bench at every corner, which step the common mode by 50 mV from one decision pair to the next, and ``tests/test_staircase.py``, whose staircase on the extracted block with those resets found the trip point 1 mV from the search's.
+   * - T3
+     - The kit's PCell library writes a preprocessed copy of a module under a fixed name in the temporary folder and deletes it after loading. Layouts built at the same time by the reach study's sweep overwrote and deleted each other's copy, and two of the first round's points failed with a missing file.
+     - low
+     - Each sweep worker runs KLayout with ``TMPDIR`` in its own run folder (``yamp.sizing.sweep``).
+     - The sweep of the reach study, whose 47 points built on 7 workers with no failure after the change. No test repeats the race.
+   * - T4
+     - The phase model of the reach study has no reset phase and no phase for the losing output's recovery through the PMOS latch. Points that it ranked well, with 0.5 um output resets or 0.5 um latch PMOS fingers, went wrong at ss_1v08_m40: delay cycles unresolved within the evaluation, wrong memory decisions, and wrong decisions from 0.6 V up after -1 mV.
+     - medium
+     - The model's candidates take resets from 0.8 um, while the optimiser's neighbours may step lower. The sweep keeps a point only if its memory decisions and its decisions from 0.6 V up are right at all three of its corners, judged on the extracted block, and signoff holds the adopted point's at all 21 corners.
+     - ``tests/test_sizing_sweep.py`` (a point just past each kept row fails it), ``tests/test_sizing_phases.py`` (no candidate reset under 0.8 um), and the memory and decisions rows of signoff at every corner on the adopted point.

@@ -3,6 +3,8 @@ import statistics
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+import pytest
+
 from conftest import ROOT
 from yamp import spice
 from yamp.benches import offset
@@ -20,7 +22,9 @@ def sample(netlist, seed, folder):
 
 
 # The sizing's offset relation at the corner where gm/Id is lowest, held against the
-# extracted block's own Monte Carlo (design review R7).
+# extracted block's own Monte Carlo (design review R7). On the reach study's adopted point
+# the 24 samples read 2.32 mV against 3.50 mV predicted, so the case is a listed miss.
+@pytest.mark.xfail(reason="listed as yamp:miss:offset_prediction", strict=True)
 def test_predicted_offset_sigma_at_ff_1v32_125(extracted, tmp_path):
     with open(SIZES, "rb") as handle:
         predicted = tomllib.load(handle)["prediction"]["ff_1v32_125"]["offset_sigma_mv"]

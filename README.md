@@ -2,7 +2,7 @@
 
 YAMP (Yield-Aware Matched Primitives) is a Python library on `klayout.db` that draws matched analog structures for IHP SG13G2: common-centroid pairs, cross-coupled pairs, dummy rows and guard rings. Current mirrors with ratio arrays are not built yet. Every device comes from the kit's SG13_dev PCells, and the nets between them are drawn by our own router. The first block built with it is an NMOS-input StrongARM latch comparator on sg13_lv at 1.2 V (`designs/strongarm/`).
 
-Device sizes live in one file per block (`sizes.toml`), which the sizing code (`yamp.sizing`) writes from ngspice runs of the kit's models. The xschem schematic and the layout are both generated from it, so they can't drift apart. Nothing in the repository is a drawn GDS.
+Device sizes live in one file per block (`sizes.toml`), which the sizing code (`yamp.sizing`) writes from ngspice runs of the kit's models and the point that the reach study adopted. The xschem schematic and the layout are both generated from it, so they can't drift apart. Nothing in the repository is a drawn GDS.
 
 ## Running it
 
@@ -34,7 +34,9 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 
 | target | does |
 | --- | --- |
-| `sizes` | runs the kit device data and the sizing into `build/sizing/sizes.toml` |
+| `sizes` | runs the kit device data and the sizing of the adopted point (`designs/strongarm/reach_point.toml`) into `build/sizing/sizes.toml` |
+| `reach-points` | writes the reach study's first sweep points from the phase model (`designs/strongarm/reach_points.toml`) |
+| `reach` | the reach study's sweep: builds, extracts and simulates every point and its optimiser rounds in `build/reach/`, writes `build/reach/report.md` and adopts the best point (`JOBS` workers, default `nproc`; about 10 minutes with 7 workers) |
 | `schematic` | writes `designs/strongarm/strongarm.sch` from `sizes.toml` |
 | `netlist` | netlists the schematic with xschem into `build/netlist/strongarm.spice` |
 | `views` | copies the built sizes over `designs/strongarm/sizes.toml`, then netlists it and copies the netlist over the committed one |
@@ -45,7 +47,7 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 | `test` | the CI job |
 | `clean` | removes `build/` |
 
-The committed sizes and netlist must equal the ones just built, which signoff holds with `[[rebuilt]]`. After a change to the sizing code or the schematic generator, run `make views` and commit the sizes, the schematic and the netlist together with the change.
+The committed sizes and netlist must equal the ones just built, which signoff holds with `[[rebuilt]]`. After a change to the sizing code, the adopted point or the schematic generator, run `make views` and commit the sizes, the schematic and the netlist together with the change. `make reach` is not part of CI.
 
 ## Repository
 
@@ -55,5 +57,5 @@ The committed sizes and netlist must equal the ones just built, which signoff ho
 | `designs/strongarm/` | sizes, schematic generator, schematic, committed netlist, layout script, benches (decide, offset, and the staircase that a test holds the offset search against) |
 | `signoff/` | signoff configurations, the locked limits files and `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for planted-bug patches |
-| `doc/` | the comparator's sizing and results, the design review table, run times and study notes (the trip point of the extracted block) |
+| `doc/` | the comparator's sizing and results, the design review table, run times and study notes (the reach study, the trip point of the extracted block) |
 | `build/` | everything generated (not committed) |

@@ -4,17 +4,18 @@ The comparator is an NMOS-input StrongARM latch on sg13_lv at 1.2 V. Clock low r
 
 ## Sizes
 
-The sizes below are those of `designs/strongarm/sizes.toml`, which `make sizes` writes. Every device is built from two-finger units, and each finger is its own instance in the schematic, as the extraction sees it. All gates are 0.13 um long.
+The sizes below are those of `designs/strongarm/sizes.toml`, which `make sizes` writes from the point that the reach study adopted (see the note "Reach study, part 1"). Every device is built from two-finger units, and each finger is its own instance in the schematic, as the extraction sees it. All gates are 0.13 um long.
 
 | device | role | units | finger (um) | W (um) |
 | --- | --- | --- | --- | --- |
-| M0 | tail | 2 | 2.4 | 9.6 |
+| M0 | tail | 2 | 2.0 | 8.0 |
 | M1, M2 | input pair | 4 each | 3.85 | 30.8 each |
 | M3, M4 | latch NMOS | 2 each | 2.0 | 8.0 each |
 | M5, M6 | latch PMOS | 2 each | 1.2 | 4.8 each |
-| M7 to M10 | reset of P, Q, outn, outp | 1 each | 1.0 | 2.0 each |
+| M7, M8 | reset of P, Q | 1 each | 0.6 | 1.2 each |
+| M9, M10 | reset of outn, outp | 1 each | 0.8 | 1.6 each |
 
-The unit counts are fixed by the layout's patterns, and the sizing code chooses the finger widths. The layout is 11.84 x 32.56 um (385.5 um2).
+The layout draws each pair in two rows, so the input and latch pairs take an even unit count, and the reset row holds one unit a device. The layout is 11.84 x 32.14 um (380.5 um2).
 
 ## Sizing
 
@@ -59,51 +60,53 @@ The noise follows the reference thesis's relation for a common-source stage with
 
 ### Choice
 
-Of all finger widths on the grids (input 1.0 to 4.0 um in 50 nm steps, so that 80% of one is still on the kit's grid; latch 0.4 to 3.0 um in 100 nm steps), the sizing takes the least summed width of the three pairs whose predicted offset is at most 3.5 mV at every sizing corner. Forty samples estimate a sigma to about 11%, so the prediction is held that far under the 4 mV limit. The least PMOS latch that meets the offset also has the least load gm, which the noise relation favours. Noise is predicted and not held, because its row is a stretch one.
+The sizing code has a least-width search. Of all finger widths on its grids (input 1.0 to 4.0 um in 50 nm steps, so that 80% of one is still on the kit's grid; latch 0.4 to 3.0 um in 100 nm steps), it takes the least summed width of the three pairs whose predicted offset is at most 3.5 mV at every sizing corner. The tail is the least that sinks both input devices' current at tt with at most 0.1 V across it, and the resets are 1.0 um. This gave the block its sizes until the reach study (input 3.85 um x 4, latch 2.0 um x 2 and 1.2 um x 2, tail 2.4 um x 2).
 
-The tail is the least that sinks both input devices' current at tt with at most 0.1 V across it. At ff_1v32_125 the pair would draw about 2.4 times as much, and there the tail is left to limit the current. The reset switches stay at 1.0 um fingers. An RC estimate accepted 0.5 um fingers on the output resets, and with those the decide bench decided +1 mV the wrong way right after -1 mV at 0.95 and 1.0 V at ss_1v08_m40 (design review T2).
+The block is now sized from the point that the reach study's sweep adopted (`designs/strongarm/reach_point.toml`). That point was chosen on the extracted block's delay at ss_1v08_m40 and energy at ff_1v32_125, among the points that keep the offset target, the area, the memory and upper decisions and the trip point. It differs from the least-width search's sizes only in the tail (2.0 um fingers for 2.4 um) and the resets. The sizing code sets the point's widths and unit counts, predicts its offset and noise, and refuses it if the predicted offset is over 3.5 mV at a sizing corner. Forty samples estimate a sigma to about 11%, so the prediction is held that far under the 4 mV limit. Noise is predicted and not held, because its row is a stretch one.
+
+The reset switches are 0.6 um on P and Q and 0.8 um on the outputs. With 0.5 um output resets the decide bench decided +1 mV the wrong way right after -1 mV at 0.95 and 1.0 V at ss_1v08_m40 (design review T2), and the reach study's candidates start at 0.8 um (T4). The 0.6 um reset of P and Q came from the sweep's last round, and its memory and decisions are held at every corner by signoff.
 
 | corner | predicted offset sigma (mV) | σpre (mV) | σlatch (mV) | G | predicted noise (uV rms) | integration (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.77 | 2.67 | 6.65 | 8.7 | 276 | 36.0 |
-| ff_1v32_125 | 3.50 | 2.85 | 8.37 | 4.1 | 449 | 11.8 |
-| ss_1v08_m40 | 2.78 | 2.75 | 6.47 | 16.8 | 177 | 133.4 |
+| tt | 2.77 | 2.67 | 6.65 | 8.7 | 279 | 35.4 |
+| ff_1v32_125 | 3.50 | 2.85 | 8.37 | 4.1 | 453 | 11.6 |
+| ss_1v08_m40 | 2.78 | 2.75 | 6.47 | 16.8 | 179 | 131.2 |
 
 ## Results
 
-These figures are from the signoff run of `make test` on commit 53fefdc (2026-12-20, 8 cores), on the extracted netlist (`parasitics = "rc"`). The per-common-mode points are the decide bench's datasheet lines in that run's `spec/decide/<corner>/post.log`. A delay is the slower of +1 mV and -1 mV, and an energy the larger. "None" is a common mode where a decision didn't resolve within the evaluation.
+These figures are from the signoff run of `make test` on the reach study's adopted point (2026-12-20, 8 cores, the working tree that became the study's commit), on the extracted netlist (`parasitics = "rc"`). The per-common-mode points are the decide bench's datasheet lines in that run's `spec/decide/<corner>/post.log`. A delay is the slower of +1 mV and -1 mV, and an energy the larger. "None" is a common mode where a decision didn't resolve within the evaluation.
 
 | cm (V) | tt delay (ps) | tt energy (fJ) | tt wrong | ss_1v08_m40 delay (ps) | ss_1v08_m40 energy (fJ) | ss_1v08_m40 wrong | ff_1v32_125 delay (ps) | ff_1v32_125 energy (fJ) | ff_1v32_125 wrong |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0.45 | none | 247 | 2 | none | 81 | 2 | 394 | 400 | 0 |
-| 0.50 | 645 | 303 | 0 | none | 132 | 2 | 323 | 408 | 0 |
-| 0.55 | 470 | 310 | 0 | none | 198 | 2 | 278 | 414 | 0 |
-| 0.60 | 384 | 317 | 0 | 914 | 225 | 0 | 249 | 421 | 0 |
-| 0.65 | 339 | 324 | 0 | 761 | 245 | 0 | 231 | 431 | 0 |
-| 0.70 | 314 | 330 | 0 | 700 | 252 | 0 | 218 | 437 | 0 |
-| 0.75 | 299 | 337 | 0 | 683 | 257 | 0 | 211 | 445 | 0 |
-| 0.80 | 292 | 344 | 0 | 685 | 262 | 0 | 205 | 453 | 0 |
-| 0.85 | 289 | 350 | 0 | 700 | 267 | 0 | 203 | 461 | 0 |
-| 0.90 | 288 | 356 | 0 | 714 | 273 | 0 | 202 | 468 | 0 |
-| 0.95 | 294 | 364 | 0 | 747 | 279 | 0 | 199 | 474 | 0 |
-| 1.00 | 296 | 371 | 0 | 761 | 284 | 0 | 198 | 482 | 0 |
+| 0.45 | none | 234 | 2 | none | 75 | 2 | 404 | 385 | 0 |
+| 0.50 | 660 | 290 | 0 | none | 123 | 2 | 334 | 393 | 0 |
+| 0.55 | 483 | 298 | 0 | none | 187 | 2 | 285 | 398 | 0 |
+| 0.60 | 394 | 304 | 0 | 932 | 214 | 0 | 255 | 403 | 0 |
+| 0.65 | 346 | 309 | 0 | 779 | 234 | 0 | 235 | 410 | 0 |
+| 0.70 | 318 | 317 | 0 | 718 | 241 | 0 | 222 | 419 | 0 |
+| 0.75 | 302 | 323 | 0 | 695 | 246 | 0 | 214 | 426 | 0 |
+| 0.80 | 294 | 329 | 0 | 694 | 251 | 0 | 208 | 433 | 0 |
+| 0.85 | 291 | 336 | 0 | 708 | 256 | 0 | 205 | 440 | 0 |
+| 0.90 | 290 | 342 | 0 | 738 | 262 | 0 | 205 | 448 | 0 |
+| 0.95 | 294 | 349 | 0 | 776 | 267 | 0 | 206 | 456 | 0 |
+| 1.00 | 305 | 357 | 0 | 856 | 272 | 0 | 207 | 464 | 0 |
 
-The clock term, the largest over a run's cycles, was 84.16 fJ at tt, 66.85 fJ at ss_1v08_m40 and 104.11 fJ at ff_1v32_125. No memory decision was wrong at any of the 21 corners.
+The clock term, the largest over a run's cycles, was 75.01 fJ at tt, 59.63 fJ at ss_1v08_m40 and 92.73 fJ at ff_1v32_125. No memory decision was wrong at any of the 21 corners.
 
 The offset rows ran 40 mismatch samples at 0.6 V in the same run.
 
 | corner | offset sigma (mV) | predicted (mV) |
 | --- | --- | --- |
-| tt | 3.17 | 2.77 |
-| ff_1v32_125 | 3.27 | 3.50 |
-| ss_1v08_m40 | 3.08 | 2.78 |
+| tt | 2.88 | 2.77 |
+| ff_1v32_125 | 2.87 | 3.50 |
+| ss_1v08_m40 | 2.83 | 2.78 |
 
-Mean ± 3σ at tt was -9.53 to +9.47 mV. Under the shrink_input fault it was -25.37 to -5.53 mV in that run, so the fault fails the row.
+Mean ± 3σ at tt was -8.33 to +8.93 mV. Under the shrink_input fault it was -23.79 to -5.80 mV in that run, so the fault fails the row.
 
 ### Against the specification
 
-- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 384 ps at tt and 914 ps at ss_1v08_m40, against 350 ps. The energy is 371 fJ at tt and 482 fJ at ff_1v32_125, against 150 fJ. Sizing for offset alone widened the input pair by half over the first cut (20 um to 30.8 um a side), and the latch pairs with it, which raised the energy at tt from 280 fJ to 371 fJ. Delay and energy are the subject of the reach study.
-- The low end of the common-mode range isn't decided at ss_1v08_m40 (design review R4), and at tt the 0.45 V decisions reach only 0.43 V of the 0.6 V that counts as resolved.
+- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 394 ps at tt and 934 ps at ss_1v08_m40, against 350 ps. The energy is 357 fJ at tt and 464 fJ at ff_1v32_125, against 150 fJ. The note "Reach study, part 1" shows that the plain StrongARM can't meet either row with its offset held, and records this as the first attempt.
+- The low end of the common-mode range isn't decided at ss_1v08_m40 (design review R4), and at tt the 0.45 V decisions don't resolve within the evaluation.
 - The offset, memory and area rows are met.
 
 ### Accuracy of the benches
@@ -112,4 +115,5 @@ Mean ± 3σ at tt was -9.53 to +9.47 mV. Under the shrink_input fault it was -25
 - `tests/test_clock_energy.py` holds the clock term of one cycle against the extracted clk capacitance, each capacitor with the swing of both its ends, plus the gate charge of the clocked devices from a second simulation, within 10%. On the sized layout it read 78.60 fJ against 81.03 fJ (21.31 fF of wiring, 33.58 fF with its swings, and 22.69 fF of gate charge over VDD), and the gap is mostly the 20 ps step.
 - `tests/test_staircase.py` holds the offset search against a staircase of 0.05 mV steps on one mismatch sample (seed 3) of the extracted block, within 0.2 mV. On the sized layout the search gave -2.49 mV and the staircase -2.52 mV. With the 0.4 um reset switches of the first sizing (design review T2), they gave -3.08 and -2.10 mV. We take that to be the memory of the narrow resets, since the same seed agreed once they were 1.0 um.
 - `tests/test_sizing_offset.py` holds the predicted sigma at ff_1v32_125 against 24 samples of the extracted offset bench, within a factor of 1.4. It read 3.25 mV against the predicted 3.50 mV.
-- These three figures are from one pytest run of those tests on commit e365601, on the layout that `make test` had built.
+- These three figures are from one pytest run of those tests on commit e365601, on the layout of the least-width search's sizes. In the `make test` run on the adopted point, the clock and staircase tests passed without printing their figures. The offset test read 2.32 mV against 3.50 mV (a ratio of 1.51), and it stands as the listed miss `yamp:miss:offset_prediction`, while signoff's 40 samples in the same run gave 2.87 mV. Why the 24 samples read lower than on the earlier layout was not run down. The relation takes the input device with its source grounded, and the narrower tail lets the tail node rise, which is one candidate.
+- `tests/test_sizing_phases.py` holds the reach study's phase model against one decision of the extracted block (see the note "Reach study, part 1").

@@ -68,6 +68,18 @@ The sizing change (`doc/strongarm.md`) kept the router and the floorplan of atte
 
 Seven of the nine points are met. The two misses are at ff_1v32_125, 1.0 V (one search step out) and at ss_1v08_m40, 0.45 V, where the block still decides nothing within the evaluation.
 
+## On the reach study's points
+
+The reach study (the note "Reach study, part 1") measured the nine figures on every sweep point that kept its other rows, and keeps a point only where at least 7 are met, as on the sized block above. Points with six input units a side met only 2 to 3, with figures of about −0.5 mV at tt and 1.0 V. The adopted point keeps the sized block's floorplan, and signoff's run of `make test` on it gave these figures, in mV at 0.45, 0.6 and 1.0 V:
+
+| corner | figures |
+| --- | --- |
+| tt | +0.05, +0.05, +0.15 |
+| ff_1v32_125 | +0.05, +0.05, +0.34 |
+| ss_1v08_m40 | −1.71, +0.05, +0.15 |
+
+Seven of the nine points are met, and the misses are at the same two points as before.
+
 ## What is left
 
 - On the layout of attempt 8, at 1.0 V and at ff_1v32_125, 0.6 V the figure lay one or two search steps outside the limit. The largest differences left in the extracted netlist of attempt 8 were tail−P against tail−Q (0.11 fF), clk−P against clk−Q (0.03 fF) and clk−inp against clk−inn (0.10 fF, which moves nothing with ideal input sources). The tail difference alone accounts for about 0.2 to 0.3 mV.
