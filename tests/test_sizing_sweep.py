@@ -351,3 +351,8 @@ def test_unmeasured_trip_points_fail_their_row():
     unmeasured["corners"]["ff_1v32_125"]["trip_mv"] = None
     assert sweep.passes(unmeasured)["trip_point"] is False
     assert sweep.best([unmeasured]) is None
+
+
+def test_trip_points_fail_without_a_netlist(tmp_path):
+    with pytest.raises(sweep.SweepError, match="tt: the trip point at 0.45 V can't be found"):
+        sweep.trip_points(tmp_path, "tt")

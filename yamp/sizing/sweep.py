@@ -827,20 +827,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.command == "run":
-            points = load_points(args.points)
-            data = devices.load(args.data)
-            records = sweep(points, args.out, data, args.jobs, source=Path(args.data).as_posix(), limit=args.limit)
-            failed = [record["name"] for record in records if record["status"] != "ok"]
-            print(f"sweep: {len(records) - len(failed)} of {len(records)} points ok, "
-                  f"records in {Path(args.out) / 'records.jsonl'}")
-            if failed:
-                print(f"sweep: error: failed points: {', '.join(failed)}", file=sys.stderr)
-                return 1
-        elif args.command == "optimise":
-            data = devices.load(args.data)
-            records = optimise(load_points(args.points), args.out, data, args.jobs, args.rounds,
-                               source=Path(args.data).as_posix())
+        if args.command in ("run", "optimise"):
+            points, data = load_points(args.points), devices.load(args.data)
+            source = Path(args.data).as_posix()
+            if args.command == "run":
+                records = sweep(points, args.out, data, args.jobs, source=source, limit=args.limit)
+            else:
+                records = optimise(points, args.out, data, args.jobs, args.rounds, source=source)
             failed = [record["name"] for record in records if record["status"] != "ok"]
             print(f"sweep: {len(records) - len(failed)} of {len(records)} points ok, "
                   f"records in {Path(args.out) / 'records.jsonl'}")

@@ -41,18 +41,17 @@ The values per um at the two corners come from `make sizes` on this study's comm
 
 ### Against a simulation
 
-`tests/test_sizing_phases.py` runs one +1 mV decision of the extracted block at ss_1v08_m40 and 0.6 V (bench `tests/cases/phases/phases.sp`). It reads the times at which P falls by Vthn, the lower output falls by |Vthp|, and |outp − outn| reaches VDD/2, and it runs the same decision at ff_1v32_125 and 1.0 V for the energy. The test ran on two layouts during the study. The first was the sizing code's (commit 18d0912, wiring extracted as 20.7 fF on P, 14.0 fF on each output, 21.3 fF on the tail node and 21.3 fF on clk). The second was sweep point m02 (input 3.0 um x 6, see below), in a `make test` run while m02 was adopted.
+`tests/test_sizing_phases.py` runs one +1 mV decision of the extracted block at ss_1v08_m40 and 0.6 V (bench `tests/cases/phases/phases.sp`). It reads the times at which P falls by Vthn, the lower output falls by |Vthp|, and |outp − outn| reaches VDD/2, and it runs the same decision at ff_1v32_125 and 1.0 V for the energy. The test ran on three layouts during the study. The first was the sizing code's (commit 18d0912, wiring extracted as 20.7 fF on P, 14.0 fF on each output, 21.3 fF on the tail node and 21.3 fF on clk). There the model gave 94.6 fJ of clock energy against the simulation's 104.2 fJ. The second was sweep point m02 (input 3.0 um x 6, see below), in a `make test` run while m02 was adopted. The third was the adopted point, after its `make test` run.
 
-| phase | sizing code: model | simulation | m02: model | simulation |
-| --- | --- | --- | --- | --- |
-| clock to P fallen by Vthn (ps) | 267.6 | 204.8 | 272.6 | 227.8 |
-| outputs fall by \|Vthp\| (ps) | 199.0 | 301.8 | 161.6 | 338.9 |
-| regeneration to VDD/2 (ps) | 345.9 | 411.4 | 373.7 | 269.7 |
-| delay (ps) | 812.5 | 917.9 | 807.9 | 836.4 |
-| energy at ff_1v32_125 (fJ) | 538.2 | 479.7 | 505.6 | 417.2 |
-| of which the clock (fJ) | 94.6 | 104.2 | | |
+| phase | sizing code: model | simulation | m02: model | simulation | adopted: model | simulation |
+| --- | --- | --- | --- | --- | --- | --- |
+| clock to P fallen by Vthn (ps) | 267.6 | 204.8 | 272.6 | 227.8 | 275.4 | 210.3 |
+| outputs fall by \|Vthp\| (ps) | 199.0 | 301.8 | 161.6 | 338.9 | 208.6 | 312.9 |
+| regeneration to VDD/2 (ps) | 345.9 | 411.4 | 373.7 | 269.7 | 343.0 | 413.2 |
+| delay (ps) | 812.5 | 917.9 | 807.9 | 836.4 | 827.1 | 936.5 |
+| energy at ff_1v32_125 (fJ) | 538.2 | 479.7 | 505.6 | 417.2 | 517.7 | 469.9 |
 
-The test holds the first phase within a factor of 2 of the simulation, and the delay and the energy within 25%. The model reads the delay 3% to 11% short and the energy 12% to 21% high. On m02 the outputs' phase came out at 0.48 of the simulation's and regeneration at 1.39. The two overlap in the block, since the NMOS latch already regenerates while the outputs fall, and their sum held within 12%. The test holds those two phases within a factor of 2 as well, which the adopted layout meets. A model that discharged P with the outputs in their phase read the delay 15% and 26% long on the two layouts, so it was not taken, because a bound must not read long. Its tail part can also be checked against the decide bench, where the energy at ff_1v32_125 rose by 149 fJ per volt of common mode (make test on 53fefdc, 400 fJ at 0.45 V and 482 fJ at 1.0 V). The model's tail term gives 189 fJ/V.
+The test holds the first phase within a factor of 2 of the simulation, and the delay and the energy within 25%. The model reads the delay 3% to 12% short and the energy 10% to 21% high. On m02 the outputs' phase came out at 0.48 of the simulation's and regeneration at 1.39. The two overlap in the block, since the NMOS latch already regenerates while the outputs fall, and their sum held within 12%. The test holds those two phases within a factor of 2 as well, which the adopted layout meets. A model that discharged P with the outputs in their phase read the delay 15% and 26% long on the two layouts, so it was not taken, because a bound must not read long. Its tail part can also be checked against the decide bench, where the energy at ff_1v32_125 rose by 149 fJ per volt of common mode (make test on 53fefdc, 400 fJ at 0.45 V and 482 fJ at 1.0 V). The model's tail term gives 189 fJ/V.
 
 The model has no phase for the losing output's recovery through the PMOS latch, and no reset phase. In the sweep, points with 0.5 um latch PMOS fingers or 0.5 um resets failed at ss_1v08_m40 where the model saw nothing wrong. Their delay cycles did not resolve within the evaluation, memory decisions went wrong, and decisions from 0.6 V up went the wrong way after −1 mV.
 
@@ -103,7 +102,7 @@ The run on this study's commit (`python3 -m yamp.sizing.sweep optimise --points 
 | m07 | 1.6x4 | 3.0x6 | 1.5x2 | 1.2x2 | 0.8, 0.8 | 757.6 | 467.1 | 3.40 | 415.2 | not measured | area |
 | m08 | 2.4x4 | 3.0x6 | 1.5x2 | 0.8x2 | 0.8, 0.8 | 731.5 | 485.3 | 3.48 | 415.2 | not measured | area |
 
-Sizes are finger width in um times units, and each unit is two fingers. Every point of the front misses a kept row. No point reaches 150 fJ, and the least energy of any point is 198 fJ (f00, 1 um fingers and 8.4 mV sigma). At the fast end the area row binds, since a wider tail adds rows to the ptap ring.
+Sizes are finger width in um times units, and each unit is two fingers. Every point of the front misses a kept row. No point reaches 150 fJ, and the least energy of any point is 198 fJ (f00, 1 um fingers and 8.4 mV sigma). At the fast end the area row binds, since a longer tail finger makes the tail row taller.
 
 The trip point decides the choice. Of the 34 points that kept the other rows, 17 kept it. All 17 have the sizing code's four input units a side and 2.0 um latch NMOS fingers, but 8 other points with those did not, where a change of the tail, the latch PMOS or a reset moved the trip point by one to three search steps. m02 and its neighbours draw the input pair as six units a side. Their extracted wiring loads P and Q unequally (for instance 635 aF from inn to P against 560 aF from inp to Q), and the trip point moved to −0.54 mV at tt and 1.0 V and −0.44 mV at ff_1v32_125 and 0.6 V. A layout that adds half a millivolt of systematic offset does not count as matched, so m02 was not adopted.
 
