@@ -47,7 +47,7 @@ reach-points: sizes
 
 reach: sizes
 	$(PYTHON) -m yamp.sizing.sweep optimise --points $(REACH_POINTS) --data build/sizing/devices.json \
-		--out build/reach --rounds 5 --jobs $(JOBS)
+		--out build/reach --rounds 12 --jobs $(JOBS)
 	$(PYTHON) -m yamp.sizing.sweep report --records build/reach/records.jsonl > build/reach/report.md
 	$(PYTHON) -m yamp.sizing.sweep adopt --records build/reach/records.jsonl --out $(REACH_POINT)
 

@@ -820,7 +820,7 @@ def main(argv=None):
     search.add_argument("--data", default="build/sizing/devices.json")
     search.add_argument("--out", default="build/reach")
     search.add_argument("--jobs", type=int, default=spice.workers())
-    search.add_argument("--rounds", type=int, default=5, help="rounds, the first being the points themselves")
+    search.add_argument("--rounds", type=int, default=12, help="rounds, the first being the points themselves")
     chosen = commands.add_parser("adopt", help="write the best point as a point file")
     chosen.add_argument("--records", default="build/reach/records.jsonl")
     chosen.add_argument("--out", default="designs/strongarm/reach_point.toml")

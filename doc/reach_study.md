@@ -2,7 +2,7 @@
 
 The comparator is a plain NMOS-input StrongARM (see the note "StrongARM comparator"). Once sized for offset, it missed two binding rows by wide margins: 914 ps of delay at ss_1v08_m40 against 350 ps, and 482 fJ at ff_1v32_125 against 150 fJ. This part of the study asks how far sizing alone can take this topology, with the layout and its extraction in the loop. A second input path and a latch with more headroom are the subject of part 2.
 
-The answer is that neither row can be met by the plain StrongARM while its offset is held. The phase model puts the least energy with the offset held at 338 fJ even with no wiring at all. With today's floorplan it finds no point within 150 fJ. The sweep's best point that keeps every row the sizing code's point meets, the trip point of the extracted block included, gives 934 ps and 464 fJ. We adopted it. Points that gave up the trip point reached 864 ps and 422 fJ.
+The answer is that neither row can be met by the plain StrongARM while its offset is held. The phase model puts the least energy with the offset held at 338 fJ even with no wiring at all. With today's floorplan it finds no point within 150 fJ. The sweep's best point that keeps every row the sizing code's point meets, the trip point of the extracted block included, gives 927 ps and 462 fJ. We adopted it. Points that gave up the trip point reached 864 ps and 422 fJ.
 
 ## Phase model
 
@@ -45,11 +45,11 @@ The values per um at the two corners come from `make sizes` on this study's comm
 
 | phase | sizing code: model | simulation | m02: model | simulation | adopted: model | simulation |
 | --- | --- | --- | --- | --- | --- | --- |
-| clock to P fallen by Vthn (ps) | 267.6 | 204.8 | 272.6 | 227.8 | 275.4 | 210.3 |
-| outputs fall by \|Vthp\| (ps) | 199.0 | 301.8 | 161.6 | 338.9 | 208.6 | 312.9 |
-| regeneration to VDD/2 (ps) | 345.9 | 411.4 | 373.7 | 269.7 | 343.0 | 413.2 |
-| delay (ps) | 812.5 | 917.9 | 807.9 | 836.4 | 827.1 | 936.5 |
-| energy at ff_1v32_125 (fJ) | 538.2 | 479.7 | 505.6 | 417.2 | 517.7 | 469.9 |
+| clock to P fallen by Vthn (ps) | 267.6 | 204.8 | 272.6 | 227.8 | 274.3 | 209.2 |
+| outputs fall by \|Vthp\| (ps) | 199.0 | 301.8 | 161.6 | 338.9 | 208.6 | 313.0 |
+| regeneration to VDD/2 (ps) | 345.9 | 411.4 | 373.7 | 269.7 | 343.0 | 420.6 |
+| delay (ps) | 812.5 | 917.9 | 807.9 | 836.4 | 826.0 | 942.9 |
+| energy at ff_1v32_125 (fJ) | 538.2 | 479.7 | 505.6 | 417.2 | 515.6 | 468.5 |
 
 The test holds the first phase within a factor of 2 of the simulation, and the delay and the energy within 25%. The model reads the delay 3% to 12% short and the energy 10% to 21% high. On m02 the outputs' phase came out at 0.48 of the simulation's and regeneration at 1.39. The two overlap in the block, since the NMOS latch already regenerates while the outputs fall, and their sum held within 12%. The test holds those two phases within a factor of 2 as well, which the adopted layout meets. A model that discharged P with the outputs in their phase read the delay 15% and 26% long on the two layouts, so it was not taken, because a bound must not read long. Its tail part can also be checked against the decide bench, where the energy at ff_1v32_125 rose by 149 fJ per volt of common mode (make test on 53fefdc, 400 fJ at 0.45 V and 482 fJ at 1.0 V). The model's tail term gives 189 fJ/V.
 
@@ -91,7 +91,7 @@ A point keeps the rows that the sizing code's point meets when:
 
 The best point is the one of least score max(delay / 350 ps, energy / 150 fJ) among the points that keep those rows.
 
-The run on this study's commit (`python3 -m yamp.sizing.sweep optimise --points designs/strongarm/reach_points.toml --out build/reach --jobs 7 --rounds 5`, 2026-12-20, 7 workers on 8 cores) ran the 32 points and four rounds of 13 or 14 neighbours, 85 points in all. Every point built, extracted and simulated. The front in delay at ss_1v08_m40 and energy at ff_1v32_125 is:
+The run on this study's commit (`python3 -m yamp.sizing.sweep optimise --points designs/strongarm/reach_points.toml --out build/reach --jobs 7 --rounds 12`, 2026-12-20, 7 workers on 8 cores) ran the 32 points and six rounds of 13 or 14 neighbours, 112 points in all. After the seventh round every neighbour of the best point had been run, so the sweep stopped there. It was run as five rounds first and then resumed to twelve, which reuses every finished point. Every point built, extracted and simulated. The front in delay at ss_1v08_m40 and energy at ff_1v32_125 is:
 
 | point | tail | input | latch N | latch P | resets P/Q, out | ss delay (ps) | ff energy (fJ) | sigma (mV) | area (um²) | trip points met | misses a kept row |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -102,11 +102,11 @@ The run on this study's commit (`python3 -m yamp.sizing.sweep optimise --points 
 | m07 | 1.6x4 | 3.0x6 | 1.5x2 | 1.2x2 | 0.8, 0.8 | 757.6 | 467.1 | 3.40 | 415.2 | not measured | area |
 | m08 | 2.4x4 | 3.0x6 | 1.5x2 | 0.8x2 | 0.8, 0.8 | 731.5 | 485.3 | 3.48 | 415.2 | not measured | area |
 
-Sizes are finger width in um times units, and each unit is two fingers. Every point of the front misses a kept row. No point reaches 150 fJ, and the least energy of any point is 198 fJ (f00, 1 um fingers and 8.4 mV sigma). At the fast end the area row binds, since a longer tail finger makes the tail row taller.
+Sizes are finger width in um times units, and each unit is two fingers. Every point of the front misses a kept row. No point reaches 150 fJ. The least energy of any point is 198 fJ (f00, with 1 um input fingers), and that point has a predicted offset sigma of 8.4 mV, an area of 242.6 um², and both of its 0.45 V decisions at ss_1v08_m40 unresolved. At the fast end the area row binds, since a longer tail finger makes the tail row taller.
 
-The trip point decides the choice. Of the 34 points that kept the other rows, 17 kept it. All 17 have the sizing code's four input units a side and 2.0 um latch NMOS fingers, but 8 other points with those did not, where a change of the tail, the latch PMOS or a reset moved the trip point by one to three search steps. m02 and its neighbours draw the input pair as six units a side. Their extracted wiring loads P and Q unequally (for instance 635 aF from inn to P against 560 aF from inp to Q), and the trip point moved to −0.54 mV at tt and 1.0 V and −0.44 mV at ff_1v32_125 and 0.6 V. A layout that adds half a millivolt of systematic offset does not count as matched, so m02 was not adopted.
+The trip point decides the choice. Of the 51 points that kept the other rows, 24 kept it. All 24 have the sizing code's four input units a side and 2.0 or 2.4 um latch NMOS fingers, but 16 other points with four input units and 2.0 um latch NMOS fingers did not, where a change of the tail, the latch PMOS or a reset moved the trip point by one to three search steps. m02 and its neighbours draw the input pair as six units a side. Their extracted wiring loads P and Q unequally (for instance 635 aF from inn to P against 560 aF from inp to Q), and the trip point moved to −0.54 mV at tt and 1.0 V and −0.44 mV at ff_1v32_125 and 0.6 V. A layout that adds half a millivolt of systematic offset does not count as matched, so m02 was not adopted.
 
-The first round's best point was the sizing code's own, and each round then moved one group. The tail went from 2.4 to 2.0 um, which saved 7.9 fJ at ff_1v32_125 and cost 28.5 ps at ss_1v08_m40. The score accepts that, since the energy is the further over its limit. The reset of P and Q then went to 0.8 um, the reset of the outputs to 0.8 um, and the reset of P and Q to 0.6 um, each saving 2.7 to 4.6 fJ and 2 to 4 ps. The sweep ended at its count of five rounds while the score still fell by about 0.02 a round.
+The first round's best point was the sizing code's own, and each round then moved one group. The tail went from 2.4 to 2.0 um, which saved 7.9 fJ at ff_1v32_125 and cost 28.5 ps at ss_1v08_m40. The score accepts that, since the energy is the further over its limit. The reset of P and Q then went to 0.8 um, the reset of the outputs to 0.8 um, and the reset of P and Q to 0.6 and 0.5 um, each saving 1.4 to 4.6 fJ and 2 to 7 ps. No neighbour of that point scored better.
 
 Two earlier runs of the same sweep are not in the repository. The first let the candidates take 0.5 um resets; its points with 0.5 um output resets or 0.5 um latch PMOS fingers mostly went wrong at ss_1v08_m40, which is the reason for the 0.8 um floor. The second had no trip point row and adopted m02, and signoff's run of `make test` on m02 gave 864.12 ps and 422.34 fJ at 21 corners, with the offset rows met (3.03 mV sigma at ff_1v32_125) and the trip point within ±0.2 mV at only 2 of its 9 points.
 
@@ -118,7 +118,7 @@ Every figure below is from the final sweep run above (`python3 -m yamp.sizing.sw
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | first cut (tail 2.0x2, input 2.5x4, latch 1.0x2 and 1.0x2, resets 1.0) | unresolved | 364.1 | 4.28 | 310.9 | 2 / 2 / 0 | 0 / 0 / 0 | not measured |
 | sizing code (tail 2.4x2, input 3.85x4, latch 2.0x2 and 1.2x2, resets 1.0) | 914.5 | 482.0 | 3.50 | 385.5 | 2 / 2 / 0 | 0 / 0 / 0 | 7 of 9 |
-| best point (tail 2.0x2, input 3.85x4, latch 2.0x2 and 1.2x2, resets 0.6 on P and Q, 0.8 on the outputs) | 934.3 | 463.8 | 3.50 | 380.5 | 2 / 2 / 0 | 0 / 0 / 0 | 7 of 9 |
+| best point (tail 2.0x2, input 3.85x4, latch 2.0x2 and 1.2x2, resets 0.5 on P and Q, 0.8 on the outputs) | 927.1 | 462.4 | 3.50 | 380.5 | 2 / 2 / 0 | 0 / 0 / 0 | 7 of 9 |
 | m02, without the trip point (tail 0.8x4, input 3.0x6, latch 1.5x2 and 0.8x2, resets 0.8) | 864.1 | 422.3 | 3.48 | 390.6 | 2 / 1 / 0 | 0 / 0 / 0 | 2 of 9 |
 
 The first cut drawn with today's generator also got its memory decisions wrong at ss_1v08_m40.
@@ -133,6 +133,6 @@ This is the first recorded attempt at the delay, energy and decisions rows. The 
 
 - Energy is out of reach for the plain StrongARM with its offset held at L = 0.13 um. The input pair that the offset needs costs most of the 150 fJ by itself at ff_1v32_125 and 1.0 V. Longer input devices, which trade drain capacitance for gate area, were not part of this study, because the device data holds L = 0.13 um only.
 - The delay at ss_1v08_m40 is set by the latch, with about one threshold of overdrive. The fastest point of the sweep reached 732 ps at 415 um², over the area limit.
-- With the trip point held, sizing alone moved the energy by 4%, and the delay went 20 ps the other way. Giving up the trip point would have bought 6% of delay and 12% of energy, and neither row would have come within a factor of 2.4 of its limit.
+- With the trip point held, sizing alone moved the energy by 4%, and the delay went 13 ps the other way. Giving up the trip point would have bought 6% of delay and 12% of energy, and neither row would have come within a factor of 2.4 of its limit.
 - The 0.45 V decisions at ss_1v08_m40 resolved at no point of the sweep, as design review R4 predicts for an NMOS pair.
 - The wiring is about a third of P's capacitance. P carries 13 to 23 fF of wiring across the sweep's points, of which 6 to 7 fF couples to the tail node. Even with no wiring the model finds no point within 150 fJ.

@@ -12,7 +12,7 @@ The sizes below are those of `designs/strongarm/sizes.toml`, which `make sizes` 
 | M1, M2 | input pair | 4 each | 3.85 | 30.8 each |
 | M3, M4 | latch NMOS | 2 each | 2.0 | 8.0 each |
 | M5, M6 | latch PMOS | 2 each | 1.2 | 4.8 each |
-| M7, M8 | reset of P, Q | 1 each | 0.6 | 1.2 each |
+| M7, M8 | reset of P, Q | 1 each | 0.5 | 1.0 each |
 | M9, M10 | reset of outn, outp | 1 each | 0.8 | 1.6 each |
 
 The layout draws each pair in two rows, so the input and latch pairs take an even unit count, and the reset row holds one unit a device. The layout is 11.84 x 32.14 um (380.5 um2).
@@ -64,13 +64,13 @@ The sizing code has a least-width search. Of all finger widths on its grids (inp
 
 The block is now sized from the point that the reach study's sweep adopted (`designs/strongarm/reach_point.toml`). That point was chosen on the extracted block's delay at ss_1v08_m40 and energy at ff_1v32_125, among the points that keep the offset target, the area, the memory and upper decisions and the trip point. It differs from the least-width search's sizes only in the tail (2.0 um fingers for 2.4 um) and the resets. The sizing code sets the point's widths and unit counts, predicts its offset and noise, and refuses it if the predicted offset is over 3.5 mV at a sizing corner. Forty samples estimate a sigma to about 11%, so the prediction is held that far under the 4 mV limit. Noise is predicted and not held, because its row is a stretch one.
 
-The reset switches are 0.6 um on P and Q and 0.8 um on the outputs. With 0.5 um output resets the decide bench decided +1 mV the wrong way right after -1 mV at 0.95 and 1.0 V at ss_1v08_m40 (design review T2), and the reach study's candidates start at 0.8 um (T4). The 0.6 um reset of P and Q came from the sweep's last round, and its memory and decisions are held at every corner by signoff.
+The reset switches are 0.5 um on P and Q and 0.8 um on the outputs. With 0.5 um output resets the decide bench decided +1 mV the wrong way right after -1 mV at 0.95 and 1.0 V at ss_1v08_m40 (design review T2), and the reach study's candidates start at 0.8 um (T4). The 0.5 um reset of P and Q came from the sweep's last rounds, and signoff holds its memory and decisions at every corner.
 
 | corner | predicted offset sigma (mV) | σpre (mV) | σlatch (mV) | G | predicted noise (uV rms) | integration (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.77 | 2.67 | 6.65 | 8.7 | 279 | 35.4 |
-| ff_1v32_125 | 3.50 | 2.85 | 8.37 | 4.1 | 453 | 11.6 |
-| ss_1v08_m40 | 2.78 | 2.75 | 6.47 | 16.8 | 179 | 131.2 |
+| tt | 2.77 | 2.67 | 6.65 | 8.7 | 279 | 35.3 |
+| ff_1v32_125 | 3.50 | 2.85 | 8.37 | 4.1 | 454 | 11.6 |
+| ss_1v08_m40 | 2.78 | 2.75 | 6.47 | 16.8 | 179 | 130.6 |
 
 ## Results
 
@@ -78,34 +78,34 @@ These figures are from the signoff run of `make test` on the reach study's adopt
 
 | cm (V) | tt delay (ps) | tt energy (fJ) | tt wrong | ss_1v08_m40 delay (ps) | ss_1v08_m40 energy (fJ) | ss_1v08_m40 wrong | ff_1v32_125 delay (ps) | ff_1v32_125 energy (fJ) | ff_1v32_125 wrong |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0.45 | none | 234 | 2 | none | 75 | 2 | 404 | 385 | 0 |
-| 0.50 | 660 | 290 | 0 | none | 123 | 2 | 334 | 393 | 0 |
-| 0.55 | 483 | 298 | 0 | none | 187 | 2 | 285 | 398 | 0 |
-| 0.60 | 394 | 304 | 0 | 932 | 214 | 0 | 255 | 403 | 0 |
-| 0.65 | 346 | 309 | 0 | 779 | 234 | 0 | 235 | 410 | 0 |
-| 0.70 | 318 | 317 | 0 | 718 | 241 | 0 | 222 | 419 | 0 |
-| 0.75 | 302 | 323 | 0 | 695 | 246 | 0 | 214 | 426 | 0 |
-| 0.80 | 294 | 329 | 0 | 694 | 251 | 0 | 208 | 433 | 0 |
-| 0.85 | 291 | 336 | 0 | 708 | 256 | 0 | 205 | 440 | 0 |
-| 0.90 | 290 | 342 | 0 | 738 | 262 | 0 | 205 | 448 | 0 |
-| 0.95 | 294 | 349 | 0 | 776 | 267 | 0 | 206 | 456 | 0 |
-| 1.00 | 305 | 357 | 0 | 856 | 272 | 0 | 207 | 464 | 0 |
+| 0.45 | none | 233 | 2 | none | 74 | 2 | 404 | 384 | 0 |
+| 0.50 | 658 | 289 | 0 | none | 123 | 2 | 333 | 392 | 0 |
+| 0.55 | 482 | 297 | 0 | none | 186 | 2 | 285 | 397 | 0 |
+| 0.60 | 394 | 303 | 0 | 927 | 213 | 0 | 255 | 402 | 0 |
+| 0.65 | 346 | 308 | 0 | 772 | 233 | 0 | 235 | 409 | 0 |
+| 0.70 | 318 | 316 | 0 | 710 | 240 | 0 | 222 | 417 | 0 |
+| 0.75 | 302 | 322 | 0 | 687 | 245 | 0 | 214 | 424 | 0 |
+| 0.80 | 293 | 328 | 0 | 686 | 250 | 0 | 208 | 431 | 0 |
+| 0.85 | 291 | 334 | 0 | 700 | 255 | 0 | 205 | 439 | 0 |
+| 0.90 | 290 | 341 | 0 | 731 | 261 | 0 | 205 | 447 | 0 |
+| 0.95 | 294 | 347 | 0 | 772 | 266 | 0 | 206 | 455 | 0 |
+| 1.00 | 305 | 355 | 0 | 858 | 271 | 0 | 207 | 462 | 0 |
 
-The clock term, the largest over a run's cycles, was 75.01 fJ at tt, 59.63 fJ at ss_1v08_m40 and 92.73 fJ at ff_1v32_125. No memory decision was wrong at any of the 21 corners.
+The clock term, the largest over a run's cycles, was 74.23 fJ at tt, 59.01 fJ at ss_1v08_m40 and 91.74 fJ at ff_1v32_125. No memory decision was wrong at any of the 21 corners.
 
 The offset rows ran 40 mismatch samples at 0.6 V in the same run.
 
 | corner | offset sigma (mV) | predicted (mV) |
 | --- | --- | --- |
 | tt | 2.88 | 2.77 |
-| ff_1v32_125 | 2.87 | 3.50 |
-| ss_1v08_m40 | 2.83 | 2.78 |
+| ff_1v32_125 | 2.88 | 3.50 |
+| ss_1v08_m40 | 2.82 | 2.78 |
 
-Mean ± 3σ at tt was -8.33 to +8.93 mV. Under the shrink_input fault it was -23.79 to -5.80 mV in that run, so the fault fails the row.
+Mean ± 3σ at tt was -8.35 to +8.94 mV. Under the shrink_input fault it was -23.87 to -5.88 mV in that run, so the fault fails the row.
 
 ### Against the specification
 
-- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 394 ps at tt and 934 ps at ss_1v08_m40, against 350 ps. The energy is 357 fJ at tt and 464 fJ at ff_1v32_125, against 150 fJ. The note "Reach study, part 1" shows that the plain StrongARM can't meet either row with its offset held, and records this as the first attempt.
+- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 394 ps at tt and 927 ps at ss_1v08_m40, against 350 ps. The energy is 355 fJ at tt and 462 fJ at ff_1v32_125, against 150 fJ. The note "Reach study, part 1" shows that the plain StrongARM can't meet either row with its offset held, and records this as the first attempt.
 - The low end of the common-mode range isn't decided at ss_1v08_m40 (design review R4), and at tt the 0.45 V decisions don't resolve within the evaluation.
 - The offset, memory and area rows are met.
 
@@ -115,5 +115,5 @@ Mean ± 3σ at tt was -8.33 to +8.93 mV. Under the shrink_input fault it was -23
 - `tests/test_clock_energy.py` holds the clock term of one cycle against the extracted clk capacitance, each capacitor with the swing of both its ends, plus the gate charge of the clocked devices from a second simulation, within 10%. On the sized layout it read 78.60 fJ against 81.03 fJ (21.31 fF of wiring, 33.58 fF with its swings, and 22.69 fF of gate charge over VDD), and the gap is mostly the 20 ps step.
 - `tests/test_staircase.py` holds the offset search against a staircase of 0.05 mV steps on one mismatch sample (seed 3) of the extracted block, within 0.2 mV. On the sized layout the search gave -2.49 mV and the staircase -2.52 mV. With the 0.4 um reset switches of the first sizing (design review T2), they gave -3.08 and -2.10 mV. We take that to be the memory of the narrow resets, since the same seed agreed once they were 1.0 um.
 - `tests/test_sizing_offset.py` holds the predicted sigma at ff_1v32_125 against 24 samples of the extracted offset bench, within a factor of 1.4. It read 3.25 mV against the predicted 3.50 mV.
-- These three figures are from one pytest run of those tests on commit e365601, on the layout of the least-width search's sizes. In the `make test` run on the adopted point, the clock and staircase tests passed without printing their figures. The offset test read 2.32 mV against 3.50 mV (a ratio of 1.51), and it stands as the listed miss `yamp:miss:offset_prediction`, while signoff's 40 samples in the same run gave 2.87 mV. Why the 24 samples read lower than on the earlier layout was not run down. The relation takes the input device with its source grounded, and the narrower tail lets the tail node rise, which is one candidate.
+- These three figures are from one pytest run of those tests on commit e365601, on the layout of the least-width search's sizes. In the `make test` run on the adopted point, the clock and staircase tests passed without printing their figures. The offset test read 2.32 mV against 3.50 mV (a ratio of 1.51), and it stands as the listed miss `yamp:miss:offset_prediction`, while signoff's 40 samples in the same run gave 2.88 mV. Why the 24 samples read lower than on the earlier layout was not run down. The relation takes the input device with its source grounded, and the narrower tail lets the tail node rise, which is one candidate.
 - `tests/test_sizing_phases.py` holds the reach study's phase model against one decision of the extracted block (see the note "Reach study, part 1").

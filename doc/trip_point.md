@@ -76,7 +76,7 @@ The reach study (the note "Reach study, part 1") measured the nine figures on ev
 | --- | --- |
 | tt | +0.05, +0.05, +0.15 |
 | ff_1v32_125 | +0.05, +0.05, +0.34 |
-| ss_1v08_m40 | −1.71, +0.05, +0.15 |
+| ss_1v08_m40 | −1.71, +0.05, −0.05 |
 
 Seven of the nine points are met, and the misses are at the same two points as before.
 
