@@ -133,6 +133,6 @@ This is the first recorded attempt at the delay, energy and decisions rows. The 
 
 - Energy is out of reach for the plain StrongARM with its offset held at L = 0.13 um. The input pair that the offset needs costs most of the 150 fJ by itself at ff_1v32_125 and 1.0 V. Longer input devices, which trade drain capacitance for gate area, were not part of this study, because the device data holds L = 0.13 um only.
 - The delay at ss_1v08_m40 is set by the latch, with about one threshold of overdrive. The fastest point of the sweep reached 732 ps at 415 um², over the area limit.
-- With the trip point held, sizing alone moved the energy by 4%, and the delay went 13 ps the other way. Giving up the trip point would have bought 6% of delay and 12% of energy, and neither row would have come within a factor of 2.4 of its limit.
+- With the trip point held, sizing alone moved the energy by 4%, and the delay went 13 ps the other way. Giving up the trip point (m02) would have bought 7% of delay and 9% of energy over the adopted point, and left both rows more than 2.4 times over their limits.
 - The 0.45 V decisions at ss_1v08_m40 resolved at no point of the sweep, as design review R4 predicts for an NMOS pair.
-- The wiring is about a third of P's capacitance. P carries 13 to 23 fF of wiring across the sweep's points, of which 6 to 7 fF couples to the tail node. Even with no wiring the model finds no point within 150 fJ.
+- The wiring is about a third of P's capacitance. P carries 13 to 23 fF of wiring across the sweep's points, of which up to 10 fF couples to the tail node. Even with no wiring the model finds no point within 150 fJ.
