@@ -21,6 +21,8 @@ signoff prints each check's time, and these do not quite add up to the whole, so
 
 The same `make test` on all 8 cores took 658 s, of which pytest took 173 s, the spec 162 s and the faults 306 s.
 
+After the reach study, a clean clone of commit 5aaef48 (the adopted point, 654 tests) ran the same way on 2 cores in 678 s with exit status 0: pytest 152 s, spec 332 s and faults 173 s. The spec and fault runs were half as long as in the table above on the same two cores. We have not found out why, and the table is left as it was measured.
+
 ## Benches on one thread
 
 | run | wall time |
