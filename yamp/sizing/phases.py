@@ -240,16 +240,8 @@ class Candidate:
         return (self.energy_j, self.delay_s, self.groups)
 
 
-def expand(groups):
-    finger_w, units = {}, {}
-    for group, (finger, count) in groups:
-        for name in strongarm.GROUPS[group]:
-            finger_w[name], units[name] = finger, count
-    return finger_w, units
-
-
 def evaluate(data, wires, groups, delay_corner="ss_1v08_m40", energy_corner="ff_1v32_125"):
-    finger_w, units = expand(groups)
+    finger_w, units = strongarm.expand(dict(groups))
     corners = data["corners"]
     timing = delay(corners[delay_corner], finger_w, units, wires)
     spent = energy(corners[energy_corner], finger_w, units, wires)

@@ -199,6 +199,26 @@ def size(data):
 
 
 # STUDY POINT
+def check_group(group, finger, units):
+    """(finger_w rounded to the grid, units) of a group; a value the kit or the layout can't take raises SizingError."""
+    if isinstance(finger, bool) or not isinstance(finger, (int, float)) or not 0.15 <= finger <= 10:
+        raise SizingError(f"{group} finger_w must be 0.15 to 10 um, not {finger!r}")
+    if abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise SizingError(f"{group} finger_w {finger} um is off the kit's 10 nm grid")
+    if isinstance(units, bool) or not isinstance(units, int) or not 1 <= units <= 16:
+        raise SizingError(f"{group} units must be a whole number from 1 to 16, not {units!r}")
+    return round(float(finger), 2), units
+
+
+def expand(groups):
+    """Finger widths and unit counts of every device, from {group: (finger_w, units)}."""
+    finger_w, units = {}, {}
+    for group, (finger, count) in groups.items():
+        for name in GROUPS[group]:
+            finger_w[name], units[name] = finger, count
+    return finger_w, units
+
+
 def load_point(path):
     """Finger widths and unit counts of every device from a point file's [group.NAME] tables."""
     try:
@@ -209,19 +229,14 @@ def load_point(path):
     groups = point.get("group")
     if not isinstance(groups, dict) or sorted(groups) != sorted(GROUPS):
         raise SizingError(f"{path} must give exactly the groups {', '.join(GROUPS)}")
-    finger_w, units = {}, {}
-    for group, names in GROUPS.items():
+    checked = {}
+    for group in GROUPS:
         entry = groups[group]
-        finger, count = entry.get("finger_w"), entry.get("units")
-        if isinstance(finger, bool) or not isinstance(finger, (int, float)) or not 0.15 <= finger <= 10:
-            raise SizingError(f"{path}: {group} finger_w must be 0.15 to 10 um, not {finger!r}")
-        if abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise SizingError(f"{path}: {group} finger_w {finger} um is off the kit's 10 nm grid")
-        if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= 16:
-            raise SizingError(f"{path}: {group} units must be a whole number from 1 to 16, not {count!r}")
-        for name in names:
-            finger_w[name], units[name] = round(float(finger), 2), count
-    return point.get("point", {}).get("name", Path(path).stem), finger_w, units
+        try:
+            checked[group] = check_group(group, entry.get("finger_w"), entry.get("units"))
+        except SizingError as error:
+            raise SizingError(f"{path}: {error}") from None
+    return (point.get("point", {}).get("name", Path(path).stem), *expand(checked))
 
 
 def size_point(data, finger_w, units, name):

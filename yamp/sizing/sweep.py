@@ -122,20 +122,17 @@ def check_point(point):
         entry = point.groups[group]
         if not isinstance(entry, (tuple, list)) or len(entry) != 2:
             raise SweepError(f"point {name}: {group} must be (finger_w, units), not {entry!r}")
-        finger, units = entry
-        if not number(finger) or not 0.15 <= finger <= 10:
-            raise SweepError(f"point {name}: {group} finger_w must be 0.15 to 10 um, not {finger!r}")
-        if abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise SweepError(f"point {name}: {group} finger_w {finger} um is off the kit's 10 nm grid")
-        if isinstance(units, bool) or not isinstance(units, int) or not 1 <= units <= 16:
-            raise SweepError(f"point {name}: {group} units must be a whole number from 1 to 16, not {units!r}")
+        try:
+            finger, units = strongarm.check_group(group, *entry)
+        except strongarm.SizingError as error:
+            raise SweepError(f"point {name}: {error}") from None
         if group in EVEN_GROUPS and units % 2:
             raise SweepError(f"point {name}: {group} units must be even, since the layout draws the pair "
                              f"in two rows, not {units}")
         if group in SINGLE_GROUPS and units != 1:
             raise SweepError(f"point {name}: {group} units must be 1, since the layout's reset row holds "
                              f"one unit a device, not {units}")
-        groups[group] = (round(float(finger), 2), units)
+        groups[group] = (finger, units)
     return Point(name, groups)
 
 
@@ -182,15 +179,6 @@ def load_points(path):
     return points
 
 
-def sizes_of(point):
-    """Finger widths and unit counts of every device."""
-    finger_w, units = {}, {}
-    for group, names in strongarm.GROUPS.items():
-        for name in names:
-            finger_w[name], units[name] = point.groups[group]
-    return finger_w, units
-
-
 def groups_record(point):
     return {group: {"finger_w": finger, "units": units} for group, (finger, units) in point.groups.items()}
 
@@ -200,7 +188,7 @@ def predictions_of(point, data):
     missing = [name for name in CORNERS if name not in data["corners"]]
     if missing:
         raise SweepError(f"the device data has no {missing[0]} corner to predict the offset at")
-    finger_w, units = sizes_of(point)
+    finger_w, units = strongarm.expand(point.groups)
     return [strongarm.predict(name, values, data["mismatch"], finger_w, units)
             for name, values in data["corners"].items()]
 
@@ -404,7 +392,7 @@ def run_point(point, out, data, corners=tuple(CORNERS), source="build/sizing/dev
         predictions = predictions_of(point, data)
         record["predicted_sigma_mv"] = {prediction.corner: prediction.offset_mv for prediction in predictions}
         record["offset_sigma_mv"] = max(prediction.offset_mv for prediction in predictions)
-        finger_w, units = sizes_of(point)
+        finger_w, units = strongarm.expand(point.groups)
         text = strongarm.render(finger_w, predictions, f"{source} and the sweep point {point.name}", units)
         (folder / SIZES).write_text(text)
 
