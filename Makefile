@@ -88,9 +88,20 @@ signoff: deps sizes netlist layout
 check: check-centroid check-guard
 
 # The checks read the GDS that is there, so that make test and a fault's command
-# don't build the layout again after its own build step.
+# don't build the layout again after its own build step. The two latch pairs share
+# outp and outn, so each is judged on its own kind of gate. The reset pairs share clk,
+# so each device is named by its drain net, and they are judged as mirror images.
+# P and Q carry no label, because signoff's RC extraction makes every label a port and
+# a port changes the extracted network, so they are named through the input devices.
+CENTROID_PAIRS := \
+	--pair input nmos inp inn \
+	--pair latch_n nmos outp outn \
+	--pair latch_p pmos outp outn \
+	--mirror reset_pq pmos clk:nmos@inp clk:nmos@inn \
+	--mirror reset_out pmos clk:outn clk:outp
+
 check-centroid: $(GDS)
-	$(PYTHON) -m yamp.check.centroid $(GDS) --cell strongarm --pins inp inn
+	$(PYTHON) -m yamp.check.centroid $(GDS) --cell strongarm --axis-nm 0 $(CENTROID_PAIRS)
 
 check-guard: $(GDS)
 	$(PYTHON) -m yamp.check.guard $(GDS) --cell strongarm

@@ -87,3 +87,8 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - medium
      - The model's candidates take resets from 0.8 um, while the optimiser's neighbours may step lower. The sweep keeps a point only if its memory decisions and its decisions from 0.6 V up are right at all three of its corners, judged on the extracted block, and signoff holds the adopted point's at all 21 corners.
      - ``tests/test_sizing_sweep.py`` (a point just past each kept row fails it), ``tests/test_sizing_phases.py`` (no candidate reset under 0.8 um), and the memory and decisions rows of signoff at every corner on the adopted point.
+   * - T5
+     - A probe on 4f56cc2 drew each latch pair's two rows alike, ``DABD`` over ``DABD`` and ``DBAD`` over ``DBAD``, for the NMOS and for the PMOS latch. Each row is antisymmetric, so the pattern rule accepted all four. All four passed ``make check`` and signoff's drc, and the one also run through lvs passed it, because the centroid check judged only the input pair. Both latch pairs hang on outp and outn, so a check that took the gates of both kinds on those nets together could also see a swap in one latch cancelled by a swap in the other.
+     - medium
+     - ``make check`` runs the centroid check (``yamp.check.centroid``) on every matched pair, each judged on its own gates. The input pair and the two latch pairs are named by their gate nets and their device kind. The reset pairs of P and Q and of the outputs share clk, so each device is named by its drain net, and the pair is judged as mirror images about the axis, since one unit a side can't share a centroid. P and Q carry no label, because signoff's RC extraction makes every label a port, and labels on P and Q changed the extracted resistor networks of P, Q and the tail and moved the trip point at tt and 1.0 V from +0.15 to +1.22 mV (the note "Trip point of the extracted comparator", section "Labels on inner nets"). The check names them instead as the drain nets of the input devices (``nmos@inp`` and ``nmos@inn``).
+     - ``tests/test_check_centroid.py`` (a latch pair just past 5 nm fails alone while the other passes, opposite shifts of the two latches fail in both orders although they cancel when both kinds are taken together, a mirror pair at and just past the limit, drains named through the input gates, a missing label and an unreadable GDS fail), ``tests/test_strongarm_centroid.py`` (the block with either latch drawn with its rows alike, or both in opposite senses, fails ``make check-centroid`` on exactly those pairs), and the swap_latch_n and swap_latch_p fault entries.

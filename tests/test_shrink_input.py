@@ -12,7 +12,7 @@ import pytest
 from conftest import require_tool
 from yamp import kit
 from yamp.check import FlatLayout, read_cell
-from yamp.check.centroid import gate_centroid
+from yamp.check.centroid import Nets, Side, centroid_of, side_gates
 
 SIZES = "designs/strongarm/sizes.toml"
 PATCH = "tests/faults/shrink_input.patch"
@@ -147,9 +147,11 @@ def test_narrow_gate_area_is_20_percent_below_its_partner(shrunk):
     flat_layout = FlatLayout(layout, cell)
 
     areas = {}
+    nets = Nets(flat_layout)
     for name, pin in PINS.items():
-        count, areas[name], _ = gate_centroid(flat_layout, pin, flat_layout.net_of_label(pin))
-        assert count == 2 * devices[name]["units"]
+        gates = side_gates(flat_layout, nets, "nmos", Side(pin))
+        areas[name], _ = centroid_of(flat_layout, gates)
+        assert gates.count() == 2 * devices[name]["units"]
     wide = devices[PARTNER[narrowed]]
     expected = 2 * wide["units"] * Fraction(str(wide["finger_w"])) * Fraction(str(wide["l"])) * 10**6  # nm2
     assert areas[PARTNER[narrowed]] == expected

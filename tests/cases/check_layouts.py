@@ -117,6 +117,121 @@ def hand_layout(path):
     return pair_layout(path, fingers)
 
 
+def pmos_well(sketch, left, bottom, right, top):
+    """NWell and pSD around PMOS fingers drawn in the box."""
+    sketch.box("pSD", left - 200, bottom - 200, right + 200, top + 200)
+    sketch.box("NWell", left - 500, bottom - 500, right + 500, top + 500)
+
+
+LATCH_PMOS_Y = 5000  # bottom of the PMOS row's actives
+
+
+def latch_layout(path, n_dx=0, p_dx=0, n_width=1000, p_width=600, labels=True, cell="latch"):
+    """A cross-coupled latch: NMOS outp/outn ABBA at y = 0 and PMOS ABBA above, in one NWell.
+
+    outp joins on Metal1 below each row and outn on Metal2 above it, so the two kinds share
+    both gate nets as a StrongARM latch does. The outn fingers of each row move by its dx.
+    """
+    sketch = Sketch(cell)
+    bars = {"outp": [], "outn": []}
+    for y, width, dx in ((0, n_width, n_dx), (LATCH_PMOS_Y, p_width, p_dx)):
+        pads = {"outp": [], "outn": []}
+        for net, x in (("outp", 0), ("outn", FINGER_PITCH + dx), ("outn", 2 * FINGER_PITCH + dx),
+                       ("outp", 3 * FINGER_PITCH)):
+            pads[net].append(finger(sketch, x, y, width, "bottom" if net == "outp" else "top"))
+        if y:
+            pmos_well(sketch, -300, y, 3 * FINGER_PITCH + FINGER_LENGTH + 300 + max(dx, 0), y + width)
+        for pad in pads["outn"]:
+            middle_x = (pad[0] + pad[2]) // 2
+            middle_y = (pad[1] + pad[3]) // 2
+            sketch.box("Via1", middle_x - 95, middle_y - 95, middle_x + 95, middle_y + 95)
+            sketch.box("Metal2", *pad)
+        for net, layer in (("outp", "Metal1"), ("outn", "Metal2")):
+            bar = (-1000, pads[net][0][1], 3 * FINGER_PITCH + 1000, pads[net][0][3])
+            sketch.box(layer, *bar)
+            bars[net].append(bar)
+
+    # outp's bars join on Metal1 left of the rows, outn's on Metal2 right of them
+    for net, layer, left in (("outp", "Metal1", -1000), ("outn", "Metal2", 3 * FINGER_PITCH + 700)):
+        sketch.box(layer, left, bars[net][0][1], left + 300, bars[net][1][3])
+        if labels:
+            bar = bars[net][0]
+            sketch.label(layer, net, (bar[0] + bar[2]) // 2, (bar[1] + bar[3]) // 2)
+    return sketch.write(path)
+
+
+MIRROR_X = 1000  # the inner gate edge of each reset finger lies this far from the axis
+
+
+def reset_finger(sketch, x, y, width, drain_side):
+    """A PMOS finger with its gate pad below, and the drain contact's Metal1 on the given side."""
+    finger(sketch, x, y, width, "bottom")
+    pmos_well(sketch, x - 300, y, x + FINGER_LENGTH + 300, y + width)
+    left = x - 240 if drain_side == "left" else x + FINGER_LENGTH + 60
+    return left, y + width // 2 - 150, left + 180, y + width // 2 + 150
+
+
+def mirror_layout(path, dx=0, dy=0, width=1000, labels=True, decoy=False, inputs=False, drain_labels=True,
+                  cell="reset"):
+    """Two PMOS reset fingers gated by clk, drains on P left of the axis x = 0 and on Q right of it.
+
+    Both drains face the axis. Q's finger moves by (dx, dy). P rises to a Metal2 bar and Q to a
+    Metal3 bar, so only the diffusion nets tell the two apart. The decoy is an NMOS finger on
+    clk with its drain on P, which the pair's PMOS kind must leave out. The inputs are NMOS
+    fingers on inp and inn, 3 um either side of the axis, with their drains on P and Q, by
+    which P and Q can be named when drain_labels is off.
+    """
+    sketch = Sketch(cell)
+    p_drain = reset_finger(sketch, -MIRROR_X - FINGER_LENGTH, 0, width, "right")
+    q_drain = reset_finger(sketch, MIRROR_X + dx, dy, width, "left")
+    fingers = [(-MIRROR_X - FINGER_LENGTH // 2, 0), (MIRROR_X + dx + FINGER_LENGTH // 2, dy)]
+
+    drains = [("P", p_drain, "Metal2", None), ("Q", q_drain, "Metal3", "Metal2")]
+    if decoy:
+        decoy_x = -5 * MIRROR_X
+        finger(sketch, decoy_x, 0, width, "bottom")
+        fingers.append((decoy_x + FINGER_LENGTH // 2, 0))
+        decoy_drain = (decoy_x + FINGER_LENGTH + 60, width // 2 - 150, decoy_x + FINGER_LENGTH + 240,
+                       width // 2 + 150)
+        drains.append(("P", decoy_drain, "Metal2", None))
+
+    if inputs:
+        for net, drain_net, x, side, layer, pad_layer in (("inp", "P", -3000, "right", "Metal2", None),
+                                                          ("inn", "Q", 3000 - FINGER_LENGTH, "left", "Metal3", "Metal2")):
+            pad = finger(sketch, x, 0, width, "top")
+            if labels:
+                sketch.label("Metal1", net, (pad[0] + pad[2]) // 2, (pad[1] + pad[3]) // 2)
+            left = x - 240 if side == "left" else x + FINGER_LENGTH + 60
+            drains.append((drain_net, (left, width // 2 - 150, left + 180, width // 2 + 150), layer, pad_layer))
+
+    # clk joins the gate pads on Metal1 below
+    pads_bottom = min(y for _, y in fingers) - 480
+    pads_top = max(y for _, y in fingers) - 180
+    left = min(x for x, _ in fingers) - 150
+    right = max(x for x, _ in fingers) + 150
+    sketch.box("Metal1", left, pads_bottom, right, pads_top)
+    if labels:
+        sketch.label("Metal1", "clk", (left + right) // 2, pads_bottom + 150)
+
+    # each drain rises to its net's bar above the fingers
+    bar_y = {"Metal2": width + 800, "Metal3": width + 1400}
+    bars = {}
+    for net, drain, layer, pad_layer in drains:
+        middle = (drain[0] + drain[2]) // 2
+        sketch.box("Via1", middle - 95, drain[1] + 55, middle + 95, drain[1] + 245)
+        if pad_layer:
+            sketch.box(pad_layer, drain[0], drain[1], drain[2], drain[3])
+            sketch.box("Via2", middle - 95, drain[1] + 55, middle + 95, drain[1] + 245)
+        sketch.box(layer, drain[0], drain[1], drain[2], bar_y[layer] + 300)
+        bars.setdefault(net, (layer, []))[1].append(middle)
+    for net, (layer, middles) in bars.items():
+        bar = (min(middles) - 300, bar_y[layer], max(middles) + 300, bar_y[layer] + 300)
+        sketch.box(layer, *bar)
+        if labels and drain_labels:
+            sketch.label(layer, net, (bar[0] + bar[2]) // 2, bar[1] + 150)
+    return sketch.write(path)
+
+
 # GUARD CASES
 
 PMOS_X = 5000  # the PMOS half sits this far right of the NMOS half

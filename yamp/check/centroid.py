@@ -1,11 +1,45 @@
 import argparse
 import math
 import sys
+from dataclasses import dataclass
 from fractions import Fraction
+
+import klayout.db as db
 
 from yamp.check import CheckError, FlatLayout, read_cell, same_net
 
 DEFAULT_LIMIT_NM = 5
+KINDS = ("nmos", "pmos")
+OUTLINE_LAYERS = ("Activ", "GatPoly", "NWell", "Metal1", "Metal2", "Metal3", "Metal4")
+
+
+@dataclass(frozen=True)
+class Diffusion:
+    """A source or drain net: a label, or the source and drain nets of the kind's gates on a label."""
+    net: str
+    kind: str | None = None
+
+    def __str__(self):
+        return self.net if self.kind is None else f"{self.kind}@{self.net}"
+
+
+@dataclass(frozen=True)
+class Side:
+    """One device of a pair: its gate net, and for devices that share a gate net, a diffusion net."""
+    gate: str
+    diffusion: Diffusion | None = None
+
+    def __str__(self):
+        return self.gate if self.diffusion is None else f"{self.gate}:{self.diffusion}"
+
+
+@dataclass(frozen=True)
+class Pair:
+    name: str
+    kind: str  # nmos or pmos
+    first: Side
+    second: Side
+    mirror: bool  # the second device is the first's mirror image, instead of sharing its centroid
 
 
 def contour_moments(points):
@@ -33,11 +67,8 @@ def polygon_moments(polygon):
     return area2, moment_x, moment_y
 
 
-def gate_centroid(flat, pin, net):
-    """Gate count, area in nm2 and centroid in nm of the gates a pin's net reaches."""
-    gates = net["GatPoly"] & flat.region("Activ")
-    if gates.is_empty():
-        raise CheckError(f"pin {pin!r} reaches no gate (GatPoly over Activ)")
+def centroid_of(flat, gates):
+    """Area in nm2 and centroid in nm of a gate region."""
     area2 = moment_x = moment_y = 0
     for polygon in gates.each():
         part = polygon_moments(polygon)
@@ -47,65 +78,218 @@ def gate_centroid(flat, pin, net):
     scale = flat.nm_per_dbu
     area = Fraction(area2, 2) * scale * scale
     centroid = (Fraction(moment_x, 3 * area2) * scale, Fraction(moment_y, 3 * area2) * scale)
-    return gates.count(), area, centroid
+    return area, centroid
 
 
-def check(path, cell_name, pins, limit_nm):
-    layout, cell = read_cell(path, cell_name)
-    flat = FlatLayout(layout, cell)
-    nets = [flat.net_of_label(pin) for pin in pins]
-    if same_net(*nets):
-        raise CheckError(f"pins {pins[0]!r} and {pins[1]!r} are the same net")
+class Nets:
+    """Nets traced from labels, each traced once."""
+
+    def __init__(self, flat):
+        self.flat = flat
+        self.traced = {}
+
+    def __getitem__(self, name):
+        if name not in self.traced:
+            self.traced[name] = self.flat.net_of_label(name)
+        return self.traced[name]
+
+    def require_apart(self, first, second):
+        if first != second and same_net(self[first], self[second]):
+            raise CheckError(f"labels {first!r} and {second!r} are the same net")
+
+
+def diffusion_contacts(flat, nets, diffusion):
+    """The contacts of the nets that a diffusion names."""
+    if diffusion.kind is None:
+        return nets[diffusion.net]["Cont"]
+
+    # An unlabelled net is reached from the source and drain contacts of the gates named.
+    gates = nets[diffusion.net]["GatPoly"] & flat.gates(diffusion.kind)
+    if gates.is_empty():
+        raise CheckError(f"no {diffusion.kind} gate on {diffusion.net!r} to name {str(diffusion)!r} by")
+    contacts = flat.region("Cont").overlapping(flat.diffusion().interacting(gates))
+    if contacts.is_empty():
+        raise CheckError(f"the {diffusion.kind} gates on {diffusion.net!r} have no contacted source or drain")
+    return flat.trace({"Cont": contacts})["Cont"]
+
+
+def side_gates(flat, nets, kind, side):
+    """The gates of one kind on the side's gate net, and on its diffusion net where it names one."""
+    gates = nets[side.gate]["GatPoly"] & flat.gates(kind)
+    if side.diffusion is not None:
+        contacts = diffusion_contacts(flat, nets, side.diffusion)
+        gates = gates.interacting(flat.diffusion().overlapping(contacts))
+    if gates.is_empty():
+        where = f"gate on {side.gate!r}"
+        if side.diffusion is not None:
+            where += f" and source or drain on {str(side.diffusion)!r}"
+        raise CheckError(f"no {kind} {where}")
+    return gates
+
+
+def outline_axis(flat):
+    """The x of the middle of everything drawn, in nm, for a block drawn about a vertical axis."""
+    outline = db.Box()
+    for name in OUTLINE_LAYERS:
+        outline += flat.region(name).bbox()
+    if outline.empty():
+        raise CheckError(f"cell {flat.cell.name!r} has no drawn shapes to find an axis in")
+    return Fraction(outline.left + outline.right, 2) * flat.nm_per_dbu
+
+
+def check_pair(flat, nets, pair, limit, axis):
+    nets.require_apart(pair.first.gate, pair.second.gate)
+    diffusions = (pair.first.diffusion, pair.second.diffusion)
+    if None not in diffusions and diffusions[0].kind is None and diffusions[1].kind is None:
+        nets.require_apart(diffusions[0].net, diffusions[1].net)
+
+    gates = [side_gates(flat, nets, pair.kind, side) for side in (pair.first, pair.second)]
+    if not (gates[0] & gates[1]).is_empty():
+        raise CheckError(f"{pair.name}: gates on {pair.first} are also on {pair.second}")
 
     centroids = []
-    for pin, net in zip(pins, nets):
-        count, area, centroid = gate_centroid(flat, pin, net)
+    for side, region in zip((pair.first, pair.second), gates):
+        area, centroid = centroid_of(flat, region)
         centroids.append(centroid)
+        count = region.count()
         noun = "gate" if count == 1 else "gates"
-        print(f"{pin}: {count} {noun}, area {float(area) / 1e6:.4f} um2, "
+        print(f"{pair.name}: {side}: {count} {pair.kind} {noun}, area {float(area) / 1e6:.4f} um2, "
               f"centroid ({float(centroid[0]):.1f}, {float(centroid[1]):.1f}) nm")
 
-    dx = centroids[1][0] - centroids[0][0]
-    dy = centroids[1][1] - centroids[0][1]
-    print(f"dx = {float(dx):.1f} nm")
-    print(f"dy = {float(dy):.1f} nm")
-    limit = Fraction(str(limit_nm))
+    # A mirror pair is compared with the first device's image about the axis.
+    first_x, first_y = centroids[0]
+    if pair.mirror:
+        print(f"{pair.name}: axis x = {float(axis):.1f} nm")
+        first_x = 2 * axis - first_x
+    dx = centroids[1][0] - first_x
+    dy = centroids[1][1] - first_y
+    print(f"{pair.name}: dx = {float(dx):.1f} nm")
+    print(f"{pair.name}: dy = {float(dy):.1f} nm")
     return abs(dx) <= limit and abs(dy) <= limit
 
 
-def limit_value(text):
+def check(path, cell_name, pairs, limit_nm, axis_nm=None):
+    """Judge each pair on its own; returns the names of those that fail."""
+    layout, cell = read_cell(path, cell_name)
+    flat = FlatLayout(layout, cell)
+    nets = Nets(flat)
+    limit = Fraction(str(limit_nm))
+    axis = None
+    if any(pair.mirror for pair in pairs):
+        axis = outline_axis(flat) if axis_nm is None else Fraction(str(axis_nm))
+
+    failed = []
+    for pair in pairs:
+        try:
+            passed = check_pair(flat, nets, pair, limit, axis)
+        except CheckError as error:
+            message = str(error)
+            if not message.startswith(f"{pair.name}:"):
+                message = f"{pair.name}: {message}"
+            print(f"FAIL {message}")
+            failed.append(pair.name)
+            continue
+        if passed:
+            print(f"{pair.name}: within {limit_nm} nm")
+        else:
+            if pair.mirror:
+                print(f"FAIL {pair.name}: {pair.second} lies more than {limit_nm} nm from the mirror image "
+                      f"of {pair.first}")
+            else:
+                print(f"FAIL {pair.name}: {pair.first} and {pair.second} centroids differ by more than {limit_nm} nm")
+            failed.append(pair.name)
+    return failed
+
+
+# COMMAND LINE
+
+def axis_value(text):
     try:
         value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
-    if not math.isfinite(value) or value < 0:
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} must be a finite number of nm")
+    return text
+
+
+def limit_value(text):
+    if float(axis_value(text)) < 0:
         raise argparse.ArgumentTypeError(f"{text!r} must be a finite number of nm, 0 or more")
     return text
+
+
+def parse_side(text):
+    parts = text.split(":")
+    if len(parts) > 2 or not all(part.strip() for part in parts):
+        raise ValueError(f"{text!r} is not GATE or GATE:DIFFUSION")
+    if len(parts) == 1:
+        return Side(parts[0])
+    reference = parts[1].split("@")
+    if len(reference) == 1:
+        return Side(parts[0], Diffusion(parts[1]))
+    if len(reference) > 2 or reference[0] not in KINDS or not reference[1].strip():
+        raise ValueError(f"{text!r}: a diffusion named by gates is KIND@GATE, with KIND nmos or pmos")
+    return Side(parts[0], Diffusion(reference[1], reference[0]))
+
+
+def parse_pair(values, mirror):
+    name, kind, first, second = values
+    if kind not in KINDS:
+        raise ValueError(f"pair {name!r}: device kind {kind!r} is neither nmos nor pmos")
+    pair = Pair(name, kind, parse_side(first), parse_side(second), mirror)
+    if pair.first == pair.second:
+        raise ValueError(f"pair {name!r}: both devices are {first!r}")
+    if pair.first.gate == pair.second.gate and None in (pair.first.diffusion, pair.second.diffusion):
+        raise ValueError(f"pair {name!r}: devices {first!r} and {second!r} share a gate net, "
+                         f"so each needs its diffusion net (GATE:DIFFUSION)")
+    return pair
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m yamp.check.centroid",
-        description="Compare the gate-area centroids of the devices on two labelled pins. "
-                    "dx and dy are the second pin's centroid minus the first's.")
+        description="Compare the gate-area centroids of the two devices of each matched pair, each pair "
+                    "judged on its own gates. A device is the gates of one kind on a labelled gate net, "
+                    "or, written GATE:DIFFUSION, those among them whose source or drain is on a second "
+                    "labelled net. An unlabelled diffusion net is written KIND@GATE, the source and "
+                    "drain nets of the KIND gates on the labelled net GATE. dx and dy are the second "
+                    "device's centroid minus the first's, or minus the first's mirror image about the "
+                    "axis for a --mirror pair.")
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--pins", nargs=2, required=True, metavar=("FIRST", "SECOND"))
+    parser.add_argument("--pair", nargs=4, action="append", default=[], metavar=("NAME", "KIND", "FIRST", "SECOND"),
+                        help="a common-centroid pair; KIND is nmos or pmos")
+    parser.add_argument("--mirror", nargs=4, action="append", default=[], metavar=("NAME", "KIND", "FIRST", "SECOND"),
+                        help="a pair drawn as mirror images about a vertical axis")
     parser.add_argument("--limit-nm", type=limit_value, default=str(DEFAULT_LIMIT_NM))
+    parser.add_argument("--axis-nm", type=axis_value,
+                        help="x of the mirror axis; the middle of the drawn shapes when not given")
     args = parser.parse_args(argv)
-    if args.pins[0] == args.pins[1]:
-        parser.error(f"argument --pins: the two pins must differ, got {args.pins[0]!r} twice")
+
+    pairs = []
+    try:
+        pairs += [parse_pair(values, mirror=False) for values in args.pair]
+        pairs += [parse_pair(values, mirror=True) for values in args.mirror]
+    except ValueError as error:
+        parser.error(str(error))
+    if not pairs:
+        parser.error("give at least one --pair or --mirror")
+    names = [pair.name for pair in pairs]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        parser.error(f"pair name(s) {', '.join(repeated)} given twice")
 
     try:
-        passed = check(args.gds, args.cell, args.pins, args.limit_nm)
+        failed = check(args.gds, args.cell, pairs, args.limit_nm, args.axis_nm)
     except CheckError as error:
         print(f"CENTROID FAIL: {error}")
         return 1
-    if not passed:
-        print(f"CENTROID FAIL: {args.pins[0]} and {args.pins[1]} centroids differ by more "
-              f"than {args.limit_nm} nm")
+    if failed:
+        print(f"CENTROID FAIL: {', '.join(failed)}")
         return 1
-    print(f"CENTROID PASS: {args.pins[0]} and {args.pins[1]} within {args.limit_nm} nm")
+    noun = "pair" if len(pairs) == 1 else "pairs"
+    print(f"CENTROID PASS: {len(pairs)} {noun} within {args.limit_nm} nm")
     return 0
 
 

@@ -46,20 +46,14 @@ class Ring:
 
 
 def classify(flat):
+    nmos, pmos, stray = flat.devices()
+    if (nmos + pmos + stray).is_empty():
+        raise CheckError(f"cell {flat.cell.name!r} holds no transistor (GatPoly over Activ)")
+
     activ = flat.region("Activ")
-    gatpoly = flat.region("GatPoly")
     nwell = flat.region("NWell")
     psd = flat.region("pSD")
-
-    devices = activ.overlapping(gatpoly)
-    if devices.is_empty():
-        raise CheckError(f"cell {flat.cell.name!r} holds no transistor (GatPoly over Activ)")
-    nmos = devices.not_overlapping(nwell).not_overlapping(psd)
-    pmos = devices.inside(nwell).overlapping(psd)
-    known = set(nmos.each()) | set(pmos.each())
-    stray = [polygon for polygon in devices.each() if polygon not in known]
-
-    taps = activ.not_overlapping(gatpoly)
+    taps = activ.not_overlapping(flat.region("GatPoly"))
     ptaps = taps.not_overlapping(nwell).overlapping(psd)
     ntaps = taps.inside(nwell).not_overlapping(psd)
     return nmos, pmos, stray, ptaps, ntaps

@@ -42,7 +42,7 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 | `views` | copies the built sizes over `designs/strongarm/sizes.toml`, then netlists it and copies the netlist over the committed one |
 | `layout` | runs `designs/strongarm/layout.py` to write `build/gds/strongarm.gds` |
 | `signoff` | netlist, layout and `signoff run signoff/strongarm.toml` |
-| `check` | our own centroid and guard-ring checks on the built GDS (built first only when it is missing) |
+| `check` | our own checks on the built GDS (built first only when it is missing): the centroid of each matched pair on its own gates (the input pair, the NMOS and the PMOS latch pair, and the two reset pairs as mirror images), and the guard rings |
 | `time-transient` | times ten clock cycles of the extracted netlist at ss_1v08_m40 on one thread (after `make signoff`) |
 | `test` | the CI job |
 | `clean` | removes `build/` |

@@ -80,6 +80,20 @@ The reach study (the note "Reach study, part 1") measured the nine figures on ev
 
 Seven of the nine points are met, and the misses are at the same two points as before.
 
+## Labels on inner nets
+
+A label on a net is more than a name to the extraction. Signoff's RC extraction makes every label in the top cell a port (`port makeall` in its Magic script) before Magic's resistance extraction (`extresist`) runs. While the centroid check of the reset pairs was written (design review T5), P and Q were labelled at mirror points on their Metal2, and `make test` was run on that working tree, beside one on 4f56cc2 without the labels. The extracted capacitors came out the same, but the resistor networks of P, Q and the tail did not. Summed over each net, P's and Q's resistors fell from 9063 to 1172 Ω, and the tail's, which carries no label, rose from 1444 to 11820 Ω. LVS still passed. The nine figures, in mV at 0.45, 0.6 and 1.0 V, moved as below, and decisions went wrong at 20 corners instead of 10.
+
+| corner | without labels on P and Q | with them |
+| --- | --- | --- |
+| tt | +0.05, +0.05, +0.15 | +0.15, +0.34, +1.22 |
+| ff_1v32_125 | +0.05, +0.05, +0.34 | +0.34, +0.44, +1.42 |
+| ss_1v08_m40 | −1.71, +0.05, −0.05 | −2.00, +0.24, +0.83 |
+
+Both netlists were then run through the offset bench at tt with `yamp.spice`, and they gave the figures of the table at 0.6 and 1.0 V again. With every resistor of both netlists set to 1 mΩ, both tripped at +0.15 mV at 0.6 V and +0.34 mV at 1.0 V, so the difference lies in the resistor networks and in what hangs on them. Between any two device terminals of a net, the effective resistance of the two networks agrees within 0.5 Ω. What moved is where the capacitors sit. The extraction splits each net's coupling to another net into equal capacitors on four nodes of the net's network (P's 3.7 fF to clk as four of 0.93 fF, in both netlists), and the labels moved those nodes by tens of ohms along the network. The tail's nodes moved as well, although the tail carries no label.
+
+The labels were taken out again, and the check names P and Q through the input devices instead. So the extracted trip point depends on where the extraction puts a net's capacitor nodes, which follows the ports and not the geometry alone, by about 1 mV at 1.0 V on this block. A floorplan change that adds or moves a label must be judged on its extracted figures like any other layout change. Which of the two networks is nearer the silicon was not found out.
+
 ## What is left
 
 - On the layout of attempt 8, at 1.0 V and at ff_1v32_125, 0.6 V the figure lay one or two search steps outside the limit. The largest differences left in the extracted netlist of attempt 8 were tail−P against tail−Q (0.11 fF), clk−P against clk−Q (0.03 fF) and clk−inp against clk−inn (0.10 fF, which moves nothing with ideal input sources). The tail difference alone accounts for about 0.2 to 0.3 mV.
