@@ -71,7 +71,7 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - The extracted netlist of the first layout tripped at -1.2 mV at tt and -2.5 mV at ff_1v32_125 at 0.6 V common mode, and at -7 to -9.5 mV at 1.0 V, with mismatch off, while the schematic trips within 0.05 mV. Each pair's second net crossed the axis one track off its partner with Metal3 jogs, so inn carried 1.14 um more Metal3 and two more Via2 than inp, and the crossings saw different neighbours. At 1.0 V, 0.1 fF between clk and one output alone moves the trip point by 4.9 mV.
      - high
      - The first net of a pair crosses in a Z, whose legs leave the Metal2 run in opposite directions. The second net's crossing is its mirror image with the run one or two tracks over, so its legs are shortened and lengthened alike and both nets carry the same metal and vias. The crossing row is the one whose two runs are surrounded most alike, nets routed later pay a high price to run on the two tracks beyond each run, and the common nets are routed first. Port labels of a pair sit at mirror points, and those of the common nets on the axis. The attempts and their figures are in ``doc/trip_point.md``.
-     - The row ``trip_point`` in ``signoff/strongarm.toml`` (the offset bench with mismatch off at tt, ff_1v32_125 and ss_1v08_m40, at 0.45, 0.6 and 1.0 V), ``tests/test_trip_point.py`` (plain transients 0.1 mV either side of the searched figure decide opposite ways), and ``tests/test_strongarm_layout.py`` (equal metal and vias on every pair). The row is still missed at some points and printed, not binding; the miss is ``yamp:miss:trip_point``.
+     - The row ``trip_point`` in ``signoff/strongarm.toml`` (the offset bench with mismatch off at tt, ff_1v32_125 and ss_1v08_m40, at 0.45, 0.6 and 1.0 V), ``tests/test_trip_point.py`` (plain transients 0.1 mV either side of the searched figure decide opposite ways), and ``tests/test_strongarm_layout.py`` (equal metal and vias on every pair). The row binds, and while it is missed at some points it stands on the pending list as ``strongarm:spec:trip_point``.
    * - T2
      - The sizing code first chose the reset switches from an RC estimate of each node's settling within the low phase. It accepted 0.4 um and later 0.5 um fingers on the output resets, and with those the schematic decided +1 mV the wrong way right after -1 mV at 1.0 V common mode at tt, and at 0.95 and 1.0 V at ss_1v08_m40, while the same block with 1.0 um output resets decided every such cycle right.
      - medium

@@ -1,6 +1,6 @@
 # Trip point of the extracted comparator
 
-With mismatch off, the schematic of the comparator trips within 0.05 mV of zero, because both halves are alike by construction. The extracted block trips where its wiring makes the two halves differ. We hold this figure within ±0.2 mV at tt, ff_1v32_125 and ss_1v08_m40, at common modes of 0.45, 0.6 and 1.0 V (the row `trip_point` in `signoff/strongarm.toml`). The figure is printed by signoff on every run. It is not binding yet, because it is missed at some points and the locked pending list has no room for a new binding row. The miss is listed as `yamp:miss:trip_point`.
+With mismatch off, the schematic of the comparator trips within 0.05 mV of zero, because both halves are alike by construction. The extracted block trips where its wiring makes the two halves differ. We hold this figure within ±0.2 mV at tt, ff_1v32_125 and ss_1v08_m40, at common modes of 0.45, 0.6 and 1.0 V (the row `trip_point` in `signoff/strongarm.toml`). Signoff measures the figure on every run, and the row binds. While it is missed at some points, it stands on the pending list as `strongarm:spec:trip_point`. Once all nine points are met, the row comes off the list and any later miss fails CI.
 
 ## Measurement
 
