@@ -56,6 +56,6 @@ The committed sizes and netlist must equal the ones just built, which signoff ho
 | `yamp/` | the library: kit data, devices, placement, primitives, guard rings, router, own checks, own ngspice runs (`yamp.spice`), the kit device data and the comparator's sizing (`yamp.sizing`), and the benches' posts (`yamp.benches`) |
 | `designs/strongarm/` | sizes, schematic generator, schematic, committed netlist, layout script, benches (decide, offset, and the staircase that a test holds the offset search against) |
 | `signoff/` | signoff configurations, the locked limits files and `pending` |
-| `tests/` | pytest, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for planted-bug patches |
+| `tests/` | pytest, with `cases/` for inputs we write and `faults/` for planted-bug patches; no test uses a file taken from elsewhere yet, so there is no `fixtures/` folder |
 | `doc/` | the comparator's sizing and results, the design review table, run times and study notes (the reach study, the trip point of the extracted block) |
 | `build/` | everything generated (not committed) |
