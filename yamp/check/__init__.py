@@ -1,6 +1,7 @@
 import os
 from dataclasses import dataclass
 from fractions import Fraction
+from functools import cached_property
 
 import klayout.db as db
 
@@ -62,33 +63,28 @@ class FlatLayout:
                 self._regions[name] = db.Region(self.cell.begin_shapes_rec(index)).merged()
         return self._regions[name]
 
+    @cached_property
     def devices(self):
         """NMOS, PMOS and unclassified transistor actives (Activ under GatPoly)."""
-        if "devices" not in self._regions:
-            activ = self.region("Activ")
-            gatpoly = self.region("GatPoly")
-            nwell = self.region("NWell")
-            psd = self.region("pSD")
-            devices = activ.overlapping(gatpoly)
-            nmos = devices.not_overlapping(nwell).not_overlapping(psd)
-            pmos = devices.inside(nwell).overlapping(psd)
-            stray = devices - nmos - pmos
-            self._regions["devices"] = (nmos, pmos, stray)
-        return self._regions["devices"]
+        devices = self.region("Activ").overlapping(self.region("GatPoly"))
+        nwell = self.region("NWell")
+        psd = self.region("pSD")
+        nmos = devices.not_overlapping(nwell).not_overlapping(psd)
+        pmos = devices.inside(nwell).overlapping(psd)
+        return nmos, pmos, devices - nmos - pmos
 
     def gates(self, kind):
         """Gate areas (GatPoly over Activ) of one device kind, "nmos" or "pmos"."""
-        nmos, pmos, _ = self.devices()
+        nmos, pmos, _ = self.devices
         actives = {"nmos": nmos, "pmos": pmos}
         if kind not in actives:
             raise CheckError(f"device kind {kind!r} is neither nmos nor pmos")
         return self.region("GatPoly") & actives[kind]
 
+    @cached_property
     def diffusion(self):
         """Source and drain areas, Activ outside GatPoly, each piece ending at a gate edge."""
-        if "diffusion" not in self._regions:
-            self._regions["diffusion"] = self.region("Activ") - self.region("GatPoly")
-        return self._regions["diffusion"]
+        return self.region("Activ") - self.region("GatPoly")
 
     def um(self, point):
         return f"({point.x * self.layout.dbu:.3f}, {point.y * self.layout.dbu:.3f}) um"

@@ -107,7 +107,7 @@ def diffusion_contacts(flat, nets, diffusion):
     gates = nets[diffusion.net]["GatPoly"] & flat.gates(diffusion.kind)
     if gates.is_empty():
         raise CheckError(f"no {diffusion.kind} gate on {diffusion.net!r} to name {str(diffusion)!r} by")
-    contacts = flat.region("Cont").overlapping(flat.diffusion().interacting(gates))
+    contacts = flat.region("Cont").overlapping(flat.diffusion.interacting(gates))
     if contacts.is_empty():
         raise CheckError(f"the {diffusion.kind} gates on {diffusion.net!r} have no contacted source or drain")
     return flat.trace({"Cont": contacts})["Cont"]
@@ -118,7 +118,7 @@ def side_gates(flat, nets, kind, side):
     gates = nets[side.gate]["GatPoly"] & flat.gates(kind)
     if side.diffusion is not None:
         contacts = diffusion_contacts(flat, nets, side.diffusion)
-        gates = gates.interacting(flat.diffusion().overlapping(contacts))
+        gates = gates.interacting(flat.diffusion.overlapping(contacts))
     if gates.is_empty():
         where = f"gate on {side.gate!r}"
         if side.diffusion is not None:

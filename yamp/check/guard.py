@@ -46,7 +46,7 @@ class Ring:
 
 
 def classify(flat):
-    nmos, pmos, stray = flat.devices()
+    nmos, pmos, stray = flat.devices
     if (nmos + pmos + stray).is_empty():
         raise CheckError(f"cell {flat.cell.name!r} holds no transistor (GatPoly over Activ)")
 
