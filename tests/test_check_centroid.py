@@ -310,13 +310,17 @@ def test_repeated_pair_name_is_refused(tmp_path, capsys):
     assert "input given twice" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("kind, first", [("cmos", "inp"), ("nmos", "inp:tail:x"), ("nmos", ":tail")])
-def test_garbled_pair_is_refused(tmp_path, capsys, kind, first):
+@pytest.mark.parametrize("kind, first, says", [("cmos", "inp", "neither nmos nor pmos"),
+                                               ("nmos", "inp:tail:x", "is not GATE or GATE:DIFFUSION"),
+                                               ("nmos", ":tail", "is not GATE or GATE:DIFFUSION")])
+def test_garbled_pair_is_refused(tmp_path, capsys, kind, first, says):
     path = check_layouts.common_centroid(tmp_path / "pair.gds")
     with pytest.raises(SystemExit) as exit_info:
         centroid.main([str(path), "--cell", "pair", "--pair", "input", kind, first, "inn"])
     assert exit_info.value.code == 2
-    assert "--pair" not in capsys.readouterr().out
+    captured = capsys.readouterr()
+    assert says in captured.err
+    assert "CENTROID" not in captured.out
 
 
 # CONNECTIVITY

@@ -1,5 +1,4 @@
 import importlib.util
-import os
 import subprocess
 
 import pytest
@@ -37,7 +36,7 @@ def checked(request, root, tmp_path_factory):
     output = tmp_path_factory.mktemp("layout") / "strongarm.gds"
     module.build(output=str(output))
     result = subprocess.run(["make", "--no-print-directory", "-s", "check-centroid", f"GDS={output}"],
-                            cwd=root, capture_output=True, text=True, env=dict(os.environ))
+                            cwd=root, capture_output=True, text=True)
     return request.param, result
 
 

@@ -163,12 +163,17 @@ def latch_layout(path, n_dx=0, p_dx=0, n_width=1000, p_width=600, labels=True, c
 MIRROR_X = 1000  # the inner gate edge of each reset finger lies this far from the axis
 
 
+def contact_metal(x, y, width, side):
+    """The Metal1 that finger() draws over the source or drain contact on one side of a gate at x."""
+    left = x - 240 if side == "left" else x + FINGER_LENGTH + 60
+    return left, y + width // 2 - 150, left + 180, y + width // 2 + 150
+
+
 def reset_finger(sketch, x, y, width, drain_side):
     """A PMOS finger with its gate pad below, and the drain contact's Metal1 on the given side."""
     finger(sketch, x, y, width, "bottom")
     pmos_well(sketch, x - 300, y, x + FINGER_LENGTH + 300, y + width)
-    left = x - 240 if drain_side == "left" else x + FINGER_LENGTH + 60
-    return left, y + width // 2 - 150, left + 180, y + width // 2 + 150
+    return contact_metal(x, y, width, drain_side)
 
 
 def mirror_layout(path, dx=0, dy=0, width=1000, labels=True, decoy=False, inputs=False, drain_labels=True,
@@ -191,9 +196,7 @@ def mirror_layout(path, dx=0, dy=0, width=1000, labels=True, decoy=False, inputs
         decoy_x = -5 * MIRROR_X
         finger(sketch, decoy_x, 0, width, "bottom")
         fingers.append((decoy_x + FINGER_LENGTH // 2, 0))
-        decoy_drain = (decoy_x + FINGER_LENGTH + 60, width // 2 - 150, decoy_x + FINGER_LENGTH + 240,
-                       width // 2 + 150)
-        drains.append(("P", decoy_drain, "Metal2", None))
+        drains.append(("P", contact_metal(decoy_x, 0, width, "right"), "Metal2", None))
 
     if inputs:
         for net, drain_net, x, side, layer, pad_layer in (("inp", "P", -3000, "right", "Metal2", None),
@@ -201,8 +204,7 @@ def mirror_layout(path, dx=0, dy=0, width=1000, labels=True, decoy=False, inputs
             pad = finger(sketch, x, 0, width, "top")
             if labels:
                 sketch.label("Metal1", net, (pad[0] + pad[2]) // 2, (pad[1] + pad[3]) // 2)
-            left = x - 240 if side == "left" else x + FINGER_LENGTH + 60
-            drains.append((drain_net, (left, width // 2 - 150, left + 180, width // 2 + 150), layer, pad_layer))
+            drains.append((drain_net, contact_metal(x, 0, width, side), layer, pad_layer))
 
     # clk joins the gate pads on Metal1 below
     pads_bottom = min(y for _, y in fingers) - 480
