@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -20,10 +21,14 @@ def sample():
     """A complete data set with round numbers, for the file checks only."""
     op = {"id_per_um": 2e-5, "gm_id": 10.0, "gds_per_um": 1e-5, "cgg_per_um": 1.6e-15, "cdd_per_um": 0.9e-15,
           "vth": 0.45, "s_l": -1.4, "s_w": 1.2}
+    # Current falls and gm/Id rises with L, so each length's figures differ.
+    ladder = {flavour: {f"{length:.2f}": dict(op, id_per_um=2e-5 * 0.13 / length, gm_id=10.0 + length)
+                        for length in devices.LADDER} for flavour in devices.FLAVOURS}
     corners = {}
     for name, corner in devices.SIZING_CORNERS.items():
         corners[name] = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
                          "ops": {op_name: dict(op) for op_name in devices.OPS},
+                         "ladder": json.loads(json.dumps(ladder)),
                          "avt": {"lv_nmos": 0.0039, "lv_pmos": 0.0022},
                          "pair_sigma": {"lv_nmos": 0.0027, "lv_pmos": 0.0016},
                          "pair_sigma_lw": {"lv_nmos": 0.0002, "lv_pmos": 0.0003}, "pairs": 200}
@@ -96,6 +101,94 @@ def test_load_fails_on_a_missing_key(tmp_path, key):
     del table[last]
     with pytest.raises(DeviceDataError, match=f"{last} is missing"):
         devices.load(dump(data, tmp_path / "devices.json"))
+
+
+# LADDER IN THE FILE
+@pytest.mark.parametrize("path", [
+    ("tt", "ladder"),
+    ("ss_1v08_m40", "ladder", "lv_pmos"),
+    ("ff_1v32_125", "ladder", "lv_nmos", "0.40"),
+    ("tt", "ladder", "lv_nmos", "1.00"),
+    ("tt", "ladder", "lv_pmos", "0.13", "s_l"),
+    ("ff_1v32_125", "ladder", "lv_nmos", "0.60", "cdd_per_um"),
+])
+def test_load_fails_on_a_missing_ladder_entry(tmp_path, path):
+    data = sample()
+    table = data["corners"]
+    for part in path[:-1]:
+        table = table[part]
+    del table[path[-1]]
+    with pytest.raises(DeviceDataError, match=f"{re.escape(path[-1])} is missing"):
+        devices.load(dump(data, tmp_path / "devices.json"))
+
+
+@pytest.mark.parametrize("value, words", [
+    (math.nan, "ladder.lv_pmos.0.26.gm_id is not finite"),
+    ("10.26", "ladder.lv_pmos.0.26.gm_id is not a number"),
+    (None, "ladder.lv_pmos.0.26.gm_id is not a number"),
+    (0.0, "ladder.lv_pmos.0.26.gm_id must be positive"),
+])
+def test_load_fails_on_a_garbled_ladder_figure(tmp_path, value, words):
+    data = sample()
+    data["corners"]["tt"]["ladder"]["lv_pmos"]["0.26"]["gm_id"] = value
+    with pytest.raises(DeviceDataError, match=re.escape(f"corners.tt.{words}")):
+        devices.load(dump(data, tmp_path / "devices.json"))
+
+
+def test_ladder_s_l_may_be_negative(tmp_path):
+    data = sample()
+    data["corners"]["tt"]["ladder"]["lv_nmos"]["0.18"]["s_l"] = -2.5
+    devices.load(dump(data, tmp_path / "devices.json"))
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda ladder: ladder["lv_nmos"].update({"0.50": ladder["lv_nmos"]["0.40"]}), "'0.50', which is not a length"),
+    (lambda ladder: ladder["lv_nmos"].update({"0.4": ladder["lv_nmos"].pop("0.40")}), "'0.4', which is not a length"),
+    (lambda ladder: ladder.update(lv_pmos=[1, 2]), "ladder.lv_pmos is not a table"),
+    (lambda ladder: ladder["lv_nmos"].update({"0.13": 2e-5}), "ladder.lv_nmos.0.13 is not a table"),
+])
+def test_load_fails_on_a_garbled_ladder(tmp_path, edit, words):
+    data = sample()
+    edit(data["corners"]["ss_1v08_m40"]["ladder"])
+    with pytest.raises(DeviceDataError, match=re.escape(words)):
+        devices.load(dump(data, tmp_path / "devices.json"))
+
+
+# LADDER ACCESS
+@pytest.mark.parametrize("length", devices.LADDER)
+def test_at_length_gives_that_length(length):
+    corner = sample()["corners"]["tt"]
+    assert devices.at_length(corner, "lv_nmos", length)["gm_id"] == pytest.approx(10.0 + length)
+
+
+def test_at_length_takes_a_computed_length():
+    corner = sample()["corners"]["tt"]
+    assert devices.at_length(corner, "lv_pmos", 0.1 + 0.3)["gm_id"] == pytest.approx(10.40)
+
+
+@pytest.mark.parametrize("length", [0.125, 0.131, 0.1300011, 0.5, 1.5, 0.0, -0.13])
+def test_at_length_refuses_a_length_off_the_ladder(length):
+    corner = sample()["corners"]["tt"]
+    with pytest.raises(DeviceDataError, match=f"L = {length:g} um is not on the ladder"):
+        devices.at_length(corner, "lv_nmos", length)
+
+
+@pytest.mark.parametrize("length", [math.nan, "0.13", True, None])
+def test_at_length_refuses_what_is_not_a_length(length):
+    with pytest.raises(DeviceDataError, match="a gate length is a number of um"):
+        devices.at_length(sample()["corners"]["tt"], "lv_nmos", length)
+
+
+def test_at_length_refuses_another_flavour():
+    with pytest.raises(DeviceDataError, match="not 'hv_nmos'"):
+        devices.at_length(sample()["corners"]["tt"], "hv_nmos", 0.13)
+
+
+def test_at_length_refuses_a_corner_without_a_ladder():
+    corner = sample()["corners"]["tt"]
+    del corner["ladder"]
+    with pytest.raises(DeviceDataError, match="ladder is missing"):
+        devices.at_length(corner, "lv_nmos", 0.13)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
@@ -254,3 +347,61 @@ def test_pair_run_repeats_exactly(built):
     again = devices.measure_pairs("tt", "lv_nmos", devices.pair_current(ops, "lv_nmos"), folder / "again")
     sigma = math.sqrt(sum(value * value for value in again) / len(again))
     assert sigma == data["corners"]["tt"]["pair_sigma"]["lv_nmos"]
+
+
+# BUILT LADDER
+@pytest.mark.parametrize("name", devices.SIZING_CORNERS)
+def test_shortest_rung_repeats_the_input_op(built, name):
+    # Same device and bias as the input op, in the ladder's own deck.
+    _, data = built
+    corner = data["corners"][name]
+    rung = devices.at_length(corner, "lv_nmos", 0.13)
+    for figure, value in corner["ops"]["input"].items():
+        assert rung[figure] == pytest.approx(value, rel=1e-4), figure
+
+
+@pytest.fixture(scope="module")
+def ladder_hand(built):
+    """At tt: lv PMOS at 0.40 um with |vgs| 5 mV either side, and lv NMOS at 1.00 um with L 10 nm either side."""
+    folder, _ = built
+    corner = devices.SIZING_CORNERS["tt"]
+    points = {"p_vgs_m": ("sg13_lv_pmos", 1.2 - 0.595, 0.40), "p_vgs_p": ("sg13_lv_pmos", 1.2 - 0.605, 0.40),
+              "n_l_m": ("sg13_lv_nmos", 0.6, 0.99), "n_l_p": ("sg13_lv_nmos", 0.6, 1.01)}
+    lines = ["ladder by hand", *spice.model_lines(corner), f".temp {corner.temp:g}", "vsup vdd 0 1.2"]
+    report = ["op"]
+    for name, (model, gate, length) in points.items():
+        rail = "vdd" if "pmos" in model else "0"
+        lines += [f"vg_{name} g_{name} 0 {gate}", f"vd_{name} d_{name} 0 0.6",
+                  f"x_{name} d_{name} g_{name} {rail} {rail} {model} w=2u l={length}u ng=1 m=1"]
+        report += [f"let id_{name} = abs(i(vd_{name}))", f"print id_{name}"]
+    deck = "\n".join(lines + [".control", "set numdgt=12", *report, ".endc", ".end", ""])
+    found = spice.values(spice.run(deck, folder / "ladder_hand"))
+    return {name: found[f"id_{name}"] for name in points}
+
+
+def test_ladder_pmos_gm_id_matches_two_dc_points(built, ladder_hand):
+    _, data = built
+    rung = devices.at_length(data["corners"]["tt"], "lv_pmos", 0.40)
+    current = (ladder_hand["p_vgs_p"] + ladder_hand["p_vgs_m"]) / 2
+    gm_id = (ladder_hand["p_vgs_p"] - ladder_hand["p_vgs_m"]) / 0.010 / current
+    assert rung["gm_id"] == pytest.approx(gm_id, rel=0.05)
+    assert rung["id_per_um"] * devices.WIDTH == pytest.approx(current, rel=0.01)
+
+
+def test_ladder_nmos_s_l_matches_a_wider_length_step(built, ladder_hand):
+    _, data = built
+    rung = devices.at_length(data["corners"]["tt"], "lv_nmos", 1.00)
+    current = rung["id_per_um"] * devices.WIDTH
+    s_l = -1.00 / current * (ladder_hand["n_l_p"] - ladder_hand["n_l_m"]) / 0.020
+    assert rung["s_l"] == pytest.approx(s_l, rel=0.1)
+
+
+@pytest.mark.parametrize("name", devices.SIZING_CORNERS)
+def test_nmos_current_rises_with_length_only_near_the_shortest(built, name):
+    # The kit's reverse short-channel effect: s_l < 0 at 0.13 um, and at 1 um the usual sign.
+    _, data = built
+    corner = data["corners"][name]
+    assert devices.at_length(corner, "lv_nmos", 0.13)["s_l"] < 0
+    assert devices.at_length(corner, "lv_nmos", 1.00)["s_l"] > 0
+    assert all(abs(devices.at_length(corner, flavour, length)["s_l"]) < 3
+               for flavour in devices.FLAVOURS for length in devices.LADDER)

@@ -19,17 +19,27 @@ TT_OPS = {
     "reset_p": {"id_per_um": 90e-6, "gm_id": 1.0, "gds_per_um": 8e-4, "cgg_per_um": 2e-15, "cdd_per_um": 0.8e-15,
                 "vth": 0.33, "s_l": 1.0, "s_w": 1.0},
 }
+# The input op along the ladder at tt; 0.13 um is TT_OPS's input op.
+LADDER_FIGURES = {0.13: (40e-6, 9.0, 1.4), 0.18: (30e-6, 10.0, 1.2), 0.26: (21e-6, 11.0, 1.0),
+                  0.40: (14e-6, 12.0, 0.8), 0.60: (9e-6, 13.0, 0.6), 1.00: (5.5e-6, 14.0, 0.4)}  # id_per_um, gm_id, s_l
 MISMATCH = {
     "lv_nmos": {"delvto": 0.0039, "factuo": 0.005, "dw": 0.004, "dl": 0.002},
     "lv_pmos": {"delvto": 0.0022, "factuo": 0.0033, "dw": 0.004, "dl": 0.002},
 }
 
 
+def ladder(gm_scale=1.0):
+    lengths = {}
+    for length, (id_per_um, gm_id, s_l) in LADDER_FIGURES.items():
+        lengths[f"{length:.2f}"] = dict(TT_OPS["input"], id_per_um=id_per_um, gm_id=gm_id * gm_scale, s_l=s_l)
+    return {"lv_nmos": lengths, "lv_pmos": copy.deepcopy(lengths)}
+
+
 def corner(vdd, temp, gm_scale=1.0, avt_scale=1.0):
     ops = copy.deepcopy(TT_OPS)
     for op in ops.values():
         op["gm_id"] *= gm_scale
-    return {"process": "tt", "vdd": vdd, "temp": temp, "ops": ops,
+    return {"process": "tt", "vdd": vdd, "temp": temp, "ops": ops, "ladder": ladder(gm_scale),
             "avt": {"lv_nmos": 0.0039 * avt_scale, "lv_pmos": 0.0022 * avt_scale},
             "pair_sigma": {"lv_nmos": 0.002, "lv_pmos": 0.0011}, "pairs": 200}
 
@@ -63,6 +73,90 @@ def test_pair_variance_at_one_point():
     # pair: 2 * (5.85e-6 + 7.16e-7 + 3.95e-9) = 1.3140e-5 V^2, 3.625 mV
     variance = strongarm.pair_variance(0.0039, MISMATCH["lv_nmos"], TT_OPS["input"], 2.5, 4)
     assert math.sqrt(variance) == pytest.approx(3.625e-3, rel=2e-3)
+
+
+# GATE LENGTH
+NO_SHIFTS = {"delvto": 0.0039, "factuo": 0.005, "dw": 0.0, "dl": 0.0}
+
+
+def test_area_term_falls_as_one_over_the_area():
+    # 3.9e-3^2 / (20 um * 0.26 um) = 2.925e-6 V^2 a device, 2.419 mV a pair
+    op = ladder()["lv_nmos"]["0.26"]
+    variance = strongarm.pair_variance(0.0039, NO_SHIFTS, op, 2.5, 4, 0.26)
+    assert math.sqrt(variance) == pytest.approx(2.419e-3, rel=1e-3)
+    assert strongarm.pair_variance(0.0039, NO_SHIFTS, op, 2.5, 4, 0.13) == pytest.approx(2 * variance)
+    assert strongarm.pair_variance(0.0039, NO_SHIFTS, op, 2.5, 8, 0.26) == pytest.approx(variance / 2)
+    assert strongarm.pair_variance(0.0039, NO_SHIFTS, op, 5.0, 4, 0.26) == pytest.approx(variance / 2)
+
+
+def test_per_instance_length_term_at_one_point():
+    # L = 0.40 um, s_l = 0.8, gm/Id = 12, 8 instances: (0.8 * 0.002 / 0.40)^2 / (8 * 144) = 1.389e-8,
+    # a pair 2.778e-8 V^2, 0.1667 mV
+    terms = {"delvto": 0.0039, "factuo": 0.005, "dw": 0.0, "dl": 0.002}
+    variance = strongarm.pair_variance(0.0, terms, ladder()["lv_nmos"]["0.40"], 2.5, 4, 0.40)
+    assert math.sqrt(variance) == pytest.approx(0.1667e-3, rel=1e-3)
+
+
+def test_per_instance_length_term_falls_along_the_ladder():
+    terms = {"delvto": 0.0039, "factuo": 0.005, "dw": 0.0, "dl": 0.002}
+    figures = ladder()["lv_nmos"]
+    variances = [strongarm.pair_variance(0.0, terms, figures[f"{length:.2f}"], 2.5, 4, length)
+                 for length in LADDER_FIGURES]
+    assert all(longer < shorter for shorter, longer in zip(variances, variances[1:]))
+
+
+def test_default_length_is_the_shortest_rung():
+    fingers = {"M1": 2.5, "M3": 1.0, "M5": 1.0, "M7": 1.0}
+    default = strongarm.predict("tt", corner(1.2, 27), MISMATCH, fingers)
+    given = strongarm.predict("tt", corner(1.2, 27), MISMATCH, fingers, lengths={"input": 0.13})
+    assert default == given
+    assert default.preamp_mv == pytest.approx(1e3 * math.sqrt(
+        strongarm.pair_variance(0.0039, MISMATCH["lv_nmos"], TT_OPS["input"], 2.5, 4)))
+
+
+def test_longer_input_reads_its_rung():
+    fingers = {"M1": 2.5, "M3": 1.0, "M5": 1.0, "M7": 1.0}
+    prediction = strongarm.predict("tt", corner(1.2, 27), MISMATCH, fingers, lengths={"input": 0.40})
+    op = ladder()["lv_nmos"]["0.40"]
+    preamp = strongarm.pair_variance(0.0039, MISMATCH["lv_nmos"], op, 2.5, 4, 0.40)
+    assert prediction.preamp_mv == pytest.approx(1e3 * math.sqrt(preamp))
+    shorter = strongarm.predict("tt", corner(1.2, 27), MISMATCH, fingers)
+    assert prediction.preamp_mv < shorter.preamp_mv
+    assert prediction.gain > shorter.gain
+
+
+@pytest.mark.parametrize("length", [0.2, 0.125, 0.45])
+def test_input_length_off_the_ladder_is_refused(length):
+    fingers = {"M1": 2.5, "M3": 1.0, "M5": 1.0, "M7": 1.0}
+    with pytest.raises(SizingError, match=f"input pair: L = {length:g} um is not on the ladder"):
+        strongarm.predict("tt", corner(1.2, 27), MISMATCH, fingers, lengths={"input": length})
+
+
+def test_other_groups_keep_the_shortest_length():
+    fingers = {"M1": 2.5, "M3": 1.0, "M5": 1.0, "M7": 1.0}
+    with pytest.raises(SizingError, match="latch_p must stay at 0.13 um"):
+        strongarm.predict("tt", corner(1.2, 27), MISMATCH, fingers, lengths={"latch_p": 0.26})
+    with pytest.raises(SizingError, match="'inputs' is not a device group"):
+        strongarm.predict("tt", corner(1.2, 27), MISMATCH, fingers, lengths={"inputs": 0.26})
+    with pytest.raises(SizingError, match="input length must be a number of um, not '0.26'"):
+        strongarm.predict("tt", corner(1.2, 27), MISMATCH, fingers, lengths={"input": "0.26"})
+    assert strongarm.predict("tt", corner(1.2, 27), MISMATCH, fingers, lengths={"tail": 0.1 + 0.03})
+
+
+def test_data_without_a_ladder_is_refused():
+    fingers = {"M1": 2.5, "M3": 1.0, "M5": 1.0, "M7": 1.0}
+    values = corner(1.2, 27)
+    del values["ladder"]
+    with pytest.raises(SizingError, match="ladder is missing"):
+        strongarm.predict("tt", values, MISMATCH, fingers)
+
+
+def test_sizes_file_gives_each_group_its_length():
+    finger_w, predictions = strongarm.size(data({"tt": corner(1.2, 27)}))
+    import tomllib
+    parsed = tomllib.loads(strongarm.render(finger_w, predictions, "devices.json", lengths={"input": 0.4}))
+    assert [parsed["device"][name]["l"] for name in ("M1", "M2", "M0", "M3", "M6", "M10")] == \
+        [0.4, 0.4, 0.13, 0.13, 0.13, 0.13]
 
 
 def test_latch_term_is_divided_by_the_square_of_the_gain():

@@ -1,4 +1,4 @@
-"""Kit device data for sizing: lv operating points, mismatch terms and Pelgrom coefficients from ngspice."""
+"""Kit device data for sizing: lv operating points, a gate length ladder, mismatch terms and Pelgrom coefficients."""
 
 import argparse
 import json
@@ -37,6 +37,11 @@ FIGURES = ("id_per_um", "gm_id", "gds_per_um", "cgg_per_um", "cdd_per_um", "vth"
 SIGNED = ("s_l",)  # the kit's lv nmos threshold falls with L near 0.13 um, so its current rises and s_l < 0
 FLAVOURS = ("lv_nmos", "lv_pmos")
 TERMS = ("delvto", "factuo", "dw", "dl")
+
+# GATE LENGTH LADDER
+# Both flavours at the input op's bias, one op per length, keyed by the length as "%.2f".
+LADDER = (0.13, 0.18, 0.26, 0.40, 0.60, 1.00)  # um
+LADDER_BIAS = OPS["input"][1:]
 
 # MONTE CARLO
 PAIRS = 200
@@ -123,6 +128,32 @@ def head(title, corner, seed=None):
             ".option reltol=1e-7 abstol=1e-16 vntol=1e-10", f"vsup vdd 0 {corner.vdd:g}"]
 
 
+def bias_lines(tag, flavour, vdd, gate_source, drain_source, width, length):
+    """Netlist and report lines of one op: the nominal instance, its shifted copies and a copy for the drain's AC."""
+    gate, drain, rail = terminals(flavour, vdd, gate_source, drain_source)
+    lines, report = [], []
+    for name, (shape_w, shape_l) in dict(variants(width, length), c=(width, length)).items():
+        name = f"{tag}_{name}"
+        gate_ac = " ac 1" if name == f"{tag}_0" else ""
+        drain_ac = " ac 1" if name == f"{tag}_c" else ""
+        lines += [f"vg_{name} g_{name} 0 dc {gate:.9g}{gate_ac}",
+                  f"vd_{name} d_{name} 0 dc {drain:.9g}{drain_ac}",
+                  f"x_{name} d_{name} g_{name} {rail} {rail} {model_name(flavour)} "
+                  f"w={shape_w:.6g}u l={shape_l:.6g}u ng=1 m=1"]
+        if name != f"{tag}_c":
+            report += [f"let {name}_i = i(vd_{name})", f"print {name}_i"]
+    # gm, gds and vth are the PSP model's own operating-point values.
+    device = f"@n.x_{tag}_0.n{model_name(flavour)}"
+    for value in ("gm", "gds", "vth"):
+        report += [f"let {tag}_{value} = {device}[{value}]", f"print {tag}_{value}"]
+    return lines, report
+
+
+def capacitance_report(tag):
+    return [f"let {tag}_gate_im = imag(i(vg_{tag}_0))", f"print {tag}_gate_im",
+            f"let {tag}_drain_im = imag(i(vd_{tag}_c))", f"print {tag}_drain_im"]
+
+
 def ops_deck(corner):
     vdd = corner.vdd
     lines = head("yamp sizing device operating points", corner)
@@ -130,22 +161,10 @@ def ops_deck(corner):
 
     # OPS AT FIXED BIAS
     for op, (flavour, gate_pair, drain_pair) in OPS.items():
-        gate, drain, rail = terminals(flavour, vdd, drive(gate_pair, vdd), drive(drain_pair, vdd))
-        shapes = dict(variants(WIDTH, LENGTH), c=(WIDTH, LENGTH))
-        for name, (width, length) in shapes.items():
-            tag = f"{op}_{name}"
-            gate_ac = " ac 1" if name == "0" else ""
-            drain_ac = " ac 1" if name == "c" else ""
-            lines += [f"vg_{tag} g_{tag} 0 dc {gate:.9g}{gate_ac}",
-                      f"vd_{tag} d_{tag} 0 dc {drain:.9g}{drain_ac}",
-                      f"x_{tag} d_{tag} g_{tag} {rail} {rail} {model_name(flavour)} "
-                      f"w={width:.6g}u l={length:.6g}u ng=1 m=1"]
-            if name != "c":
-                report += [f"let {tag}_i = i(vd_{tag})", f"print {tag}_i"]
-        # gm, gds and vth are the PSP model's own operating-point values.
-        device = f"@n.x_{op}_0.n{model_name(flavour)}"
-        for value in ("gm", "gds", "vth"):
-            report += [f"let {op}_{value} = {device}[{value}]", f"print {op}_{value}"]
+        more_lines, more_report = bias_lines(op, flavour, vdd, drive(gate_pair, vdd), drive(drain_pair, vdd),
+                                             WIDTH, LENGTH)
+        lines += more_lines
+        report += more_report
 
     # PAIR GEOMETRY AT THE MONTE CARLO CURRENT
     # Each diode takes the source op's drain current through a CCCS scaled to the pair geometry, so it
@@ -172,9 +191,30 @@ def ops_deck(corner):
     # CAPACITANCES
     report.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
     for op in OPS:
-        report += [f"let {op}_gate_im = imag(i(vg_{op}_0))", f"print {op}_gate_im",
-                   f"let {op}_drain_im = imag(i(vd_{op}_c))", f"print {op}_drain_im"]
+        report += capacitance_report(op)
 
+    return "\n".join(lines + [".control", "set numdgt=12", *report, ".endc", ".end", ""])
+
+
+def ladder_tag(flavour, index):
+    return f"{flavour}_l{index}"
+
+
+def ladder_deck(corner):
+    vdd = corner.vdd
+    gate_pair, drain_pair = LADDER_BIAS
+    lines = head("yamp sizing gate length ladder", corner)
+    report = ["op"]
+    for flavour in FLAVOURS:
+        for index, length in enumerate(LADDER):
+            more_lines, more_report = bias_lines(ladder_tag(flavour, index), flavour, vdd, drive(gate_pair, vdd),
+                                                 drive(drain_pair, vdd), WIDTH, length)
+            lines += more_lines
+            report += more_report
+    report.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+    for flavour in FLAVOURS:
+        for index in range(len(LADDER)):
+            report += capacitance_report(ladder_tag(flavour, index))
     return "\n".join(lines + [".control", "set numdgt=12", *report, ".endc", ".end", ""])
 
 
@@ -217,6 +257,29 @@ def sensitivities(found, prefix, flavour, current, width, length, where):
     return s_l, s_w
 
 
+def op_names(tag):
+    return [f"{tag}_{variant}_i" for variant in variants(WIDTH, LENGTH)] + \
+        [f"{tag}_{value}" for value in ("gm", "gds", "vth", "gate_im", "drain_im")]
+
+
+def op_figures(found, tag, flavour, length, where):
+    """{figure: value} of one op measured on a WIDTH instance of the given length."""
+    current = drain_current(found, f"{tag}_0_i", flavour, where)
+    s_l, s_w = sensitivities(found, tag, flavour, current, WIDTH, length, where)
+    omega = 2 * math.pi * FREQUENCY
+    return {
+        "id_per_um": current / WIDTH,
+        "gm_id": found[f"{tag}_gm"] / current,
+        "gds_per_um": found[f"{tag}_gds"] / WIDTH,
+        # A source's branch current flows into its positive node, so the terminal current is its negative.
+        "cgg_per_um": -found[f"{tag}_gate_im"] / omega / WIDTH,
+        "cdd_per_um": -found[f"{tag}_drain_im"] / omega / WIDTH,
+        "vth": abs(found[f"{tag}_vth"]),
+        "s_l": s_l,
+        "s_w": s_w,
+    }
+
+
 def measure_ops(name, folder):
     """({op: {figure: value}}, {flavour: diode at the pair geometry}) at one sizing corner."""
     where = f"{name} operating points"
@@ -225,38 +288,34 @@ def measure_ops(name, folder):
     except (spice.SpiceError, kit.KitError, OSError) as error:
         raise DeviceDataError(f"{where}: {error}") from None
 
-    names = []
-    for op in OPS:
-        names += [f"{op}_{variant}_i" for variant in variants(WIDTH, LENGTH)]
-        names += [f"{op}_{value}" for value in ("gm", "gds", "vth", "gate_im", "drain_im")]
+    names = [name for op in OPS for name in op_names(op)]
     for flavour in FLAVOURS:
         names += [f"{flavour}_diode_ids", f"{flavour}_diode_gm"]
         names += [f"{flavour}_{variant}_i" for variant in ("lp", "lm", "wp", "wm")]
     found = printed(text, names, where)
 
-    ops = {}
-    omega = 2 * math.pi * FREQUENCY
-    for op, (flavour, _, _) in OPS.items():
-        current = drain_current(found, f"{op}_0_i", flavour, where)
-        s_l, s_w = sensitivities(found, op, flavour, current, WIDTH, LENGTH, where)
-        ops[op] = {
-            "id_per_um": current / WIDTH,
-            "gm_id": found[f"{op}_gm"] / current,
-            "gds_per_um": found[f"{op}_gds"] / WIDTH,
-            # A source's branch current flows into its positive node, so the terminal current is its negative.
-            "cgg_per_um": -found[f"{op}_gate_im"] / omega / WIDTH,
-            "cdd_per_um": -found[f"{op}_drain_im"] / omega / WIDTH,
-            "vth": abs(found[f"{op}_vth"]),
-            "s_l": s_l,
-            "s_w": s_w,
-        }
-
+    ops = {op: op_figures(found, op, flavour, LENGTH, where) for op, (flavour, _, _) in OPS.items()}
     diodes = {}
     for flavour in FLAVOURS:
         current = abs(found[f"{flavour}_diode_ids"])
         s_l, s_w = sensitivities(found, flavour, flavour, current, PAIR_WIDTH, PAIR_LENGTH, where)
         diodes[flavour] = {"id": current, "gm": found[f"{flavour}_diode_gm"], "s_l": s_l, "s_w": s_w}
     return ops, diodes
+
+
+def measure_ladder(name, folder):
+    """{flavour: {length key: {figure: value}}} at one sizing corner."""
+    where = f"{name} gate length ladder"
+    try:
+        text = spice.run(ladder_deck(SIZING_CORNERS[name]), folder)
+    except (spice.SpiceError, kit.KitError, OSError) as error:
+        raise DeviceDataError(f"{where}: {error}") from None
+    tags = [(flavour, index, ladder_tag(flavour, index)) for flavour in FLAVOURS for index in range(len(LADDER))]
+    found = printed(text, [name for *_, tag in tags for name in op_names(tag)], where)
+    ladder = {flavour: {} for flavour in FLAVOURS}
+    for flavour, index, tag in tags:
+        ladder[flavour][length_key(LADDER[index])] = op_figures(found, tag, flavour, LADDER[index], where)
+    return ladder
 
 
 def measure_pairs(name, flavour, current, folder):
@@ -302,6 +361,7 @@ def build(folder, jobs=None):
 
     # RUNS
     with ThreadPoolExecutor(max_workers=min(jobs or available, available)) as pool:
+        ladders = {name: pool.submit(measure_ladder, name, folder / f"{name}_ladder") for name in SIZING_CORNERS}
         points = dict(zip(SIZING_CORNERS, pool.map(
             lambda name: measure_ops(name, folder / f"{name}_ops"), SIZING_CORNERS)))
         tasks = [(name, flavour) for name in SIZING_CORNERS for flavour in FLAVOURS]
@@ -314,7 +374,7 @@ def build(folder, jobs=None):
     for name, corner in SIZING_CORNERS.items():
         ops, diodes = points[name]
         entry = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp, "ops": ops,
-                 "avt": {}, "pair_sigma": {}, "pair_sigma_lw": {}, "pairs": PAIRS}
+                 "ladder": ladders[name].result(), "avt": {}, "pair_sigma": {}, "pair_sigma_lw": {}, "pairs": PAIRS}
         for flavour in FLAVOURS:
             try:
                 sigma, geometric, avt = pelgrom(differences[name, flavour], diodes[flavour], terms[flavour])
@@ -350,6 +410,12 @@ def entry(table, name, key):
     return table[name]
 
 
+def check_figures(figures, key):
+    for figure in FIGURES:
+        check = finite if figure in SIGNED else positive
+        check(entry(figures, figure, key), f"{key}.{figure}")
+
+
 def validate(data):
     """The data itself; any missing key, or a value that is not finite or not positive, raises."""
     if entry(data, "generator", "") != GENERATOR:
@@ -367,10 +433,19 @@ def validate(data):
                 raise DeviceDataError(f"{key}.{setting} is {value!r}, not {getattr(corner, setting)!r}")
         ops = entry(found, "ops", key)
         for op in OPS:
-            figures = entry(ops, op, f"{key}.ops")
-            for figure in FIGURES:
-                check = finite if figure in SIGNED else positive
-                check(entry(figures, figure, f"{key}.ops.{op}"), f"{key}.ops.{op}.{figure}")
+            check_figures(entry(ops, op, f"{key}.ops"), f"{key}.ops.{op}")
+        ladder = entry(found, "ladder", key)
+        for flavour in FLAVOURS:
+            lengths = entry(ladder, flavour, f"{key}.ladder")
+            if not isinstance(lengths, dict):
+                raise DeviceDataError(f"{key}.ladder.{flavour} is not a table")
+            strange = sorted(set(lengths) - {length_key(length) for length in LADDER})
+            if strange:
+                raise DeviceDataError(f"{key}.ladder.{flavour} holds {strange[0]!r}, which is not a length "
+                                      f"of the ladder ({', '.join(map(length_key, LADDER))} um)")
+            for length in LADDER:
+                name = length_key(length)
+                check_figures(entry(lengths, name, f"{key}.ladder.{flavour}"), f"{key}.ladder.{flavour}.{name}")
         groups = ("avt", "pair_sigma") + ("pair_sigma_lw",) * ("pair_sigma_lw" in found)
         for group in groups:
             table = entry(found, group, key)
@@ -411,6 +486,26 @@ def load(path):
         return validate(data)
     except DeviceDataError as error:
         raise DeviceDataError(f"{path}: {error}") from None
+
+
+# LADDER ACCESS
+def length_key(length):
+    return f"{length:.2f}"
+
+
+def at_length(corner, flavour, length):
+    """{figure: value} of a flavour at a ladder length (um), at the input op's bias, from one corner's data."""
+    if flavour not in FLAVOURS:
+        raise DeviceDataError(f"the ladder holds {' and '.join(FLAVOURS)}, not {flavour!r}")
+    if isinstance(length, bool) or not isinstance(length, (int, float)) or not math.isfinite(length):
+        raise DeviceDataError(f"a gate length is a number of um, not {length!r}")
+    # Lengths are matched to well under a nanometre, so 0.125 um or 0.131 um can't borrow 0.13 um's figures.
+    matches = [rung for rung in LADDER if abs(rung - length) < 1e-6]
+    if not matches:
+        raise DeviceDataError(f"L = {length:g} um is not on the ladder of "
+                              f"{', '.join(f'{rung:g}' for rung in LADDER)} um")
+    ladder = entry(corner, "ladder", "")
+    return entry(entry(ladder, flavour, "ladder"), length_key(matches[0]), f"ladder.{flavour}")
 
 
 # COMMAND LINE

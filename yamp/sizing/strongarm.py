@@ -29,6 +29,7 @@ TAIL_CORNER = "tt"
 UNITS = {"M0": 2, "M1": 4, "M2": 4, "M3": 2, "M4": 2, "M5": 2, "M6": 2, "M7": 1, "M8": 1, "M9": 1, "M10": 1}
 GROUPS = {"tail": ("M0",), "input": ("M1", "M2"), "latch_n": ("M3", "M4"), "latch_p": ("M5", "M6"),
           "reset_pq": ("M7", "M8"), "reset_out": ("M9", "M10")}
+DEFAULT_LENGTHS = {group: LENGTH for group in GROUPS}
 ROLES = {
     "M0": ("tail", "lv_nmos"),
     "M1": ("input pair, inp side", "lv_nmos"),
@@ -80,14 +81,17 @@ def instances(units):
     return FINGERS * units
 
 
-def pair_variance(avt, terms, op, finger, units):
-    """Variance (V^2) of the input-referred difference of two devices, each of units two-finger units."""
+def pair_variance(avt, terms, op, finger, units, length=LENGTH):
+    """Variance (V^2) of the input-referred difference of two devices, each of units two-finger units.
+
+    The op must be the one measured at the same gate length (um).
+    """
     total = width(finger, units)
-    area = avt ** 2 / (total * LENGTH)
-    length = (op["s_l"] * terms["dl"] / LENGTH) ** 2
+    area = avt ** 2 / (total * length)
+    shift = (op["s_l"] * terms["dl"] / length) ** 2
     breadth = (op["s_w"] * terms["dw"] / finger) ** 2
     # Every finger is an instance with its own L and W draw, so these terms fall with the instance count.
-    per_instance = (length + breadth) / (instances(units) * op["gm_id"] ** 2)
+    per_instance = (shift + breadth) / (instances(units) * op["gm_id"] ** 2)
     return 2 * (area + per_instance)
 
 
@@ -97,6 +101,11 @@ def gain(data):
     The input pair's difference current first integrates on P and Q while they fall by a
     latch NMOS threshold, and then, passed by the latch NMOS as cascodes, on the outputs
     while they fall by a PMOS threshold. The latch pairs' own mismatch counts from there.
+
+    The gain is taken at the input op, so it reads low in the block. At ff_1v32_125 the tail
+    node sits near 0.13 V and the pair runs at gm/Id near 9 against the op's 6.5, and the PMOS
+    latch's mismatch enters only after the NMOS latch has regenerated. The latch term therefore
+    reads high, on the safe side.
     """
     ops = data["ops"]
     return ops["input"]["gm_id"] * (ops["latch_n"]["vth"] + ops["latch_p"]["vth"])
@@ -127,9 +136,41 @@ def noise_rms(temp_c, gm_input, gm_load, integration_s):
     return math.sqrt(2 * noise_density(temp_c, gm_input, gm_load) / (2 * integration_s))
 
 
-def predict(name, data, mismatch, fingers, units=UNITS):
+def group_lengths(lengths=None):
+    """{group: L in um}, LENGTH where not given.
+
+    Only the input pair may take another length, since the ladder holds the input op's bias alone.
+    """
+    if not lengths:
+        return DEFAULT_LENGTHS
+    strange = sorted(set(lengths) - set(GROUPS))
+    if strange:
+        raise SizingError(f"{strange[0]!r} is not a device group ({', '.join(GROUPS)})")
+    found = {group: lengths.get(group, LENGTH) for group in GROUPS}
+    for group, length in found.items():
+        if isinstance(length, bool) or not isinstance(length, (int, float)):
+            raise SizingError(f"{group} length must be a number of um, not {length!r}")
+        if group != "input" and not abs(length - LENGTH) < 1e-6:
+            raise SizingError(f"{group} must stay at {LENGTH} um, because the device data hold its op at that "
+                              f"length only, not {length!r}")
+    return found
+
+
+def at_input_length(data, length):
+    """A corner's data with the input op read from the ladder at the input pair's gate length."""
+    try:
+        op = devices.at_length(data, "lv_nmos", length)
+    except devices.DeviceDataError as error:
+        raise SizingError(f"input pair: {error}") from None
+    return dict(data, ops=dict(data["ops"], input=op))
+
+
+def predict(name, data, mismatch, fingers, units=UNITS, lengths=None):
+    lengths = group_lengths(lengths)
+    data = at_input_length(data, lengths["input"])
     ops, avt = data["ops"], data["avt"]
-    preamp = pair_variance(avt["lv_nmos"], mismatch["lv_nmos"], ops["input"], fingers["M1"], units["M1"])
+    preamp = pair_variance(avt["lv_nmos"], mismatch["lv_nmos"], ops["input"], fingers["M1"], units["M1"],
+                           lengths["input"])
     latch = (pair_variance(avt["lv_nmos"], mismatch["lv_nmos"], ops["latch_n"], fingers["M3"], units["M3"])
              + pair_variance(avt["lv_pmos"], mismatch["lv_pmos"], ops["latch_p"], fingers["M5"], units["M5"]))
     amplification = gain(data)
@@ -239,10 +280,11 @@ def load_point(path):
     return (point.get("point", {}).get("name", Path(path).stem), *expand(checked))
 
 
-def size_point(data, finger_w, units, name):
+def size_point(data, finger_w, units, name, lengths=None):
     """Predictions for a point's sizes, which must still meet the offset target at every sizing corner."""
     corners, mismatch = data["corners"], data["mismatch"]
-    predictions = [predict(corner, values, mismatch, finger_w, units) for corner, values in corners.items()]
+    predictions = [predict(corner, values, mismatch, finger_w, units, lengths)
+                   for corner, values in corners.items()]
     over = [prediction for prediction in predictions if prediction.offset_mv > OFFSET_TARGET_MV]
     if over:
         worst = max(over, key=lambda prediction: (prediction.offset_mv, prediction.corner))
@@ -251,7 +293,9 @@ def size_point(data, finger_w, units, name):
     return predictions
 
 
-def render(finger_w, predictions, source, units=UNITS):
+def render(finger_w, predictions, source, units=UNITS, lengths=None):
+    lengths = group_lengths(lengths)
+    group_of = {name: group for group, names in GROUPS.items() for name in names}
     lines = [
         f"# Generated by {GENERATOR} from {source} (make sizes). Edit the sizing code, not this file.",
         "# Every device is built from identical two-finger units (S D S); w = 2 * finger_w * units.",
@@ -261,8 +305,8 @@ def render(finger_w, predictions, source, units=UNITS):
         "vdd = 1.2",
     ]
     for name, (role, flavour) in ROLES.items():
-        lines += ["", f"[device.{name}]", f'role = "{role}"', f'flavour = "{flavour}"', f"l = {LENGTH}",
-                  f"finger_w = {finger_w[name]}", f"units = {units[name]}"]
+        lines += ["", f"[device.{name}]", f'role = "{role}"', f'flavour = "{flavour}"',
+                  f"l = {lengths[group_of[name]]}", f"finger_w = {finger_w[name]}", f"units = {units[name]}"]
     lines += ["", "# PREDICTIONS", "# Offset and noise from the sizing relations at each sizing corner, input-referred."]
     for prediction in predictions:
         lines += ["", f"[prediction.{prediction.corner}]",
