@@ -167,8 +167,10 @@ def test_clock_term_matches_the_extracted_clock_capacitance(extracted, tmp_path)
     nodes = sorted({node for _, *pair in capacitors for node in pair} |
                    {node for words in devices for node in words[1:5]})
 
+    # A cycle that does not resolve leaves its delay measure with no crossing, as in signoff's run.
     bench = probed_bench(nodes, tmp_path / "bench")
-    text = spice.run(spice.bench_deck(bench, extracted, TYPICAL), tmp_path / "decide")
+    may_fail = [f"delay{cycle:02d}" for cycle in range(decide.CYCLES)]
+    text = spice.run(spice.bench_deck(bench, extracted, TYPICAL), tmp_path / "decide", may_fail=may_fail)
     found = spice.values(text)
     levels = {node: (found[f"start{index}"], found[f"end{index}"]) for index, node in enumerate(nodes)}
     measured_fj = decide.judge(decide.read_record(text), TYPICAL.vdd).cycles[CYCLE].clock_fj

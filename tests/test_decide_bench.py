@@ -79,7 +79,7 @@ def test_deck_measures_are_the_posts():
         assert len(re.findall(rf"(?<![\w.]){name}\b", text)) == 1, name
 
 
-@pytest.mark.parametrize("cycle", [0, 13, 29])
+@pytest.mark.parametrize("cycle", [0, 13, 29, 30, 37])
 def test_deck_measures_each_cycle_at_its_own_times(cycle):
     measures, _ = deck_measures()
     start = 2 * cycle
@@ -98,15 +98,19 @@ def test_deck_measures_each_cycle_at_its_own_times(cycle):
 
 def test_deck_runs_past_every_window():
     measures, text = deck_measures()
-    end = float(re.search(r"(?m)^tran 20p (\d+)n 0 20p$", text)[1])
+    end = float(re.search(r"(?m)^tran 20p ([\d.]+)n 0 20p$", text)[1])
     last = max(float(time) for line in measures.values() for time in re.findall(r"(?:at|to|td)=([\d.]+)n", line))
     assert last < end
+    # The run stops before the next rising edge and off the 20 ps grid of its step.
+    assert end < 1 + 2 * decide.CYCLES
+    assert abs(end / 0.02 - round(end / 0.02)) > 0.01
 
 
 # RECORD
 def test_case_record_is_all_correct():
     found = verdict()
-    assert (found.wrong, found.memory_wrong) == (0, 0)
+    assert (found.wrong, found.memory_wrong, found.memory_range_wrong) == (0, 0, 0)
+    assert found.memory_cm_wrong == {450: 0, 600: 0, 1000: 0}
     assert found.delay_ps == pytest.approx(255.0)
     assert found.energy_fj == pytest.approx(VDD * (1.204e-13 + 3.302e-14) * 1e15)
     assert found.clock_fj == pytest.approx(VDD * 3.302e-14 * 1e15)
@@ -117,10 +121,12 @@ def test_case_record_is_all_correct():
 def test_report_prints_every_figure_and_no_note():
     lines = decide.report(verdict())
     assert all("=" in line for line in lines)
-    assert lines[:5] == ["wrong = 0", "memory_wrong = 0", "delay_ps = 255.00", "energy_fj = 184.10", "clock_fj = 39.62"]
+    assert lines[:9] == ["wrong = 0", "memory_wrong = 0", "memory_range_wrong = 0", "memory_wrong_cm450 = 0",
+                         "memory_wrong_cm600 = 0", "memory_wrong_cm1000 = 0", "delay_ps = 255.00", "energy_fj = 184.10",
+                         "clock_fj = 39.62"]
     assert "delay_cm450_ps = 256.00" in lines
     assert "energy_cm1000_fj = 184.10" in lines
-    assert len(lines) == 5 + 2 * 12
+    assert len(lines) == 9 + 2 * 12
 
 
 @pytest.mark.parametrize(
@@ -131,11 +137,18 @@ def test_report_prints_every_figure_and_no_note():
         ({"delay05": None}, "lacks delay05"),
         ({"diff09": "1.19e+0x"}, "diff09 is not a number"),
         ({"vid03": "nan"}, "vid03 is not finite"),
+        ({"diff37": None}, "lacks diff37"),
     ],
 )
 def test_record_refuses_a_missing_or_garbled_line(changes, message):
     with pytest.raises(decide.DecideError, match=message):
         decide.read_record(record_text(changes))
+
+
+def test_record_refuses_a_record_without_its_last_cycle():
+    text = record_text({f"{kind}37": None for kind in decide.KINDS})
+    with pytest.raises(decide.DecideError, match="the record lacks reset37, diff37, vid37, cm37 and more"):
+        decide.read_record(text)
 
 
 def test_record_refuses_a_duplicated_line():
@@ -145,8 +158,10 @@ def test_record_refuses_a_duplicated_line():
 
 
 def test_record_refuses_a_cycle_the_bench_does_not_run():
-    with pytest.raises(decide.DecideError, match="diff30 names a cycle"):
-        decide.read_record(record_text() + "diff30 = 1.19\n")
+    with pytest.raises(decide.DecideError, match="diff38 names a cycle"):
+        decide.read_record(record_text() + "diff38 = 1.19\n")
+    with pytest.raises(decide.DecideError, match="delay38 names a cycle"):
+        decide.read_record(record_text() + failed_delay(38) + "\n")
 
 
 def test_record_refuses_a_failed_measure_other_than_a_delay():
@@ -221,7 +236,44 @@ def test_sweep_decisions(changes, wrong):
 )
 def test_memory_decisions(changes, wrong):
     found = verdict(changes)
-    assert (found.wrong, found.memory_wrong) == (0, wrong)
+    assert (found.wrong, found.memory_wrong, found.memory_range_wrong) == (0, wrong, wrong)
+    assert found.memory_cm_wrong == {450: 0, 600: wrong, 1000: 0}
+
+
+# The pairs at 0.45 V and 1.0 V count in the range figure and their own common mode only.
+@pytest.mark.parametrize(
+    ("changes", "cm_wrong"),
+    [
+        ({"diff35": "0.5999"}, {450: 1, 600: 0, 1000: 0}),
+        ({"diff35": "0.6001"}, {450: 0, 600: 0, 1000: 0}),
+        ({"diff37": "1.19"}, {450: 1, 600: 0, 1000: 0}),
+        ({"reset37": "1.0799"}, {450: 1, 600: 0, 1000: 0}),
+        ({"reset37": "1.0801"}, {450: 0, 600: 0, 1000: 0}),
+        ({"diff31": "-1.19"}, {450: 0, 600: 0, 1000: 1}),
+        ({"diff33": "-0.5999"}, {450: 0, 600: 0, 1000: 1}),
+        ({"diff33": "-0.6001"}, {450: 0, 600: 0, 1000: 0}),
+        ({"reset31": "1.0799"}, {450: 0, 600: 0, 1000: 1}),
+        ({"diff31": "0.1", "diff35": "-1.19", "diff37": "1.19"}, {450: 2, 600: 0, 1000: 1}),
+        ({"diff01": "0.5", "diff33": "1.19", "diff35": "-1.19"}, {450: 1, 600: 1, 1000: 1}),
+        ({"diff30": "1.19", "diff32": "-1.19", "diff34": "1.19", "diff36": "-1.19"}, {450: 0, 600: 0, 1000: 0}),
+    ],
+)
+def test_memory_decisions_over_the_range(changes, cm_wrong):
+    found = verdict(changes)
+    assert found.memory_cm_wrong == cm_wrong
+    assert found.memory_range_wrong == sum(cm_wrong.values())
+    assert (found.wrong, found.memory_wrong) == (0, cm_wrong[600])
+
+
+def test_wrong_range_memory_decisions_are_printed():
+    lines = decide.report(verdict({"diff31": "-1.19", "diff35": "0.5", "diff37": "1.19"}))
+    assert [line for line in lines if "=" not in line] == [
+        "decide: cycle 31 (+1 mV at 1.00 V) is wrong, the wrong sign, outp - outn is -1.1900 V",
+        "decide: cycle 35 (+1 mV at 0.45 V) is wrong, unresolved, outp - outn is +0.5000 V",
+        "decide: cycle 37 (-1 mV at 0.45 V) is wrong, the wrong sign, outp - outn is +1.1900 V",
+    ]
+    assert lines[4:9] == ["memory_wrong = 0", "memory_range_wrong = 3", "memory_wrong_cm450 = 2",
+                          "memory_wrong_cm600 = 0", "memory_wrong_cm1000 = 1"]
 
 
 def test_wrong_decision_prints_a_note():
@@ -261,6 +313,14 @@ def test_energy_is_the_largest_cycle(first, second):
     assert found.energy_cm_fj[500] == pytest.approx(VDD * (2.5e-13 + 3.3e-14) * 1e15)
 
 
+# The memory cycles at 0.45 V count in the largest energy, but not in the datasheet point of 0.45 V.
+@pytest.mark.parametrize(("first", "second"), [("-2.0e-13", "-2.5e-13"), ("-2.5e-13", "-2.0e-13")])
+def test_energy_takes_the_range_memory_cycles(first, second):
+    found = verdict({"qvdd07": first, "qvdd34": second})
+    assert found.energy_fj == pytest.approx(VDD * (2.5e-13 + 3.301e-14) * 1e15)
+    assert found.energy_cm_fj[450] == pytest.approx(VDD * (-float(first) + 3.301e-14) * 1e15)
+
+
 @pytest.mark.parametrize(("first", "second"), [("-5e-14", "-6e-14"), ("-6e-14", "-5e-14")])
 def test_clock_term_is_the_largest_cycle(first, second):
     found = verdict({"qclk03": first, "qclk17": second})
@@ -282,6 +342,10 @@ def test_charge_of_the_wrong_sign_is_refused(name):
         ({"vid00": "-1.000000e-03"}, "vid00 is -1.0000 mV where the post expects -100 mV"),
         ({"cm20": "7.500000e-01"}, "cm20 is 750.0000 mV where the post expects 800 mV"),
         ({"cm05": "4.500000e-01"}, "cm05 is 450.0000 mV where the post expects 600 mV"),
+        ({"vid33": "1.000000e-03"}, "vid33 is 1.0000 mV where the post expects -1 mV"),
+        ({"vid30": "1.000000e-01"}, "vid30 is 100.0000 mV where the post expects -100 mV"),
+        ({"cm34": "1.000000e+00"}, "cm34 is 1000.0000 mV where the post expects 450 mV"),
+        ({"cm31": "6.000000e-01"}, "cm31 is 600.0000 mV where the post expects 1000 mV"),
     ],
 )
 def test_inputs_must_follow_the_posts_sequence(changes, message):
@@ -302,6 +366,8 @@ def test_post_prints_the_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = spice.values(result.stdout)
     assert (figures["wrong"], figures["memory_wrong"], figures["delay_ps"]) == (0, 0, 255.0)
+    assert [figures[f"memory_wrong_cm{cm_mv}"] for cm_mv in (450, 600, 1000)] == [0, 0, 0]
+    assert figures["memory_range_wrong"] == 0
 
 
 def test_post_fails_without_a_log(tmp_path):
@@ -350,5 +416,6 @@ def test_swapped_outputs_decide_every_cycle_wrong(tmp_path, ngspice):
     netlist = wrapped_netlist(tmp_path / "netlist", (CASES / "decide_swapped.spice").read_text())
     text = spice.run(spice.bench_deck(BENCH, netlist, TYPICAL), tmp_path / "run")
     found = decide.judge(decide.read_record(text), TYPICAL.vdd)
-    assert (found.wrong, found.memory_wrong) == (24, 2)
+    assert (found.wrong, found.memory_wrong, found.memory_range_wrong) == (24, 2, 6)
+    assert found.memory_cm_wrong == {450: 2, 600: 2, 1000: 2}
     assert all(cycle.reason.startswith("the wrong sign") for cycle in found.cycles)

@@ -21,8 +21,9 @@ def record(name, delay=300.0, energy=140.0, offset=3.0, area=380.0, memory_wrong
     corners = {}
     for corner in sweep.CORNERS:
         corners[corner] = {"delay_ps": 250.0, "energy_fj": 120.0, "clock_fj": 30.0, "wrong": 0,
-                           "memory_wrong": memory_wrong, "wrong_cm450": 0, "wrong_cm1000": 0, "wrong_upper": 0,
-                           "delay_cm450_ps": 260.0, "trip_mv": {"450": 0.05, "600": -0.05, "1000": 0.15}}
+                           "memory_wrong": memory_wrong, "memory_range_wrong": memory_wrong, "wrong_cm450": 0,
+                           "wrong_cm1000": 0, "wrong_upper": 0, "delay_cm450_ps": 260.0,
+                           "trip_mv": {"450": 0.05, "600": -0.05, "1000": 0.15}}
     corners[sweep.DELAY_CORNER]["delay_ps"] = delay
     corners["tt"]["wrong_upper"] = wrong_upper
     # trip_off of the nine trip points lie one search step outside 0.2 mV, the others on it
@@ -98,6 +99,7 @@ def test_case_log_gives_an_ok_point(tmp_path, monkeypatch, no_build):
     assert found["status"] == "ok"
     assert found["corners"]["tt"]["delay_ps"] == pytest.approx(255.0)
     assert found["corners"]["tt"]["wrong_cm450"] == 0
+    assert found["corners"]["tt"]["memory_range_wrong"] == 0
     assert json.loads((tmp_path / "case" / "record.json").read_text()) == found
 
 
@@ -343,6 +345,17 @@ def test_garbled_trip_points_are_refused(trip):
     garbled = record("garbled")
     garbled["corners"]["tt"]["trip_mv"] = trip
     with pytest.raises(sweep.SweepError, match="trip_mv must map"):
+        sweep.check_record(garbled)
+
+
+@pytest.mark.parametrize("value", [None, 0.5, "0"])
+def test_record_without_a_whole_range_memory_count_is_refused(value):
+    garbled = record("garbled")
+    garbled["corners"]["tt"]["memory_range_wrong"] = value
+    with pytest.raises(sweep.SweepError, match="tt memory_range_wrong is not a number"):
+        sweep.check_record(garbled)
+    del garbled["corners"]["tt"]["memory_range_wrong"]
+    with pytest.raises(sweep.SweepError, match="tt lacks the field memory_range_wrong"):
         sweep.check_record(garbled)
 
 

@@ -7,12 +7,14 @@ from dataclasses import dataclass
 
 from yamp import benches
 
-CYCLES = 30
-MEMORY = (1, 3)
+CYCLES = 38
+MEMORY = (1, 3)  # the memory row's pairs, at 0.6 V
 DELAY = (4, 5)
-SWEEP = tuple(range(6, CYCLES))
-INPUTS_MV = (-100, 1, 100, -1, 1, -1) + (1, -1) * (len(SWEEP) // 2)
-COMMON_MODES_MV = (600,) * SWEEP[0] + tuple(450 + 50 * (step // 2) for step in range(len(SWEEP)))
+SWEEP = tuple(range(6, 30))
+MEMORY_RANGE = MEMORY + (31, 33, 35, 37)  # the pairs at 0.6, 1.0 and 0.45 V
+INPUTS_MV = (-100, 1, 100, -1, 1, -1) + (1, -1) * (len(SWEEP) // 2) + (-100, 1, 100, -1) * 2
+COMMON_MODES_MV = ((600,) * SWEEP[0] + tuple(450 + 50 * (step // 2) for step in range(len(SWEEP)))
+                   + (1000,) * 4 + (450,) * 4)
 EVALUATION_PS = 985.0  # from the 50% point of the rising clock to the falling edge
 RESOLVED = 0.5  # of VDD, for |outp - outn|
 RESET = 0.9  # of VDD, for the lower output just before the clock rises
@@ -44,6 +46,8 @@ class Cycle:
 class Verdict:
     wrong: int
     memory_wrong: int
+    memory_range_wrong: int
+    memory_cm_wrong: dict  # common mode in mV: wrong memory decisions there
     delay_ps: float | None
     energy_fj: float
     clock_fj: float
@@ -143,6 +147,9 @@ def judge(record, vdd):
     check_inputs(record)
     cycles = [judge_cycle(record, cycle, vdd) for cycle in range(CYCLES)]
 
+    memory_cm = {cm_mv: sum(not cycles[cycle].correct for cycle in MEMORY_RANGE if COMMON_MODES_MV[cycle] == cm_mv)
+                 for cm_mv in sorted({COMMON_MODES_MV[cycle] for cycle in MEMORY_RANGE})}
+
     delays = [cycles[cycle].delay_ps for cycle in DELAY]
     delay_cm, energy_cm = {}, {}
     for first in SWEEP[::2]:
@@ -154,6 +161,8 @@ def judge(record, vdd):
     return Verdict(
         wrong=sum(not cycles[cycle].correct for cycle in SWEEP),
         memory_wrong=sum(not cycles[cycle].correct for cycle in MEMORY),
+        memory_range_wrong=sum(not cycles[cycle].correct for cycle in MEMORY_RANGE),
+        memory_cm_wrong=memory_cm,
         delay_ps=max(delays) if None not in delays else None,
         energy_fj=max(cycle.energy_fj for cycle in cycles),
         clock_fj=max(cycle.clock_fj for cycle in cycles),
@@ -167,10 +176,12 @@ def judge(record, vdd):
 def report(verdict):
     """The lines the post prints. Notes carry no '=', so signoff reads them as no figure."""
     lines = [f"decide: {describe(cycle.index)} is wrong, {cycle.reason}"
-             for cycle in verdict.cycles if not cycle.correct and cycle.index in SWEEP + MEMORY]
+             for cycle in verdict.cycles if not cycle.correct and cycle.index in SWEEP + MEMORY_RANGE]
     lines += [f"decide: {describe(cycle)} did not reach |outp - outn| of VDD/2 within the evaluation, "
               f"so delay_ps is not printed" for cycle in DELAY if verdict.cycles[cycle].delay_ps is None]
-    lines += [f"wrong = {verdict.wrong}", f"memory_wrong = {verdict.memory_wrong}"]
+    lines += [f"wrong = {verdict.wrong}", f"memory_wrong = {verdict.memory_wrong}",
+              f"memory_range_wrong = {verdict.memory_range_wrong}"]
+    lines += [f"memory_wrong_cm{cm_mv} = {count}" for cm_mv, count in verdict.memory_cm_wrong.items()]
     if verdict.delay_ps is not None:
         lines.append(f"delay_ps = {verdict.delay_ps:.2f}")
     lines += [f"energy_fj = {verdict.energy_fj:.2f}", f"clock_fj = {verdict.clock_fj:.2f}"]

@@ -85,11 +85,11 @@ parasitics = "rc"
 """
 
 # RECORDS
-FIGURES = ("delay_ps", "energy_fj", "clock_fj", "wrong", "memory_wrong", "wrong_cm450", "wrong_cm1000",
-           "wrong_upper", "delay_cm450_ps", "trip_mv")
+FIGURES = ("delay_ps", "energy_fj", "clock_fj", "wrong", "memory_wrong", "memory_range_wrong", "wrong_cm450",
+           "wrong_cm1000", "wrong_upper", "delay_cm450_ps", "trip_mv")
 # None where the cycles did not resolve, or where the trip point was not measured
 MAYBE_NONE = ("delay_ps", "delay_cm450_ps", "trip_mv")
-COUNTS = ("wrong", "memory_wrong", "wrong_cm450", "wrong_cm1000", "wrong_upper")
+COUNTS = ("wrong", "memory_wrong", "memory_range_wrong", "wrong_cm450", "wrong_cm1000", "wrong_upper")
 FIELDS = ("name", "status", "groups", "area_um2", "offset_sigma_mv", "predicted_sigma_mv", "corners", "seconds")
 
 
@@ -301,6 +301,7 @@ def figures(text, vdd):
         "clock_fj": verdict.clock_fj,
         "wrong": verdict.wrong,
         "memory_wrong": verdict.memory_wrong,
+        "memory_range_wrong": verdict.memory_range_wrong,
         "wrong_cm450": wrong_at(verdict, 450),
         "wrong_cm1000": wrong_at(verdict, 1000),
         "wrong_upper": sum(not cycle.correct for cycle in verdict.cycles

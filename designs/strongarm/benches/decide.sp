@@ -1,7 +1,7 @@
-StrongARM comparator, decisions, delay and energy over 30 clock cycles at 500 MHz
+StrongARM comparator, decisions, delay and energy over 38 clock cycles at 500 MHz
 
 * SUPPLIES AND CLOCK
-* Cycle k (0 to 29) evaluates from 1 ns + 2k ns to 2 ns + 2k ns
+* Cycle k (0 to 37) evaluates from 1 ns + 2k ns to 2 ns + 2k ns
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk 0 pulse(0 {vdd} 1n 30p 30p 970p 2n)
@@ -12,8 +12,9 @@ cn outn 0 5f
 
 * INPUT
 * Each cycle's input is set during reset, 0.3 ns after the falling edge. Cycles 0 to 3 are the
-* memory pairs, 4 and 5 the delay cycles, and from cycle 6 each common mode from 0.45 V to
-* 1.00 V takes +1 mV and then -1 mV.
+* memory pairs at 0.60 V, 4 and 5 the delay cycles, and from cycle 6 to 29 each common mode
+* from 0.45 V to 1.00 V takes +1 mV and then -1 mV. Cycles 30 to 33 repeat the memory pairs
+* at 1.00 V and cycles 34 to 37 at 0.45 V.
 binp inp 0 v = v(cm) + v(vid) / 2
 binn inn 0 v = v(cm) - v(vid) / 2
 vvid vid 0 pwl(0 -100m 2.3n -100m 2.33n 1m 4.3n 1m 4.33n 100m 6.3n 100m 6.33n -1m 8.3n -1m 8.33n 1m
@@ -23,11 +24,13 @@ vvid vid 0 pwl(0 -100m 2.3n -100m 2.33n 1m 4.3n 1m 4.33n 100m 6.3n 100m 6.33n -1
 + 34.3n 1m 34.33n -1m 36.3n -1m 36.33n 1m 38.3n 1m 38.33n -1m 40.3n -1m 40.33n 1m
 + 42.3n 1m 42.33n -1m 44.3n -1m 44.33n 1m 46.3n 1m 46.33n -1m 48.3n -1m 48.33n 1m
 + 50.3n 1m 50.33n -1m 52.3n -1m 52.33n 1m 54.3n 1m 54.33n -1m 56.3n -1m 56.33n 1m
-+ 58.3n 1m 58.33n -1m)
++ 58.3n 1m 58.33n -1m 60.3n -1m 60.33n -100m 62.3n -100m 62.33n 1m 64.3n 1m 64.33n 100m
++ 66.3n 100m 66.33n -1m 68.3n -1m 68.33n -100m 70.3n -100m 70.33n 1m 72.3n 1m 72.33n 100m
++ 74.3n 100m 74.33n -1m)
 vcm cm 0 pwl(0 600m 12.3n 600m 12.33n 450m 16.3n 450m 16.33n 500m 20.3n 500m 20.33n 550m
 + 24.3n 550m 24.33n 600m 28.3n 600m 28.33n 650m 32.3n 650m 32.33n 700m 36.3n 700m
 + 36.33n 750m 40.3n 750m 40.33n 800m 44.3n 800m 44.33n 850m 48.3n 850m 48.33n 900m
-+ 52.3n 900m 52.33n 950m 56.3n 950m 56.33n 1000m)
++ 52.3n 900m 52.33n 950m 56.3n 950m 56.33n 1000m 68.3n 1000m 68.33n 450m)
 
 * RECORD
 * The delay target is |outp - outn| / VDD, so that val=0.5 serves at every supply.
@@ -35,9 +38,11 @@ vcm cm 0 pwl(0 600m 12.3n 600m 12.33n 450m 16.3n 450m 16.33n 500m 20.3n 500m 20.
 * passed over. Where no decision comes, the measure finds a later crossing, which the post
 * discards, or fails, so every delay measure is listed in the bench's may_fail. An ideal clock
 * source takes back on the falling edge what it gave on the rising one, so its charge is
-* integrated only while clk rises and stays high.
+* integrated only while clk rises and stays high. The run stops short of the next rising edge
+* and off the 20 ps grid of its step, because runs that ended on that grid (at 77 ns and at
+* 76.96 ns) failed at their last point with a time step too small.
 .control
-tran 20p 61n 0 20p
+tran 20p 76.97n 0 20p
 let diff = v(outp) - v(outn)
 let gap = abs(diff) / v(vdd)
 let lower = (v(outp) + v(outn) - abs(diff)) / 2
@@ -295,5 +300,71 @@ meas tran cm29 find v(cm) at=59.985n
 meas tran delay29 trig at=59.015n targ gap val=0.5 rise=1 td=59.015n
 meas tran qvdd29 integ i(vdd) from=58.95n to=60.95n
 meas tran qclk29 integ i(vclk) from=59n to=60n
+
+* MEMORY PAIRS AT 1.00 V
+meas tran reset30 find lower at=60.99n
+meas tran diff30 find diff at=61.985n
+meas tran vid30 find v(vid) at=61.985n
+meas tran cm30 find v(cm) at=61.985n
+meas tran delay30 trig at=61.015n targ gap val=0.5 rise=1 td=61.015n
+meas tran qvdd30 integ i(vdd) from=60.95n to=62.95n
+meas tran qclk30 integ i(vclk) from=61n to=62n
+
+meas tran reset31 find lower at=62.99n
+meas tran diff31 find diff at=63.985n
+meas tran vid31 find v(vid) at=63.985n
+meas tran cm31 find v(cm) at=63.985n
+meas tran delay31 trig at=63.015n targ gap val=0.5 rise=1 td=63.015n
+meas tran qvdd31 integ i(vdd) from=62.95n to=64.95n
+meas tran qclk31 integ i(vclk) from=63n to=64n
+
+meas tran reset32 find lower at=64.99n
+meas tran diff32 find diff at=65.985n
+meas tran vid32 find v(vid) at=65.985n
+meas tran cm32 find v(cm) at=65.985n
+meas tran delay32 trig at=65.015n targ gap val=0.5 rise=1 td=65.015n
+meas tran qvdd32 integ i(vdd) from=64.95n to=66.95n
+meas tran qclk32 integ i(vclk) from=65n to=66n
+
+meas tran reset33 find lower at=66.99n
+meas tran diff33 find diff at=67.985n
+meas tran vid33 find v(vid) at=67.985n
+meas tran cm33 find v(cm) at=67.985n
+meas tran delay33 trig at=67.015n targ gap val=0.5 rise=1 td=67.015n
+meas tran qvdd33 integ i(vdd) from=66.95n to=68.95n
+meas tran qclk33 integ i(vclk) from=67n to=68n
+
+* MEMORY PAIRS AT 0.45 V
+meas tran reset34 find lower at=68.99n
+meas tran diff34 find diff at=69.985n
+meas tran vid34 find v(vid) at=69.985n
+meas tran cm34 find v(cm) at=69.985n
+meas tran delay34 trig at=69.015n targ gap val=0.5 rise=1 td=69.015n
+meas tran qvdd34 integ i(vdd) from=68.95n to=70.95n
+meas tran qclk34 integ i(vclk) from=69n to=70n
+
+meas tran reset35 find lower at=70.99n
+meas tran diff35 find diff at=71.985n
+meas tran vid35 find v(vid) at=71.985n
+meas tran cm35 find v(cm) at=71.985n
+meas tran delay35 trig at=71.015n targ gap val=0.5 rise=1 td=71.015n
+meas tran qvdd35 integ i(vdd) from=70.95n to=72.95n
+meas tran qclk35 integ i(vclk) from=71n to=72n
+
+meas tran reset36 find lower at=72.99n
+meas tran diff36 find diff at=73.985n
+meas tran vid36 find v(vid) at=73.985n
+meas tran cm36 find v(cm) at=73.985n
+meas tran delay36 trig at=73.015n targ gap val=0.5 rise=1 td=73.015n
+meas tran qvdd36 integ i(vdd) from=72.95n to=74.95n
+meas tran qclk36 integ i(vclk) from=73n to=74n
+
+meas tran reset37 find lower at=74.99n
+meas tran diff37 find diff at=75.985n
+meas tran vid37 find v(vid) at=75.985n
+meas tran cm37 find v(cm) at=75.985n
+meas tran delay37 trig at=75.015n targ gap val=0.5 rise=1 td=75.015n
+meas tran qvdd37 integ i(vdd) from=74.95n to=76.95n
+meas tran qclk37 integ i(vclk) from=75n to=76n
 .endc
 .end

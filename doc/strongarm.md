@@ -72,6 +72,20 @@ The reset switches are 0.5 um on P and Q and 0.8 um on the outputs. With 0.5 um 
 | ff_1v32_125 | 3.50 | 2.85 | 8.37 | 4.1 | 454 | 11.6 |
 | ss_1v08_m40 | 2.78 | 2.75 | 6.47 | 16.8 | 179 | 130.6 |
 
+## Decide bench
+
+The decide bench (`designs/strongarm/benches/decide.sp`) runs 38 cycles of the 500 MHz clock in one transient of 77 ns. Each cycle's input is set during reset, 0.3 ns after the falling clock edge.
+
+| cycles | common mode (V) | input (mV) | judged by |
+| --- | --- | --- | --- |
+| 0 to 3 | 0.60 | -100, +1, +100, -1 | memory and memory_range rows |
+| 4, 5 | 0.60 | +1, -1 | delay row |
+| 6 to 29 | 0.45 to 1.00 in 50 mV steps, two cycles each | +1, -1 | decisions row, datasheet points |
+| 30 to 33 | 1.00 | -100, +1, +100, -1 | memory_range row |
+| 34 to 37 | 0.45 | -100, +1, +100, -1 | memory_range row |
+
+A memory pair is a 1 mV decision right after a 100 mV one of the opposite sign (cycles 1, 3, 31, 33, 35 and 37). The memory row counts only the pairs at 0.6 V, as its locked text says. The stretch row memory_range counts all six, and the post also prints them by common mode (`memory_wrong_cm450`, `memory_wrong_cm600`, `memory_wrong_cm1000`), so that the reset of a second input path is seen at both ends of the range (design review R14). A decision is wrong unless both outputs were at least 0.9 VDD just before the clock rose and |outp - outn| reached VDD/2 with the input's sign at the end of evaluation. The energy row takes the largest energy of all 38 cycles.
+
 ## Results
 
 These figures are from the signoff run of `make test` on the reach study's adopted point (2026-12-20, 8 cores, the working tree that became the study's commit), on the extracted netlist (`parasitics = "rc"`). The per-common-mode points are the decide bench's datasheet lines in that run's `spec/decide/<corner>/post.log`. A delay is the slower of +1 mV and -1 mV, and an energy the larger. "None" is a common mode where a decision didn't resolve within the evaluation.
@@ -105,9 +119,10 @@ Mean ± 3σ at tt was -8.35 to +8.94 mV. Under the shrink_input fault it was -23
 
 ### Against the specification
 
-- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 394 ps at tt and 927 ps at ss_1v08_m40, against 350 ps. The energy is 355 fJ at tt and 462 fJ at ff_1v32_125, against 150 fJ. The note "Reach study, part 1" shows that the plain StrongARM can't meet either row with its offset held, and records this as the first attempt.
+- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 394 ps at tt and 927 ps at ss_1v08_m40, against 350 ps. The energy is 355 fJ at tt and 462 fJ at ff_1v32_125, against 150 fJ. The note "Reach study, part 1" shows that the plain StrongARM can't meet either row with its offset held, and records this as the first attempt. The note "Reach study, part 2" records the second, at schematic level.
+- With the memory pairs at 0.45 V and 1.0 V added to the decide bench, the energy row's largest cycle became a 1.0 V memory cycle, and `make test` on 2026-12-20 (8 cores) gave 370.50 fJ at tt and 473.71 fJ at ff_1v32_125 on the same block. The table above is from the 30-cycle bench. The stretch row memory_range is missed at 11 of 21 corners in that run, at 0.45 V wherever 0.45 V does not resolve, and at 1.0 V at ss_1v08_m40, ss_1v08_125 and fs_1v08_125.
 - The low end of the common-mode range isn't decided at ss_1v08_m40 (design review R4), and at tt the 0.45 V decisions don't resolve within the evaluation.
-- The offset, memory and area rows are met.
+- The offset, memory (0.6 V) and area rows are met.
 
 ### Accuracy of the benches
 
