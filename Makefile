@@ -16,7 +16,7 @@ NETLIST := build/netlist/strongarm.spice
 GDS := build/gds/strongarm.gds
 
 .PHONY: all kit deps sizes schematic netlist layout signoff check check-centroid check-guard test views clean time-transient \
-	reach-points reach
+	reach-points reach study
 
 all: netlist layout
 
@@ -50,6 +50,13 @@ reach: sizes
 		--out build/reach --rounds 12 --jobs $(JOBS)
 	$(PYTHON) -m yamp.sizing.sweep report --records build/reach/records.jsonl > build/reach/report.md
 	$(PYTHON) -m yamp.sizing.sweep adopt --records build/reach/records.jsonl --out $(REACH_POINT)
+
+# TOPOLOGY STUDY
+# The candidates of the reach study's part 2 at schematic level, each with no wiring and with
+# its floorplan sketch's, through the decide bench at four corners and the offset bench.
+study:
+	$(PYTHON) -m designs.strongarm.study.run run --points designs/strongarm/study/points.toml --out build/study \
+		--jobs $(JOBS)
 
 # SCHEMATIC AND NETLIST
 schematic:

@@ -37,6 +37,7 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 | `sizes` | runs the kit device data and the sizing of the adopted point (`designs/strongarm/reach_point.toml`) into `build/sizing/sizes.toml` |
 | `reach-points` | writes the reach study's first sweep points from the phase model (`designs/strongarm/reach_points.toml`) |
 | `reach` | the reach study's sweep: builds, extracts and simulates every point and its optimiser rounds in `build/reach/`, writes `build/reach/report.md` and adopts the best point (`JOBS` workers, default `nproc`; about 10 minutes with 7 workers) |
+| `study` | the topology study (reach study, part 2): every point of `designs/strongarm/study/points.toml` through the decide bench at four corners, and the offset samples of its finalists, in `build/study/` (about 6 minutes with 5 workers) |
 | `schematic` | writes `designs/strongarm/strongarm.sch` from `sizes.toml` |
 | `netlist` | netlists the schematic with xschem into `build/netlist/strongarm.spice` |
 | `views` | copies the built sizes over `designs/strongarm/sizes.toml`, then netlists it and copies the netlist over the committed one |
@@ -47,7 +48,7 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 | `test` | the CI job |
 | `clean` | removes `build/` |
 
-The committed sizes and netlist must equal the ones just built, which signoff holds with `[[rebuilt]]`. After a change to the sizing code, the adopted point or the schematic generator, run `make views` and commit the sizes, the schematic and the netlist together with the change. `make reach` is not part of CI.
+The committed sizes and netlist must equal the ones just built, which signoff holds with `[[rebuilt]]`. After a change to the sizing code, the adopted point or the schematic generator, run `make views` and commit the sizes, the schematic and the netlist together with the change. `make reach` and `make study` are not part of CI.
 
 ## Repository
 
@@ -55,6 +56,7 @@ The committed sizes and netlist must equal the ones just built, which signoff ho
 | --- | --- |
 | `yamp/` | the library: kit data, devices, placement, primitives, guard rings, router, own checks, own ngspice runs (`yamp.spice`), the kit device data and the comparator's sizing (`yamp.sizing`), and the benches' posts (`yamp.benches`) |
 | `designs/strongarm/` | sizes, schematic generator, schematic, committed netlist, layout script, benches (decide, offset, and the staircase that a test holds the offset search against) |
+| `designs/strongarm/study/` | the topology study: the candidates' netlists, their hand bounds and sized models, floorplan sketches and wiring, the track capacitance of part 1's extraction, the study's points and its runner |
 | `signoff/` | signoff configurations, the locked limits files and `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for planted-bug patches; no test uses a file taken from elsewhere yet, so there is no `fixtures/` folder |
 | `doc/` | the comparator's sizing and results, the design review table, run times and study notes (the reach study, the trip point of the extracted block) |
