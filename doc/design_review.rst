@@ -35,7 +35,7 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
    * - R5
      - Running every configuration in ``make test``, and ten 4 ns restarts per offset sample, would take CI far past 60 minutes.
      - high
-     - ``make test`` names its one configuration (``signoff/strongarm.toml``); ``make mc500`` is the only way to the 500-sample run. The offset bench searches inside one transient of 26 ns, so a sample costs one transient solve. The decide bench runs all 30 of its cycles in one transient of 61 ns, so a corner costs one solve.
+     - ``make test`` names its one configuration (``signoff/strongarm.toml``); ``make mc500`` is the only way to the 500-sample run. The offset bench searches inside one transient of 26 ns, so a sample costs one transient solve. The decide bench runs all 38 of its cycles in one transient of 77 ns, so a corner costs one solve.
      - The stage times in ``doc/run_times.md``, measured on the runs of the sizing change: the decide bench at 21 corners, the offset rows' 120 samples, the trip point's nine runs and the faults, shrink_input with its 40 samples among them.
    * - R6
      - The energy row integrated v times i at an ideal clock source, which returns on the falling edge what it gave on the rising one, so about 40 fJ of clock energy read as 3 fJ.
@@ -62,6 +62,31 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - medium
      - The offset bench's first two cycles hold -50 mV and +50 mV. Where they decide alike, its post ``yamp.benches.offset`` prints no figure and exits with an error, which fails the run.
      - ``tests/test_offset_search.py`` (records whose bound cycles decide alike, either way, are refused), ``tests/test_offset_bench.py`` (a planted 80 mV offset gives no figure), and ``tests/test_staircase.py`` (a staircase of 0.05 mV steps on one mismatch sample of the extracted block agrees with the search within 0.2 mV).
+   * - R11
+     - Part 1's extracted wiring alone (20.7 fF on each of P and Q, 14 fF on each output, 21.3 fF on the tail and on clk) costs about 157 fJ at ff_1v32_125 before any device, so no candidate of the topology study could show 150 fJ, and one with more nodes would rank worse for its node count alone.
+     - high
+     - The study runs every candidate with no wiring and with the wiring of its own floorplan sketch (``designs.strongarm.study.wiring``: each node's span in a row plan, times 0.434 fF per um of track measured on part 1's extraction by ``designs.strongarm.study.track``). It splits the energy row's 86 fF into what each candidate's devices leave for wiring, and gives each switched node of the adopted candidate, clk and clkb included, a budget for part 3. The devices of every candidate spend more than the row with no wiring at all, so no budget comes from the energy row, and the budget is set by the decisions row instead (the note "Reach study, part 2", wiring budget).
+     - ``tests/test_study.py`` (the sketch of part 1's block holds its drawn track and each of its nodes within a factor of 2 of the extraction, the split by hand, no budget once the devices spend the row), ``tests/test_study_track.py``, and the study's runs with and without wiring. Part 3's test of each node's extracted wiring against its budget is not written yet.
+   * - R12
+     - Decisions judged only at 0.45 V and 1.0 V miss the crossover near 0.54 V at ss_1v08_m40, where an NMOS and a PMOS pair both sit barely over threshold.
+     - high
+     - Every study run judges the decisions at every 50 mV step from 0.45 V to 1.0 V at ss_1v08_m40, ss_1v32_m40 and tt, and the hand bounds are taken at the weakest point too (``designs.strongarm.study.bounds``).
+     - The decide bench's wrong count by common mode in every record of the study (``designs.strongarm.study.run``), and ``tests/test_study_bounds.py``. The complementary candidates failed exactly there, at 0.45 to 0.55 V at ss_1v08_m40, once wired.
+   * - R13
+     - A PMOS-input StrongARM is off at 1.0 V and under threshold at 0.6 V at ss_1v08_m40; a latch that resets low reads every cycle wrong in the unchanged decide bench.
+     - high
+     - The PMOS-input StrongARM is out by its bound, without simulation. The double tail keeps the port contract with output inverters inside the block, counted in delay and energy.
+     - ``tests/test_study_bounds.py`` (the bound of the PMOS-input StrongARM: no decision at 1.0 V), and ``tests/test_study.py`` (the double tail decides the whole range at tt through the unchanged decide bench).
+   * - R14
+     - The memory pairs ran only at 0.6 V, where a second path barely moves, so a weak reset of that path could pass the memory row.
+     - high
+     - The decide bench adds the memory pairs at 1.0 V and 0.45 V (cycles 30 to 37). ``memory_wrong`` stays the locked memory row's figure at 0.6 V, and ``memory_range_wrong`` counts all three common modes, printed in signoff by the stretch row ``memory_range``, because the locked row names 0.6 V alone and the NMOS-input block can't decide at 0.45 V at the cold slow corners.
+     - ``tests/test_decide_bench.py`` (a wrong memory decision at 0.45 V and at 1.0 V counts in the range figure only), signoff's ``memory_range`` at 21 corners, and ``tests/test_study.py``, whose copy of the complementary StrongARM with its second path's reset narrowed to 0.15 um does not fail memory at ss_1v08_m40. That case is the listed miss ``yamp:miss:narrowed_reset_memory``.
+   * - R15
+     - A dynamic-bias tail on the StrongARM itself starves its latch, since P, Q and the losing output discharge through the pair into the same tail.
+     - medium
+     - A dynamic-bias tail is studied only on the double tail's first stage, whose latch has its own tail.
+     - ``tests/test_study_bounds.py`` (at part 1's P and Q, no capacitor meets both corners on the plain StrongARM, nor on the double tail), and the study's runs of the dynamic-bias double tail.
    * - S1
      - With an SR latch on the outputs, the outputs hold the last decision through reset. An unresolved decision after a correct one at full swing then counts as correct, and the delay measure can cross VDD/2 on the wrong edge.
      - medium

@@ -136,3 +136,188 @@ This is the first recorded attempt at the delay, energy and decisions rows. The 
 - With the trip point held, sizing alone moved the energy by 4%, and the delay went 13 ps the other way. Giving up the trip point (m02) would have bought 7% of delay and 9% of energy over the adopted point, and left both rows more than 2.4 times over their limits.
 - The 0.45 V decisions at ss_1v08_m40 resolved at no point of the sweep, as design review R4 predicts for an NMOS pair.
 - The wiring is about a third of P's capacitance. P carries 13 to 23 fF of wiring across the sweep's points, of which up to 10 fF couples to the tail node. Even with no wiring the model finds no point within 150 fJ.
+
+# Reach study, part 2: the comparator's topology
+
+Part 1 showed that the plain StrongARM, sized for offset with its layout in the loop, misses delay, energy and the low common-mode decisions. Part 2 tries changes of topology at schematic level, every candidate on the same benches and corners, and picks the topology that part 3 lays out. We adopt the complementary StrongARM: the StrongARM latch with its input pair and latch NMOS at 0.26 um, and a PMOS pair, reset low by an in-block clkb inverter, that steers P and Q at the low common modes. With no wiring it is the only candidate that decides every ±1 mV input from 0.45 V to 1.0 V at ss_1v08_m40, ss_1v32_m40 and tt. The longer NMOS gates make the StrongARM 31% faster and 17% cheaper than part 1's point at schematic level, and the second path costs 110 fJ of that back. No candidate comes near the delay or the energy row, and with the wiring of its floorplan sketch the adopted candidate again misses the decisions at 0.45 to 0.55 V at ss_1v08_m40.
+
+## Device data over gate length
+
+`make sizes` now also measures lv NMOS and PMOS at gate lengths of 0.13, 0.18, 0.26, 0.40, 0.60 and 1.00 um at the three sizing corners, at the input's bias (|VGS| = 0.6 V, |VDS| = VDD/2), with the per-instance sensitivities to L and W. At ss_1v08_m40 (`python3 -m yamp.sizing.devices`, 2026-12-20):
+
+| L (um) | NMOS Vth (V) | NMOS Id/W (uA/um) | NMOS gm/Id (1/V) | NMOS Cgg, Cdd (fF/um) | PMOS Vth (V) | PMOS Id/W (uA/um) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0.13 | 0.520 | 6.44 | 16.1 | 1.54, 0.96 | 0.522 | 3.68 |
+| 0.18 | 0.475 | 12.94 | 12.7 | 1.94, 0.97 | 0.484 | 4.16 |
+| 0.26 | 0.429 | 19.43 | 10.3 | 2.60, 0.97 | 0.461 | 3.95 |
+| 0.40 | 0.390 | 21.81 | 8.9 | 3.74, 0.97 | 0.445 | 3.28 |
+| 0.60 | 0.363 | 20.09 | 8.1 | 5.35, 0.97 | 0.436 | 2.53 |
+| 1.00 | 0.338 | 15.72 | 7.4 | 8.57, 0.98 | 0.428 | 1.69 |
+
+The lv NMOS threshold falls by 0.18 V from 0.13 um to 1 um at the cold slow corner, so a 0.26 to 0.40 um device carries three times the current per um of a 0.13 um one at 0.6 V, with the same drain capacitance per um. At tt and ff_1v32_125 the same threshold falls by 0.2 V as well, while the current per um peaks near 0.26 um and 0.18 um. This is the largest lever the study found. It reverses part 1's premise that a longer gate buys matching at the cost of speed: at ss_1v08_m40 a longer NMOS is faster.
+
+The offset relation of the sizing code takes the input pair's gate length and reads its operating point from this ladder (`yamp.sizing.strongarm`).
+
+We ran the offset relation's terms down on part 1's adopted point (`python3 designs/strongarm/study/offset_probe.py`, 2026-12-20), which the relation puts at 3.50 mV at ff_1v32_125 while the extracted block measured 2.32 mV over the test's 24 samples and 2.88 mV over signoff's 40. Over seeds 1 to 100 the extracted block gives 3.09 mV, and its four blocks of 24 seeds give 2.32, 3.60, 2.92 and 3.04 mV, so the test's 24 seeds are the lowest block. On the schematic with one kind of mismatch at a time (100 seeds):
+
+| mismatch in | block, simulated (mV) | relation (mV) |
+| --- | --- | --- |
+| every device | 3.28 | 3.50 |
+| the input pair only | 2.98 | 2.85 |
+| both latch pairs only | 1.27 | 2.03 (after the gain) |
+| the tail and resets only | 0.15 | not counted |
+
+The input pair alone, biased as in the block (its source at 0.127 V when P has fallen by a threshold, gm/Id 8.96 against the operating point's 6.52), gives 2.95 mV, of which the threshold term is 2.87 mV and the per-instance L and W terms 0.84 mV. The term that reads high is the latch's, divided by a gain of 4.12 in the relation where the NMOS latch sees about 5.0 and the PMOS latch about 10.4, because the NMOS latch already regenerates before the PMOS pair acts. At tt and ss_1v08_m40 the relation reads low instead (3.22 and 3.16 mV simulated against 2.77 and 2.78 mV), partly because the fitted threshold coefficient at tt (3.46 mV um) is 11% under the kit's 3.9 mV um. Since the relation's error changes sign across the corners and its largest part depends on the block's own bias, the relation stays as the sizing's guard and ranking estimate, and the offset of a candidate is its simulated spread, as in this study's runs. `yamp:miss:offset_prediction` stays listed.
+
+## Candidates
+
+Every candidate keeps the block's ports and contract (both outputs high in reset, outp stays high when inp > inn), so the decide and offset benches run unchanged. The netlists are written by `designs.strongarm.study.netlists`, one instance a finger as the extraction sees it, and the clkb inverter and any capacitor are kit devices inside the block, whose energy is drawn from vdd.
+
+| candidate | circuit |
+| --- | --- |
+| sa | part 1's StrongARM |
+| sa, longer gates | the same, with the input pair (and in sa_long the latch NMOS) at 0.18 to 0.40 um |
+| sa_comp | the StrongARM plus a clkb inverter, a PMOS tail on clkb, a PMOS pair whose drains X and Y are reset low on clkb, and NMOS assists from P and Q to vss on Y and X |
+| dt | double tail: an integrating first stage (fp, fn reset high on clk), a second stage on a PMOS tail on clkb whose outputs op and on are held low through fp and fn, and output inverters inside the block |
+| dt_db | the double tail whose first-stage tail charges a 40 um2 PMOS capacitor that an NMOS on clkb empties in reset |
+
+A double tail with the complementary pair (dt_comp) was not simulated, because the plain double tail already failed the upper common modes at ss_1v08_m40, which a second path for the low ones can't mend.
+
+## Hand bounds
+
+`python3 -m designs.strongarm.study.bounds --data build/sizing/devices.json` gives each candidate width-independent floors of the delay at ss_1v08_m40 (at 0.45 V, at the weakest point (VDD + Vthn − |Vthp|)/2 where two paths share the range, and at 0.6 V), and the least energy at ff_1v32_125 and 1.0 V that the offset forces with no wiring.
+
+| candidate | input L (um) | pair W (um) | delay at 0.45 V (ps) | at the weakest point (ps) | at 0.6 V (ps) | at 1.0 V (ps) | binds at 0.6 V | energy (fJ) | binds | misses | decision |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sa | 0.13 | 19.15 (NMOS pair) | 681 | 254 (0.539 V) | 170 | 120 | regeneration (NMOS pair) | 115.8 | P and Q | none | simulate |
+| sa_long | 1.00 | 2.49 (NMOS pair) | 207 | 208 (0.448 V) | 148 | 122 | regeneration (NMOS pair) | 40.6 | tail node | none | simulate |
+| sa_comp | 0.13 | 7.08 (PMOS pair) | 41 | 184 (0.539 V) | 170 | 120 | regeneration (NMOS pair) | 17.4 | loads | none | simulate |
+| dt | 0.13 | 19.15 (NMOS pair) | 605 | 145 (0.539 V) | 54 | 0 | fp falls under Vthn (NMOS pair) | 122.4 | fp and fn | none | simulate |
+| dt_comp | 0.13 | 7.08 (PMOS pair) | 41 | 145 (0.539 V) | 54 | 0 | fp falls under Vthn (NMOS pair) | 20.8 | loads | none | simulate |
+| dt_db (C = 110 fF) | 0.13 | 19.15 (NMOS pair) | 3913 | 935 (0.539 V) | 350 | 1 | fp falls under Vthn (NMOS pair) | 105.4 | fp and fn into the capacitor | decisions at 0.45 V | simulate |
+| pmos_sa | 0.13 | 7.08 (PMOS pair) | 162 | 305 (0.539 V) | 635 | 438257 | P and Q rise by \|Vthp\| (PMOS pair) | 14.3 | loads | delay, decisions at 1.00 V | out (design review R13) |
+| sa_dbtail (C = 122 fF) | 0.13 | 19.15 (NMOS pair) | 2690 | 734 (0.539 V) | 350 | 121 | P and Q fall by Vthn (NMOS pair) | 99.4 | P and Q into the capacitor | decisions at 0.45 V | out (design review R15) |
+
+A candidate is out when its delay floor misses the row by more than the model's known error and so does its energy or its decisions. Two are out, neither simulated. The PMOS-input StrongARM can't decide at 1.0 V at ss_1v08_m40 at any width (design review R13). The dynamic-bias tail on the StrongARM itself is out at part 1's P and Q, where no capacitor meets both corners (design review R15, `tests/test_study_bounds.py`). With the pair at its least width and no wiring, the floors let both dynamic-bias candidates through, because a large capacitor then costs no more than the charge of P and Q, so the double tail's was simulated.
+
+These floors read far short of the simulations (54 to 170 ps at 0.6 V against 490 to 810 ps simulated), since each phase is taken at its least over every width. The sized models, as in part 1, read closer.
+
+### Sized models against simulation
+
+Each simulated candidate has a sized model in `designs.strongarm.study.bounds`, held against one +1 mV decision of its netlist with no wiring (delay at ss_1v08_m40 and 0.6 V, energy at ff_1v32_125 and 1.0 V) by `tests/test_study_phases.py`, in part 1's bands. The sizes are those of the study's first run (`tests/cases/study_phases_points.toml`), from `python3 -m pytest -q tests/test_study_phases.py -s` on 2026-12-20. The ratio is model over simulation.
+
+| phase | sa (input at 0.26 um) | sa_comp | dt |
+| --- | --- | --- | --- |
+| clock to P (fp) fallen by Vthn | 86.7 / 83.0 ps, 1.05 | 97.4 / 91.3 ps, 1.07 | 189.0 / 163.6 ps, 1.16 |
+| outputs fall by \|Vthp\| (dt: op rises by Vthn) | 146.0 / 169.3 ps, 0.86 | 156.6 / 180.9 ps, 0.87 | 17.2 / 138.8 ps, 0.12 |
+| regeneration to VDD/2 | 295.2 / 450.4 ps, 0.66 | 295.2 / 435.6 ps, 0.68 | 165.2 / 249.6 ps, 0.66 |
+| output inverter | | | 4.9 / 44.1 ps, 0.11 |
+| delay | 527.9 / 702.7 ps, 0.75 | 549.2 / 707.8 ps, 0.78 | 376.3 / 596.1 ps, 0.63 |
+| energy | 272.9 / 345.9 fJ, 0.79 | 445.5 / 619.1 fJ, 0.72 | 416.2 / 507.3 fJ, 0.82 |
+
+One fix came from the comparison. While the outputs fall by |Vthp|, the latch NMOS holds its source on P a threshold under its gate, so P falls with them, and the model now discharges P in that phase too. Part 1 had set this term aside because it read long on extracted layouts; on this study's records it reads between 0.95 and 1.15 of the simulation. Regeneration reads about a third short on every candidate. A run of the latch alone gave a time constant of 121 ps against the model's 75 ps, and the likely cause is the Miller effect of the cross-coupled gate-drain capacitance, which the device data does not hold. The double tail's model misses its second stage, whose op and on rise together while fp and fn fall and then wait at the latch's balance, and its output inverters, which switch on op's slew. sa_comp's energy reads 28% low, since during evaluation the pair's current runs through the latch while it regenerates. Those two comparisons are listed misses (`yamp:miss:study_model_dt`, `yamp:miss:study_model_sa_comp`). The models take the latch at 0.13 um only, so they do not cover sa_long or comp as adopted. The dynamic-bias double tail has no sized model. Its floors let it through, so it was simulated, and the simulation put it out.
+
+## Wiring budget
+
+Part 1's extraction gives 0.434 fF per um of routed track over P, Q, both outputs, the tail and clk: 110.6 fF on 254.8 um of Metal2 and Metal3, of which 85% couples to other signal nets (`python3 -m designs.strongarm.study.track`, 2026-12-20). By the kit's Magic extraction rules a lone minimum-width Metal2 wire has 0.073 fF/um, and in a Magic run of 20 um test wires one between two neighbours at the routing pitch had 0.44 fF/um, so the routed nets are mostly wires with neighbours.
+
+Each candidate's floorplan sketch (`designs.strongarm.study.wiring`) stacks its groups in rows, a pair in two rows with a dummy at each end, and gives every switched node a run along each row it reaches and one trunk between its lowest and highest rows. On part 1's block the sketch's spans add to 328.6 um against 254.8 um of drawn track, so a span is scaled by that ratio, and the node's wiring is its track times 0.434 fF/um, placed as a capacitor to vss. Against part 1's extraction the sketch gives P 22.6 against 20.4 fF, an output 17.4 against 14.0 fF, the tail 13.5 against 21.1 fF and clk 17.1 against 20.9 fF. On part 1's sizes the sketch's wiring reads 983 ps and 586 fJ at schematic level, where the extracted block read 927 ps and 462 fJ, so the sketch reads the delay 6% long and the energy 27% high. Most of the extracted capacitance couples nets that move together, while the sketch hangs all of it on ground.
+
+The energy row allows 150 fJ, 86 fF at full swing at 1.32 V. Every candidate's devices alone spend more than that with no wiring at all (350 to 640 fJ at ff_1v32_125, table below), so the split leaves no wiring on any node of any candidate, and no topology fits its devices and its wiring within the row. The budget that part 3 is held to therefore comes from the decisions row. The adopted candidate missed 0.45 to 0.55 V at ss_1v08_m40 with the sketch's wiring, and still missed 0.45 and 0.5 V with a quarter of it. With the sketch's wiring on one group of nodes at a time (the points comp_wired_outputs, comp_wired_pq, comp_wired_xy and comp_wired_clocks below), 17 fF on each output alone made it miss 0.5 V, 30 fF on P and Q alone 0.5 V, and 20 fF on X and Y alone 0.45 V with the memory pair there, while the full wiring of clk, clkb and the two tails cost no decision. The budget for part 3 is the quarter sketch, the least wiring run, and it is a ceiling rather than a margin:
+
+| node | P, Q | X, Y | outp, outn | clk | clkb | tail | tp |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sketch (fF) | 30.3 | 20.5 | 17.4 | 22.4 | 11.2 | 13.6 | 11.8 |
+| part 3 budget (fF) | 7.6 | 5.1 | 4.3 | 5.6 | 2.8 | 3.4 | 3.0 |
+
+## Runs
+
+`python3 -m designs.strongarm.study.run run --points designs/strongarm/study/points.toml --out build/study/final --jobs 6` (2026-12-20, 6 minutes on 6 of 8 cores) ran the 29 points of `designs/strongarm/study/points.toml`, each through the decide bench at ss_1v08_m40, ss_1v32_m40, tt and ff_1v32_125, and 40 offset samples (seeds 1 to 40, 0.6 V) at ff_1v32_125 and ss_1v08_m40 for three points with the sketch's wiring. Delay is at ss_1v08_m40 and 0.6 V, energy at ff_1v32_125. The wrong count covers the 24 decisions from 0.45 V to 1.0 V, and the memory count the memory pairs at 0.45, 0.6 and 1.0 V at all four corners.
+
+| point | candidate | wiring | ss_1v08_m40 delay (ps) | ff_1v32_125 energy (fJ) | wrong at ss_1v08_m40 / ss_1v32_m40 / tt | memory wrong (four corners) | offset sigma ff / ss (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sa | sa | none | 779.9 | 421.2 | 6 / 4 / 0 | 4 | not run / not run |
+| sa_wired | sa | sketch | 982.9 | 586.1 | 9 / 6 / 2 | 10 | 3.54 / 3.42 |
+| sa_l18 | sa | none | 710.4 | 393.2 | 4 / 4 / 0 | 4 | not run / not run |
+| sa_l18_wired | sa | sketch | 896.5 | 560.5 | 7 / 4 / 0 | 6 | not run / not run |
+| sa_l26 | sa | none | 727.1 | 369.6 | 4 / 2 / 0 | 4 | not run / not run |
+| sa_l26_wired | sa | sketch | 921.3 | 535.1 | 8 / 4 / 0 | 6 | not run / not run |
+| sa_l40 | sa | none | 806.8 | 358.5 | 4 / 2 / 0 | 4 | not run / not run |
+| sa_l40_wired | sa | sketch | unresolved | 530.0 | 12 / 4 / 2 | 10 | not run / not run |
+| sa_l40_w16 | sa | none | 698.7 | 411.6 | 2 / 2 / 0 | 4 | not run / not run |
+| sa_l40_w16_wired | sa | sketch | 866.8 | 582.1 | 9 / 4 / 0 | 6 | not run / not run |
+| sa_long | sa | none | 541.0 | 349.5 | 2 / 2 / 0 | 4 | not run / not run |
+| sa_long_wired | sa | sketch | 784.2 | 520.1 | 5 / 4 / 0 | 4 | 4.07 / 3.61 |
+| comp | sa_comp | none | 544.7 | 459.7 | 0 / 0 / 0 | 0 | not run / not run |
+| comp_wired | sa_comp | sketch | 793.8 | 767.4 | 6 / 0 / 0 | 2 | 3.99 / 3.61 |
+| comp_wired25 | sa_comp | sketch x 0.25 | 608.4 | 525.3 | 4 / 0 / 0 | 2 | not run / not run |
+| comp_wired_outputs | sa_comp | sketch on outp, outn | 753.4 | 526.7 | 2 / 0 / 0 | 0 | not run / not run |
+| comp_wired_pq | sa_comp | sketch on P, Q | 624.0 | 550.7 | 2 / 0 / 0 | 0 | not run / not run |
+| comp_wired_xy | sa_comp | sketch on X, Y | 544.6 | 523.3 | 2 / 0 / 0 | 2 | not run / not run |
+| comp_wired_clocks | sa_comp | sketch on clk, clkb, tail, tp | 548.0 | 544.9 | 0 / 0 / 0 | 0 | not run / not run |
+| comp_mid | sa_comp | none | 544.9 | 502.3 | 0 / 0 / 0 | 0 | not run / not run |
+| comp_mid_wired | sa_comp | sketch | 793.9 | 820.7 | 6 / 0 / 0 | 2 | not run / not run |
+| comp_strong | sa_comp | none | 549.1 | 633.3 | 0 / 0 / 0 | 0 | not run / not run |
+| comp_strong_wired | sa_comp | sketch | 793.3 | 986.1 | 5 / 0 / 0 | 2 | not run / not run |
+| dt | dt | none | 597.8 | 521.8 | 14 / 2 / 0 | 6 | not run / not run |
+| dt_wired | dt | sketch | unresolved | 829.8 | 23 / 3 / 1 | 12 | not run / not run |
+| dt_long | dt | none | 560.5 | 527.9 | 10 / 0 / 0 | 2 | not run / not run |
+| dt_long_wired | dt | sketch | unresolved | 858.8 | 23 / 2 / 1 | 10 | not run / not run |
+| dt_db | dt_db | none | 489.3 | 636.5 | 12 / 4 / 0 | 6 | not run / not run |
+| dt_db_wired | dt_db | sketch | 916.2 | 1253.6 | 20 / 8 / 4 | 12 | not run / not run |
+
+The figures that set the choice:
+
+- Longer NMOS gates: the input pair at 0.26 um at part 1's gate area saved 7% of delay and 12% of energy, and the latch NMOS at 0.26 um (sa_long) took the delay from 780 to 541 ps and the energy from 421 to 350 fJ against part 1's sizes at schematic level. At 0.40 um the input pair alone got slower (807 ps) at the same gate area, since its width fell to 10 um.
+- The NMOS-only StrongARMs missed 0.45 V at ss_1v08_m40 and ss_1v32_m40 at every point, as design review R4 predicts at 0.13 um; longer gates narrowed the misses from 0.45 to 0.55 V down to 0.45 V. The probe of sa_l40 at 0.45 V shows why: P fell by Vthn at 343 ps, but the outputs fell by |Vthp| only at 998 ps, since the latch at 0.13 um still works at one threshold of overdrive.
+- The complementary StrongARM decided all 24 inputs at the three corners with no wiring at every PMOS size tried, at 545 to 549 ps, and paid 110 to 285 fJ at ff_1v32_125 for its second path.
+- The double tail was the fastest unwired (598 ps, 489 ps with the dynamic-bias stage) but missed the upper common modes at ss_1v08_m40 (0.75 to 1.0 V, and 0.8 to 1.0 V with its NMOS at 0.26 um). In a probe at 0.8 V, fp and fn fell in under 100 ps and together, and the second stage's latch sat at its trip point (0.527 V on a 1.08 V supply) for the rest of the evaluation. Where fp and fn do not fall (0.45 V), the release devices hold the outputs low against the second stage's PMOS tail for the whole evaluation, which cost 1142 fJ at ss_1v32_m40. The dynamic-bias stage, which stops fp and fn part of the way, keeps the release devices on longer and drew more, 637 fJ at ff_1v32_125 and 1151 fJ at ss_1v32_m40.
+
+### Memory at the ends of the range
+
+The memory pairs now run at 0.45 and 1.0 V as well as 0.6 V (design review R14). With no wiring the complementary candidates decided every memory pair right. Every NMOS-only candidate got the 0.45 V pair wrong wherever it missed 0.45 V, and with the sketch's wiring several got the 1.0 V pair wrong at ss_1v08_m40 too, where +1 mV right after −100 mV did not resolve within the evaluation. Signoff's memory_range row shows the same pair wrong on part 1's extracted block at ss_1v08_m40.
+
+A copy of comp_strong whose second path's reset is narrowed to 0.15 um at 1.0 um length must fail memory at ss_1v08_m40. It does not. X and Y both rise to VDD in every evaluation at 0.45 V, so the weak reset leaves about 0.4 V on both, the same on each side, and the 100 mV decision before a 1 mV one leaves no trace in X and Y. The memory pairs therefore can't see a weak reset of this second path. What it does cost is energy (524 fJ at ss_1v08_m40 against 307 fJ on the same copy with its own reset, comp_strong). The case stays in `tests/test_study.py` as the listed miss `yamp:miss:narrowed_reset_memory`.
+
+### Offset
+
+| point | sigma at ff_1v32_125 (mV) | mean (mV) | sigma at ss_1v08_m40 (mV) | mean (mV) |
+| --- | --- | --- | --- | --- |
+| sa, wired (part 1's sizes) | 3.54 | −0.30 | 3.42 | −0.42 |
+| sa_long, wired | 4.07 | +0.01 | 3.61 | −0.20 |
+| comp, wired | 3.99 | −0.01 | 3.61 | −0.21 |
+
+Part 1's extracted block gave 2.88 mV at ff_1v32_125 over signoff's 40 samples, 19% under the schematic with the sketch's wiring on the same sizes. Two sigmas of 40 samples each differ by about 16% (one standard deviation), and we have not run the difference down further. The longer latch NMOS kept part 1's gate area (1.04 um2 a device), but by the offset relation the gain that divides the latch's mismatch falls with the input pair's gm/Id (4.8 against 6.5 1/V at ff_1v32_125), and sa_long and comp sit at the 4 mV row. Part 3 must buy back about 15% of sigma, by a wider input pair or latch.
+
+## Record
+
+This is the second recorded attempt at the delay, energy and decisions rows. Every figure is from the run above, at schematic level, and "wired" is the floorplan sketch's wiring.
+
+| sizes | wiring | ss_1v08_m40 delay (ps) | ff_1v32_125 energy (fJ) | offset sigma ff / ss (mV) | wrong over 0.45 to 1.0 V, ss_1v08_m40 / ss_1v32_m40 / tt |
+| --- | --- | --- | --- | --- | --- |
+| part 1's point (sa) | none | 779.9 | 421.2 | not run | 6 / 4 / 0 |
+| part 1's point (sa) | sketch | 982.9 | 586.1 | 3.54 / 3.42 | 9 / 6 / 2 |
+| sa_long (tail 2.0x2, input 1.9x4 at 0.26 um, latch 1.0x2 at 0.26 um and 0.8x2, resets 0.5 and 0.8) | none | 541.0 | 349.5 | not run | 2 / 2 / 0 |
+| sa_long | sketch | 784.2 | 520.1 | 4.07 / 3.61 | 5 / 4 / 0 |
+| comp (sa_long, clkb 0.5x1 and 1.0x1, PMOS tail 1.0x2, PMOS pair 0.8x4, resets 0.5x1, assists 0.5x2) | none | 544.7 | 459.7 | not run | 0 / 0 / 0 |
+| comp | sketch | 793.8 | 767.4 | 3.99 / 3.61 | 6 / 0 / 0 |
+| comp | quarter sketch | 608.4 | 525.3 | not run | 4 / 0 / 0 |
+| dt_db | none | 489.3 | 636.5 | not run | 12 / 4 / 0 |
+
+The best figures of this attempt:
+- delay: 541.0 ps with no wiring (sa_long), 784.2 ps with the sketch's wiring; the double tail's 489.3 ps came with 12 wrong decisions,
+- energy: 349.5 fJ with no wiring (sa_long), 520.1 fJ with the sketch's wiring,
+- decisions: none wrong at the three corners with no wiring (comp), 4 wrong at ss_1v08_m40 with a quarter of the sketch's wiring.
+
+Against part 1's record, 927 ps and 462 fJ on the extracted block, the sketch reads part 1's own sizes 6% long and 27% high, so sa_long would stand near 740 ps and 410 fJ once extracted, if the sketch misread it alike. Both rows stay more than twice their limits.
+
+## Choice for part 3
+
+Part 3 lays out the complementary StrongARM, comp above, with the budgets of the wiring table.
+
+- It keeps the StrongARM latch that the specification names, and with no wiring it is the only candidate that met the decisions row at all three judged corners, which no sizing of an NMOS pair did in either attempt.
+- It inherits sa_long's NMOS at 0.26 um, the best delay and energy of the candidates that decide the upper common modes, and adds 110 fJ for its second path.
+- The double tail reached no row that the StrongARM family could not, so no second block is started. It missed the upper common modes at the cold slow corner, drew more energy, and its lead in delay with no wiring (489 to 598 ps against 541 ps) was gone once wired.
+- Delay and energy stay out of reach. The latch at ss_1v08_m40 regenerates at about one threshold of overdrive, and the devices that the offset needs spend 350 fJ before any wiring.
+
+The adopted candidate's margins are thin. Its low common-mode decisions hold only with far less wiring than part 1's block carried, and its offset sits at the row's limit. Part 3's sweep with the layout in the loop must hold both.

@@ -31,9 +31,10 @@ After the reach study, a clean clone of commit 5aaef48 (the adopted point, 654 t
 | the same at ss_1v08_m40 | 8.9 and 11.5 s |
 | the same at tt with the step limited to 5 ps and 2 ps | 43.0 and 94.7 s |
 | one staircase run (41 cycles) on the extracted netlist of the first-cut layout at tt | 11.7 s |
+| one decide run on the extracted netlist of the reach study's adopted point at tt, 61 ns (30 cycles) against 77 ns (38 cycles, with the memory pairs at 0.45 V and 1.0 V), seven runs each, alternating, on a machine shared with other runs | median 11.8 s against 14.0 s |
 | the device data of `make sizes` (three corners, six 200-pair Monte Carlo decks) | 17.0 s on one core, 8.3 s on two |
 
-The decide bench keeps its 20 ps step, since 2 ps changed the delay by 1.0% and the energy by 0.7% (`doc/strongarm.md`) at eight times the cost.
+The memory pairs at 0.45 V and 1.0 V (design review R14) lengthened the decide transient by 26%, against the 13% that the review expected, since each common mode takes four cycles of its own. We have not measured the CI run on 2 cores with the longer bench. The decide bench keeps its 20 ps step, since 2 ps changed the delay by 1.0% and the energy by 0.7% (`doc/strongarm.md`) at eight times the cost.
 
 ## First layout
 
