@@ -814,6 +814,8 @@ def farads(value):
         return "none"
     if value <= CAPACITOR_RANGE_F[0]:
         return "none"
+    if value >= CAPACITOR_RANGE_F[1]:
+        return f"{CAPACITOR_RANGE_F[1] * 1e15:.0f} or more (the scan's end)"
     return f"{value * 1e15:.0f}"
 
 

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from yamp.kit import DEVICES
+from yamp.sizing import strongarm
 
 CELL = "strongarm"
 PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
@@ -143,18 +144,19 @@ def devices(candidate):
 
 # SIZES
 def check_size(group, size):
-    """(finger_w, units, length) of a group, on the kit's grid and within its limits."""
+    """(finger_w, units, length) of a group: finger and units as the sizing code takes them, and a length on the grid."""
     if not isinstance(size, (tuple, list)) or len(size) != 3:
         raise NetlistError(f"{group} must be (finger_w, units, length), not {size!r}")
     finger, units, length = size
-    for what, value, least in (("finger_w", finger, 0.15), ("length", length, 0.13)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not least <= value <= 10:
-            raise NetlistError(f"{group} {what} must be {least} to 10 um, not {value!r}")
-        if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
-            raise NetlistError(f"{group} {what} {value} um is off the kit's {GRID_UM * 1e3:g} nm grid")
-    if isinstance(units, bool) or not isinstance(units, int) or not 1 <= units <= 16:
-        raise NetlistError(f"{group} units must be a whole number from 1 to 16, not {units!r}")
-    return round(float(finger), 2), units, round(float(length), 2)
+    try:
+        finger, units = strongarm.check_group(group, finger, units)
+    except strongarm.SizingError as error:
+        raise NetlistError(str(error)) from None
+    if isinstance(length, bool) or not isinstance(length, (int, float)) or not 0.13 <= length <= 10:
+        raise NetlistError(f"{group} length must be 0.13 to 10 um, not {length!r}")
+    if abs(length / GRID_UM - round(length / GRID_UM)) > 1e-6:
+        raise NetlistError(f"{group} length {length} um is off the kit's {GRID_UM * 1e3:g} nm grid")
+    return finger, units, round(float(length), 2)
 
 
 def check_sizes(candidate, sizes):
