@@ -117,12 +117,14 @@ $(GDS):
 	$(MAKE) --no-print-directory layout
 
 # TESTS
-# Signoff runs even when pytest fails, so that one CI run shows both.
+# Signoff runs even when pytest fails, so that one CI run shows both. The pending list is
+# printed before signoff, so that the end of the log holds signoff's verdict on each check.
 test: deps sizes netlist layout
 	@$(PYTHON) -m pytest -q tests; tests=$$?; \
 	$(MAKE) --no-print-directory check; checks=$$?; \
+	echo; echo "Open items in signoff/pending:"; cat signoff/pending; echo; \
 	$(SIGNOFF) run signoff/strongarm.toml; status=$$?; \
-	echo; echo "Open items in signoff/pending:"; cat signoff/pending; \
+	echo; echo "make test: pytest exit $$tests, own layout checks exit $$checks, signoff exit $$status"; \
 	if [ $$tests -ne 0 ]; then echo "error: pytest failed (exit $$tests)" >&2; exit 1; fi; \
 	if [ $$checks -ne 0 ]; then echo "error: an own layout check failed" >&2; exit 1; fi; \
 	exit $$status

@@ -98,12 +98,13 @@ def test_deck_measures_each_cycle_at_its_own_times(cycle):
 
 def test_deck_runs_past_every_window():
     measures, text = deck_measures()
+    stop = float(re.search(r"(?m)^stop when time > ([\d.]+)n$", text)[1])
     end = float(re.search(r"(?m)^tran 20p ([\d.]+)n 0 20p$", text)[1])
     last = max(float(time) for line in measures.values() for time in re.findall(r"(?:at|to|td)=([\d.]+)n", line))
-    assert last < end
-    # The run stops before the next rising edge and off the 20 ps grid of its step.
-    assert end < 1 + 2 * decide.CYCLES
-    assert abs(end / 0.02 - round(end / 0.02)) > 0.01
+    assert last < stop < end
+    # The stop comes before the next rising edge, and the stop condition is set before the run.
+    assert stop < 1 + 2 * decide.CYCLES
+    assert text.index("stop when") < text.index("tran 20p")
 
 
 # RECORD

@@ -38,11 +38,13 @@ vcm cm 0 pwl(0 600m 12.3n 600m 12.33n 450m 16.3n 450m 16.33n 500m 20.3n 500m 20.
 * passed over. Where no decision comes, the measure finds a later crossing, which the post
 * discards, or fails, so every delay measure is listed in the bench's may_fail. An ideal clock
 * source takes back on the falling edge what it gave on the rising one, so its charge is
-* integrated only while clk rises and stays high. The run stops short of the next rising edge
-* and off the 20 ps grid of its step, because runs that ended on that grid (at 77 ns and at
-* 76.96 ns) failed at their last point with a time step too small.
+* integrated only while clk rises and stays high. The run ends in the reset after the last cycle,
+* at its first step past 76.97 ns, by a stop condition, so that no step has to land on the
+* transient's end time: runs that had to end at 77 ns or at 76.96 ns failed at their last point
+* with a time step too small (at 76.96 ns the last step asked for was 2.5e-23 s).
 .control
-tran 20p 76.97n 0 20p
+stop when time > 76.97n
+tran 20p 80n 0 20p
 let diff = v(outp) - v(outn)
 let gap = abs(diff) / v(vdd)
 let lower = (v(outp) + v(outn) - abs(diff)) / 2

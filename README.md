@@ -10,12 +10,12 @@ On a fresh machine with the tools below, these two commands do all the set-up:
 
 ```
 make signoff    # build the comparator's netlist and layout, then run signoff on them
-make test       # build, run pytest, run signoff whole and print signoff/pending
+make test       # build, run pytest, print signoff/pending, then run signoff whole
 ```
 
 Both install the Python package with its test extra (`pip install -e ".[test]"`) where klayout.db or pytest is missing. CI runs `.ci/run`, which installs the Debian and Python packages it uses and then calls `make test`. The exit status of `make test` is that of signoff, and a pytest failure or a failed own layout check (`make check`) also fails it.
 
-Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which is printed at the end of every test run.
+Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`). Every test run prints that list just before signoff runs, so that the log ends with signoff's verdict on each check and one line with the exit status of pytest, of the own layout checks and of signoff.
 
 ## Tools
 
