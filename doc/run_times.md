@@ -4,24 +4,31 @@ These times plan the CI budget of the design review's finding R5. No test assert
 
 ## CI on 2 cores
 
-The stage table below was measured on the sized comparator (11.84 x 32.56 um). It comes from one clean clone of commit e365601, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-20, so that every process of the run shared two cores of the 8-core machine (Xeon at 2.0 GHz). The run ended with SIGNOFF OPEN and exit status 0 after 1272 s (21.2 minutes), against the 60 minutes that CI may take.
+The stage table below was measured on a clean clone of commit 929dd7d (the adopted point of reach study part 1, with the decide bench of 38 cycles), run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-20, so that every process of the run shared two cores of the 8-core machine (Xeon at 2.0 GHz), while no other job ran on those two cores. The run ended with SIGNOFF OPEN and exit status 0 after 1353 s (22.6 minutes), against the 60 minutes that CI may take.
 
 | stage | budget | measured on 2 cores |
 | --- | --- | --- |
-| installs, device data and sizing, schematic netlist, layout, own checks | 8 min | under 1 min, the remainder of the whole run |
-| pytest (579 tests) | 4 min | 266 s |
-| signoff drc, lvs and pex | 4 min | 39 s |
-| decide at 21 corners, offset with 40 samples at 3 corners, trip point at 9 points | 18 min | 647 s |
-| faults (6 entries; shrink_input runs the 40 samples of offset_3sigma again) | 12 min | 321 s |
+| installs, device data and sizing, schematic netlist, layout, own checks | 8 min | not timed on its own |
+| pytest (926 tests and 6 expected failures) | 4 min | 370 s |
+| signoff drc, lvs and pex | 4 min | 41 s |
+| decide at 21 corners, offset with 40 samples at 3 corners, trip point at 9 points | 18 min | 620 s |
+| faults (8 entries; shrink_input runs the 40 samples of offset_3sigma again at tt) | 12 min | 318 s |
 | noise and kickback (stretch) | 4 min | not built |
 | classab | 4 min | not built |
-| whole run | 60 min | 1272 s |
+| whole run | 60 min | 1353 s |
 
-signoff prints each check's time, and these do not quite add up to the whole, so the first row is an estimate by difference. pytest runs over its 4-minute budget, since its tests of the extracted block (the staircase, the predicted offset with 24 samples at ff_1v32_125, the clock term and the trip point) run ngspice on two cores. The whole run keeps 39 minutes of slack, so no bench was made faster.
+signoff prints each check's time. Its checks overlap, so the times do not add up to the whole, and the first row is not given. pytest runs over its 4-minute budget, since its tests of the extracted block and the topology study's tests run ngspice on two cores. The whole run keeps 37 minutes of slack, so no bench was made faster.
 
-The same `make test` on all 8 cores took 658 s, of which pytest took 173 s, the spec 162 s and the faults 306 s.
+An earlier run of the same kind on commit bced655 took about 27 minutes, while 126 other ngspice runs were started on all eight cores in the middle of it. It is not used here.
 
-After the reach study, a clean clone of commit 5aaef48 (the adopted point, 654 tests) ran the same way on 2 cores in 678 s with exit status 0: pytest 152 s, spec 332 s and faults 173 s. The spec and fault runs were half as long as in the table above on the same two cores. We have not found out why, and the table is left as it was measured.
+### Earlier 2-core runs
+
+- Commit e365601 (the sized comparator, 579 tests): 1272 s; pytest 266 s, spec 647 s, faults 321 s. The same `make test` on all 8 cores took 658 s.
+- Commit 5aaef48 (the adopted point, 654 tests): 678 s; pytest 152 s, spec 332 s, faults 173 s. The spec and fault runs were half as long as on e365601 on the same two cores. We have not found out why.
+
+### The project's CI
+
+The project's CI reports only a wall time. For four landed submissions it reported 235, 769, 404 and 839 s, where clean clones of the same work on all 8 cores here took 232, 744, 384 and 799 s. So the project's CI ran at about the speed of the 8-core runs here, not of the 2-core runs above. The 2-core table stays the budget, since the 60 minutes are set for a 2-core machine.
 
 ## Benches on one thread
 
@@ -34,7 +41,7 @@ After the reach study, a clean clone of commit 5aaef48 (the adopted point, 654 t
 | one decide run on the extracted netlist of the reach study's adopted point at tt, 61 ns (30 cycles) against 77 ns (38 cycles, with the memory pairs at 0.45 V and 1.0 V), seven runs each, alternating, on a machine shared with other runs | median 11.8 s against 14.0 s |
 | the device data of `make sizes` (three corners, six 200-pair Monte Carlo decks) | 17.0 s on one core, 8.3 s on two |
 
-The memory pairs at 0.45 V and 1.0 V (design review R14) lengthened the decide transient by 26%, against the 13% that the review expected, since each common mode takes four cycles of its own. We have not measured the CI run on 2 cores with the longer bench. The decide bench keeps its 20 ps step, since 2 ps changed the delay by 1.0% and the energy by 0.7% (`doc/strongarm.md`) at eight times the cost.
+The memory pairs at 0.45 V and 1.0 V (design review R14) lengthened the decide transient by 26%, against the 13% that the review expected, since each common mode takes four cycles of its own. The 2-core table above is measured with the longer bench. The decide bench keeps its 20 ps step, since 2 ps changed the delay by 1.0% and the energy by 0.7% (`doc/strongarm.md`) at eight times the cost.
 
 ## First layout
 
