@@ -285,15 +285,22 @@ def hand(built):
     """Drain currents of the input op at tt with vgs 5 mV either side, and with L 5 nm either side."""
     folder, _ = built
     corner = devices.SIZING_CORNERS["tt"]
-    points = {"vgs_m": (0.595, 0.13), "vgs_p": (0.605, 0.13), "l_m": (0.6, 0.125), "l_p": (0.6, 0.135)}
-    lines = ["input op by hand", *spice.model_lines(corner), f".temp {corner.temp:g}"]
+    points = {"vgs_m": ("sg13_lv_nmos", 0.595, 0.13), "vgs_p": ("sg13_lv_nmos", 0.605, 0.13),
+              "l_m": ("sg13_lv_nmos", 0.6, 0.125), "l_p": ("sg13_lv_nmos", 0.6, 0.135)}
+    return drain_currents("input op by hand", corner, points, folder / "hand")
+
+
+def drain_currents(title, corner, points, folder):
+    """{name: |drain current|} of 2 um single-finger devices, {name: (model, vgs or |vgs| from its rail, L in um)}, drain at 0.6 V."""
+    lines = [title, *spice.model_lines(corner), f".temp {corner.temp:g}", "vsup vdd 0 1.2"]
     report = ["op"]
-    for name, (gate, length) in points.items():
+    for name, (model, gate, length) in points.items():
+        rail = "vdd" if "pmos" in model else "0"
         lines += [f"vg_{name} g_{name} 0 {gate}", f"vd_{name} d_{name} 0 0.6",
-                  f"x_{name} d_{name} g_{name} 0 0 sg13_lv_nmos w=2u l={length}u ng=1 m=1"]
-        report += [f"let id_{name} = -i(vd_{name})", f"print id_{name}"]
+                  f"x_{name} d_{name} g_{name} {rail} {rail} {model} w=2u l={length}u ng=1 m=1"]
+        report += [f"let id_{name} = abs(i(vd_{name}))", f"print id_{name}"]
     deck = "\n".join(lines + [".control", "set numdgt=12", *report, ".endc", ".end", ""])
-    found = spice.values(spice.run(deck, folder / "hand"))
+    found = spice.values(spice.run(deck, folder))
     return {name: found[f"id_{name}"] for name in points}
 
 
@@ -367,16 +374,7 @@ def ladder_hand(built):
     corner = devices.SIZING_CORNERS["tt"]
     points = {"p_vgs_m": ("sg13_lv_pmos", 1.2 - 0.595, 0.40), "p_vgs_p": ("sg13_lv_pmos", 1.2 - 0.605, 0.40),
               "n_l_m": ("sg13_lv_nmos", 0.6, 0.99), "n_l_p": ("sg13_lv_nmos", 0.6, 1.01)}
-    lines = ["ladder by hand", *spice.model_lines(corner), f".temp {corner.temp:g}", "vsup vdd 0 1.2"]
-    report = ["op"]
-    for name, (model, gate, length) in points.items():
-        rail = "vdd" if "pmos" in model else "0"
-        lines += [f"vg_{name} g_{name} 0 {gate}", f"vd_{name} d_{name} 0 0.6",
-                  f"x_{name} d_{name} g_{name} {rail} {rail} {model} w=2u l={length}u ng=1 m=1"]
-        report += [f"let id_{name} = abs(i(vd_{name}))", f"print id_{name}"]
-    deck = "\n".join(lines + [".control", "set numdgt=12", *report, ".endc", ".end", ""])
-    found = spice.values(spice.run(deck, folder / "ladder_hand"))
-    return {name: found[f"id_{name}"] for name in points}
+    return drain_currents("ladder by hand", corner, points, folder / "ladder_hand")
 
 
 def test_ladder_pmos_gm_id_matches_two_dc_points(built, ladder_hand):

@@ -234,6 +234,14 @@ def pairs_deck(corner, flavour, current, seed):
 
 
 # RUNS
+def run_deck(where, folder, deck, *args):
+    """The log of one run of deck(*args) in folder; a kit, ngspice or file fault names where it came from."""
+    try:
+        return spice.run(deck(*args), folder)
+    except (spice.SpiceError, kit.KitError, OSError) as error:
+        raise DeviceDataError(f"{where}: {error}") from None
+
+
 def printed(text, names, where):
     found = spice.values(text)
     missing = [name for name in names if name not in found]
@@ -283,10 +291,7 @@ def op_figures(found, tag, flavour, length, where):
 def measure_ops(name, folder):
     """({op: {figure: value}}, {flavour: diode at the pair geometry}) at one sizing corner."""
     where = f"{name} operating points"
-    try:
-        text = spice.run(ops_deck(SIZING_CORNERS[name]), folder)
-    except (spice.SpiceError, kit.KitError, OSError) as error:
-        raise DeviceDataError(f"{where}: {error}") from None
+    text = run_deck(where, folder, ops_deck, SIZING_CORNERS[name])
 
     names = [name for op in OPS for name in op_names(op)]
     for flavour in FLAVOURS:
@@ -306,10 +311,7 @@ def measure_ops(name, folder):
 def measure_ladder(name, folder):
     """{flavour: {length key: {figure: value}}} at one sizing corner."""
     where = f"{name} gate length ladder"
-    try:
-        text = spice.run(ladder_deck(SIZING_CORNERS[name]), folder)
-    except (spice.SpiceError, kit.KitError, OSError) as error:
-        raise DeviceDataError(f"{where}: {error}") from None
+    text = run_deck(where, folder, ladder_deck, SIZING_CORNERS[name])
     tags = [(flavour, index, ladder_tag(flavour, index)) for flavour in FLAVOURS for index in range(len(LADDER))]
     found = printed(text, [name for *_, tag in tags for name in op_names(tag)], where)
     ladder = {flavour: {} for flavour in FLAVOURS}
@@ -321,10 +323,7 @@ def measure_ladder(name, folder):
 def measure_pairs(name, flavour, current, folder):
     """Gate-source voltage differences of the fixed-seed pairs, in V."""
     where = f"{name} {flavour} pairs"
-    try:
-        text = spice.run(pairs_deck(SIZING_CORNERS[name], flavour, current, SEEDS[name, flavour]), folder)
-    except (spice.SpiceError, kit.KitError, OSError) as error:
-        raise DeviceDataError(f"{where}: {error}") from None
+    text = run_deck(where, folder, pairs_deck, SIZING_CORNERS[name], flavour, current, SEEDS[name, flavour])
     found = printed(text, [f"pair{index}" for index in range(PAIRS)], where)
     return [found[f"pair{index}"] for index in range(PAIRS)]
 
