@@ -15,8 +15,8 @@ JOBS ?= $(shell nproc)
 NETLIST := build/netlist/strongarm.spice
 GDS := build/gds/strongarm.gds
 
-.PHONY: all kit deps sizes schematic netlist layout signoff check check-centroid check-guard test views clean time-transient \
-	reach-points reach study
+.PHONY: all kit deps devices sizes schematic netlist layout signoff check check-centroid check-guard test views clean time-transient \
+	reach study check-wiring
 
 all: netlist layout
 
@@ -33,23 +33,23 @@ deps:
 # Device data from the kit's models, then the sizes of the reach study's adopted point with
 # their predictions. The schematic and the layout read the committed copy in designs/,
 # which make views refreshes and signoff holds equal.
-sizes: kit
+devices: kit
 	@mkdir -p build/sizing
 	$(PYTHON) -m yamp.sizing.devices --out build/sizing/devices.json --runs build/sizing/runs
-	$(PYTHON) -m yamp.sizing.strongarm --data build/sizing/devices.json --point $(REACH_POINT) --out $(SIZES)
+
+sizes: devices
+	$(PYTHON) -m designs.strongarm.sizing.strongarm --data build/sizing/devices.json --point $(REACH_POINT) \
+		--out $(SIZES)
 
 # REACH STUDY
-# The candidates come from the phase model's front. The sweep builds, extracts and simulates
-# each point in a run folder of its own, then rounds of the best point's neighbours, and
-# adopt writes the best point for make sizes. Rerun make views after make reach.
-reach-points: sizes
-	$(PYTHON) -m yamp.sizing.phases candidates --data build/sizing/devices.json --out $(REACH_POINTS)
-
-reach: sizes
-	$(PYTHON) -m yamp.sizing.sweep optimise --points $(REACH_POINTS) --data build/sizing/devices.json \
+# The sweep builds, extracts and simulates each point of the complementary StrongARM in a run
+# folder of its own, then rounds of the best point's neighbours, and adopt writes the best point
+# for make sizes. Rerun make views after make reach.
+reach: devices
+	$(PYTHON) -m designs.strongarm.sizing.sweep optimise --points $(REACH_POINTS) --data build/sizing/devices.json \
 		--out build/reach --rounds 12 --jobs $(JOBS)
-	$(PYTHON) -m yamp.sizing.sweep report --records build/reach/records.jsonl > build/reach/report.md
-	$(PYTHON) -m yamp.sizing.sweep adopt --records build/reach/records.jsonl --out $(REACH_POINT)
+	$(PYTHON) -m designs.strongarm.sizing.sweep report --records build/reach/records.jsonl > build/reach/report.md
+	$(PYTHON) -m designs.strongarm.sizing.sweep adopt --records build/reach/records.jsonl --out $(REACH_POINT)
 
 # TOPOLOGY STUDY
 # The candidates of the reach study's part 2 at schematic level, each with no wiring and with
@@ -96,22 +96,35 @@ check: check-centroid check-guard
 
 # The checks read the GDS that is there, so that make test and a fault's command
 # don't build the layout again after its own build step. The two latch pairs share
-# outp and outn, so each is judged on its own kind of gate. The reset pairs share clk,
-# so each device is named by its drain net, and they are judged as mirror images.
-# P and Q carry no label, because signoff's RC extraction makes every label a port and
-# a port changes the extracted network, so they are named through the input devices.
+# outp and outn, so each is judged on its own kind of gate. Devices that share a gate
+# net are named by their drain net as well, and a pair of one unit a side is judged as
+# mirror images. Inner nets (P, Q, X, Y, tp, clkb) carry no label, because signoff's RC
+# extraction makes every label a port and a port changes the extracted network, so
+# they are named through the gates of labelled nets (KIND@LABEL, the source and drain
+# nets of those gates).
 CENTROID_PAIRS := \
 	--pair input nmos inp inn \
 	--pair latch_n nmos outp outn \
 	--pair latch_p pmos outp outn \
+	--pair pinput pmos inp inn \
 	--mirror reset_pq pmos clk:nmos@inp clk:nmos@inn \
-	--mirror reset_out pmos clk:outn clk:outp
+	--mirror reset_out pmos clk:outn clk:outp \
+	--mirror preset nmos pmos@clk:pmos@inp pmos@clk:pmos@inn \
+	--mirror assist nmos pmos@inn:nmos@inp pmos@inp:nmos@inn
 
 check-centroid: $(GDS)
 	$(PYTHON) -m yamp.check.centroid $(GDS) --cell strongarm --axis-nm 0 $(CENTROID_PAIRS)
 
 check-guard: $(GDS)
 	$(PYTHON) -m yamp.check.guard $(GDS) --cell strongarm
+
+# Each switched node's extracted wiring against its budget in circuit.toml. It reads the netlist
+# that signoff extract last wrote, and is not part of make check while nodes are over budget
+# (the yamp:miss:wiring_* rows of signoff/pending).
+check-wiring:
+	@test -f build/extracted/strongarm.spice || \
+		{ echo "error: no extracted netlist; run signoff extract signoff/strongarm.toml first" >&2; exit 1; }
+	$(PYTHON) -m yamp.check.wiring build/extracted/strongarm.spice --budget designs/strongarm/circuit.toml
 
 $(GDS):
 	$(MAKE) --no-print-directory layout

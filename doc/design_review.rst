@@ -45,7 +45,7 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
    * - R7
      - The kit draws L and W shifts for every instance without area scaling. A schematic with one instance per device and an extracted netlist with several draw different mismatch.
      - medium
-     - The schematic writes each device as the extraction sees it, one instance per finger, from ``designs/strongarm/sizes.toml``. The sizing code (``yamp.sizing.strongarm``) adds to each pair's variance the kit's per-instance L and W draws, divided by the instance count and referred to the input by gm/Id, with the current's sensitivity to L and W taken from ngspice runs of the kit's models (``yamp.sizing.devices``).
+     - The schematic writes each device as the extraction sees it, one instance per finger, from ``designs/strongarm/sizes.toml``. The sizing code (``designs.strongarm.sizing.strongarm``) adds to each pair's variance the kit's per-instance L and W draws, divided by the instance count and referred to the input by gm/Id, with the current's sensitivity to L and W taken from ngspice runs of the kit's models (``yamp.sizing.devices``).
      - The netlist test (instance counts equal the layout's units), ``tests/test_sizing_strongarm.py`` (the pair variance against a hand calculation), and ``tests/test_sizing_offset.py`` (the predicted sigma at ff_1v32_125 against 24 mismatch samples of the extracted offset bench, within a factor of 1.4).
    * - R8
      - The noise bench's single-level probit reads the block's own offset as noise.
@@ -66,7 +66,7 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - Part 1's extracted wiring alone (20.7 fF on each of P and Q, 14 fF on each output, 21.3 fF on the tail and on clk) costs about 157 fJ at ff_1v32_125 before any device, so no candidate of the topology study could show 150 fJ, and one with more nodes would rank worse for its node count alone.
      - high
      - The study runs every candidate with no wiring and with the wiring of its own floorplan sketch (``designs.strongarm.study.wiring``: each node's span in a row plan, times 0.434 fF per um of track measured on part 1's extraction by ``designs.strongarm.study.track``). It splits the energy row's 86 fF into what each candidate's devices leave for wiring, and gives each switched node of the adopted candidate, clk and clkb included, a budget for part 3. The devices of every candidate spend more than the row with no wiring at all, so no budget comes from the energy row, and the budget is set by the decisions row instead (the note "Reach study, part 2", wiring budget).
-     - ``tests/test_study.py`` (the sketch of part 1's block holds its drawn track and each of its nodes within a factor of 2 of the extraction, the split by hand, no budget once the devices spend the row), ``tests/test_study_track.py``, and the study's runs with and without wiring. Part 3's test of each node's extracted wiring against its budget is not written yet.
+     - ``tests/test_study.py`` (the sketch of part 1's block holds its drawn track and each of its nodes within a factor of 2 of the extraction, the split by hand, no budget once the devices spend the row), ``tests/test_study_track.py``, and the study's runs with and without wiring. ``tests/test_wiring_budget.py`` reads each switched node's wiring from the netlist that signoff extracts of the part 3 layout (``yamp.check.wiring``, ``make check-wiring``) and fails a node over its budget in ``designs/strongarm/circuit.toml``. Every node is over its budget on that layout, and each stands on ``signoff/pending`` as a ``yamp:miss:wiring_`` row (the note "Reach study, part 3", wiring).
    * - R12
      - Decisions judged only at 0.45 V and 1.0 V miss the crossover near 0.54 V at ss_1v08_m40, where an NMOS and a PMOS pair both sit barely over threshold.
      - high
@@ -100,12 +100,12 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
    * - T2
      - The sizing code first chose the reset switches from an RC estimate of each node's settling within the low phase. It accepted 0.4 um and later 0.5 um fingers on the output resets, and with those the schematic decided +1 mV the wrong way right after -1 mV at 1.0 V common mode at tt, and at 0.95 and 1.0 V at ss_1v08_m40, while the same block with 1.0 um output resets decided every such cycle right.
      - medium
-     - The least-width search of ``yamp.sizing.strongarm`` holds the reset switches at 1.0 um fingers, with the reason beside the value. Neither of the sizing relations covers them. The reach study's candidates take resets from 0.8 um (T4), and its sweep judges every point by the decide bench.
+     - The least-width search of ``designs.strongarm.sizing.strongarm`` holds the reset switches at 1.0 um fingers, with the reason beside the value. Neither of the sizing relations covers them. The reach study's candidates take resets from 0.8 um (T4), and its sweep judges every point by the decide bench.
      - The decisions and memory rows of the decide bench at every corner, which step the common mode by 50 mV from one decision pair to the next, and ``tests/test_staircase.py``, whose staircase on the extracted block with those resets found the trip point 1 mV from the search's.
    * - T3
      - The kit's PCell library writes a preprocessed copy of a module under a fixed name in the temporary folder and deletes it after loading. Layouts built at the same time by the reach study's sweep overwrote and deleted each other's copy, and two of the first round's points failed with a missing file.
      - low
-     - Each sweep worker runs KLayout with ``TMPDIR`` in its own run folder (``yamp.sizing.sweep``).
+     - Each sweep worker runs KLayout with ``TMPDIR`` in its own run folder (``designs.strongarm.sizing.sweep``).
      - The sweep of the reach study, whose 47 points built on 7 workers with no failure after the change. No test repeats the race.
    * - T4
      - The phase model of the reach study has no reset phase and no phase for the losing output's recovery through the PMOS latch. Points that it ranked well, with 0.5 um output resets or 0.5 um latch PMOS fingers, went wrong at ss_1v08_m40: delay cycles unresolved within the evaluation, wrong memory decisions, and wrong decisions from 0.6 V up after -1 mV.

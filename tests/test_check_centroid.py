@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from cases import check_layouts
+from cases import centroid_inner_nets, check_layouts
 from yamp import kit
 from yamp.check import centroid
 
@@ -280,6 +280,65 @@ def test_shared_gate_needs_diffusion_nets(tmp_path, capsys):
         centroid.main([str(path), "--cell", "reset", "--mirror", "reset", "pmos", "clk", "clk:Q"])
     assert exit_info.value.code == 2
     assert "share a gate net" in capsys.readouterr().err
+
+
+
+# UNLABELLED GATE NETS
+# X, Y and clkb carry no label, so the assist and preset fingers are named through the gates
+# that drive those nets: pmos@inp reaches X and pmos@clk reaches clkb.
+
+ASSIST = ("--mirror", "assist", "nmos", "pmos@inp", "pmos@inn")
+PRESET = ("--mirror", "preset", "nmos", "pmos@clk:pmos@inp", "pmos@clk:pmos@inn")
+
+
+@pytest.mark.parametrize("pairs, moved, inner_x", [(ASSIST, "assist_dx", 3065), (PRESET, "preset_dx", 1065)],
+                         ids=["assist", "preset"])
+def test_gates_on_unlabelled_nets(tmp_path, capsys, pairs, moved, inner_x):
+    name, first, second = pairs[1], pairs[3], pairs[4]
+    path = centroid_inner_nets.inner_net_layout(tmp_path / "inner.gds")
+    code, output = run(capsys, path, pairs=pairs, cell="inner")
+    assert code == 0, output
+    assert figures(output)[name, first] == (-inner_x, 500)
+    assert figures(output)[name, second] == (inner_x, 500)
+
+    path = centroid_inner_nets.inner_net_layout(tmp_path / "moved.gds", **{moved: 6})
+    code, output = run(capsys, path, "--axis-nm", "0", pairs=pairs, cell="inner")
+    assert code == 1
+    assert figures(output)[name, "dx"] == 6
+    assert f"FAIL {name}: {second} lies more than 5 nm from the mirror image of {first}" in output
+
+
+@pytest.mark.parametrize("dx", [200, -200])
+def test_shared_unlabelled_gate_net_picks_one_finger_in_both_orders(tmp_path, capsys, dx):
+    # Both preset fingers sit on clkb, so only the drain tells them apart.
+    path = centroid_inner_nets.inner_net_layout(tmp_path / "inner.gds", preset_dx=dx)
+    code, output = run(capsys, path, "--axis-nm", "0", pairs=PRESET, cell="inner")
+    assert code == 1
+    assert "preset: pmos@clk:pmos@inp: 1 nmos gate" in output
+    assert "preset: pmos@clk:pmos@inn: 1 nmos gate" in output
+    assert figures(output)["preset", "dx"] == dx
+
+
+@pytest.mark.parametrize("kind, first, says", [
+    ("nmos", "nmos@clk:pmos@inp", "FAIL preset: no nmos gate on 'clk' to name 'nmos@clk' by"),
+    ("pmos", "pmos@clk:pmos@inp", "FAIL preset: no pmos gate on 'pmos@clk', the source and drain nets of "
+                                  "the pmos gates on 'clk'"),
+], ids=["no gate on the label", "no gate on the reached nets"])
+def test_unlabelled_gate_net_without_gates_fails(tmp_path, capsys, kind, first, says):
+    path = centroid_inner_nets.inner_net_layout(tmp_path / "inner.gds")
+    code, output = run(capsys, path, pairs=("--mirror", "preset", kind, first, "pmos@clk:pmos@inn"), cell="inner")
+    assert code == 1
+    assert says in output
+
+
+@pytest.mark.parametrize("first, says", [("pmos@", "KIND@GATE"), ("xmos@inn", "KIND@GATE"),
+                                         ("pmos@clk", "share a gate net")])
+def test_garbled_gate_reference_is_refused(tmp_path, capsys, first, says):
+    path = centroid_inner_nets.inner_net_layout(tmp_path / "inner.gds")
+    with pytest.raises(SystemExit) as exit_info:
+        centroid.main([str(path), "--cell", "inner", "--mirror", "preset", "nmos", first, "pmos@clk:pmos@inn"])
+    assert exit_info.value.code == 2
+    assert says in capsys.readouterr().err
 
 
 # SEVERAL PAIRS

@@ -6,28 +6,33 @@ from pathlib import Path
 
 import pytest
 
+from yamp import circuit
+
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "designs" / "strongarm" / "schematic.py"
 SIZES = ROOT / "designs" / "strongarm" / "sizes.toml"
 COMMITTED = ROOT / "designs" / "strongarm" / "strongarm.spice"
 CASES = ROOT / "tests" / "cases"
 
-PORTS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
+CIRCUIT = circuit.load(ROOT / "designs" / "strongarm" / "circuit.toml")
+PORTS = list(CIRCUIT.ports)
+MODELS = {"lv_nmos": "sg13_lv_nmos", "lv_pmos": "sg13_lv_pmos"}
 
 # device: model, D, G, S, B
-TABLE = {
-    "M0": ("sg13_lv_nmos", "tail", "clk", "vss", "vss"),
-    "M1": ("sg13_lv_nmos", "P", "inp", "tail", "vss"),
-    "M2": ("sg13_lv_nmos", "Q", "inn", "tail", "vss"),
-    "M3": ("sg13_lv_nmos", "outn", "outp", "P", "vss"),
-    "M4": ("sg13_lv_nmos", "outp", "outn", "Q", "vss"),
-    "M5": ("sg13_lv_pmos", "outn", "outp", "vdd", "vdd"),
-    "M6": ("sg13_lv_pmos", "outp", "outn", "vdd", "vdd"),
-    "M7": ("sg13_lv_pmos", "P", "clk", "vdd", "vdd"),
-    "M8": ("sg13_lv_pmos", "Q", "clk", "vdd", "vdd"),
-    "M9": ("sg13_lv_pmos", "outn", "clk", "vdd", "vdd"),
-    "M10": ("sg13_lv_pmos", "outp", "clk", "vdd", "vdd"),
-}
+TABLE = {name: (MODELS[device.flavour], device.drain, device.gate, device.source, device.bulk)
+         for name, device in CIRCUIT.devices.items()}
+
+
+# A few rows written out, so that a garbled connectivity table can't pass as its own reference.
+def test_connectivity_table_holds_the_comparator():
+    assert PORTS == ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
+    assert TABLE["M1"] == ("sg13_lv_nmos", "P", "inp", "tail", "vss")
+    assert TABLE["M4"] == ("sg13_lv_nmos", "outp", "outn", "Q", "vss")
+    assert TABLE["M10"] == ("sg13_lv_pmos", "outp", "clk", "vdd", "vdd")
+    assert TABLE["MP1"] == ("sg13_lv_pmos", "X", "inp", "tp", "vdd")
+    assert TABLE["MA1"] == ("sg13_lv_nmos", "P", "Y", "vss", "vss")
+    assert TABLE["MC2"] == ("sg13_lv_pmos", "clkb", "clk", "vdd", "vdd")
+    assert len(TABLE) == 20
 
 
 # HELPERS

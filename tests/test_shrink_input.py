@@ -45,7 +45,7 @@ def patched_sizes(root, folder):
     copy = folder / "copy"
     (copy / "designs" / "strongarm").mkdir(parents=True)
     shutil.copy(root / SIZES, copy / SIZES)
-    result = subprocess.run([require_tool("patch"), "-p1", "--batch", "-i", str(root / PATCH)],
+    result = subprocess.run([require_tool("patch"), "-p1", "--batch", "--fuzz=0", "-i", str(root / PATCH)],
                             cwd=copy, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, f"{PATCH} does not apply to {SIZES}:\n{result.stdout}{result.stderr}"
     return copy / SIZES

@@ -4,8 +4,9 @@ import re
 
 import pytest
 
+from designs.strongarm.sizing import phases
 from designs.strongarm.study import bounds, netlists
-from yamp.sizing import devices, phases
+from yamp.sizing import devices
 
 CASES = "tests/cases"
 MISMATCH = {

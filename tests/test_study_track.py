@@ -5,9 +5,9 @@ import sys
 import klayout.db as db
 import pytest
 
+from designs.strongarm.sizing import phases
 from designs.strongarm.study import track
 from yamp import kit
-from yamp.sizing import phases
 
 CASES = "tests/cases"
 HAND_NETS = ("P", "clk")

@@ -90,3 +90,44 @@ def dummy_row(layout, name, count, unit, dummy_net, kit_name=kit.KIT):
     if not isinstance(count, int) or isinstance(count, bool) or count < 1:
         raise PatternError(f"count must be a positive number of units, not {count!r}")
     return device_rows(layout, name, [DUMMY * count], {}, {}, dummy_net, dummy=unit, kit_name=kit_name)
+
+
+def centred_pair(layout, name, units, unit_a, unit_b, nets_a, nets_b, centre, dummy_net, ends=(None, None),
+                 dummies=False, dummy=None, kit_name=kit.KIT):
+    """A two-row common-centroid pair with a unit of a centre device on the axis of each row (AACBB / BBCAA).
+
+    centre is (unit, nets). ends holds, for each row, None or (unit_left, unit_right, nets_left, nets_right),
+    a mirror pair drawn one unit a side at the row's ends. Returns the block and {letter: role}, where the
+    roles are "A", "B", "C" and "left0", "right0", "left1", "right1" for the ends.
+    """
+    if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
+        raise PatternError(f"a centred pair takes an even count of at least 2 units a side, not {units!r}")
+    if not isinstance(centre, (tuple, list)) or len(centre) != 2:
+        raise PatternError(f"centre must be (unit, nets), not {centre!r}")
+    if not isinstance(ends, (tuple, list)) or len(ends) != 2:
+        raise PatternError(f"ends must give one entry for each of the two rows, not {ends!r}")
+    half = units // 2
+    rows = ["A" * half + "C" + "B" * half, "B" * half + "C" + "A" * half]
+    units_by_letter = {"A": unit_a, "B": unit_b, "C": centre[0]}
+    nets = {"A": nets_a, "B": nets_b, "C": centre[1]}
+    roles = {"A": "A", "B": "B", "C": "C"}
+    pairs = [("A", "B")]
+
+    # ENDS
+    for index, (entry, (left, right)) in enumerate(zip(ends, ("EF", "GH"))):
+        if entry is None:
+            continue
+        if not isinstance(entry, (tuple, list)) or len(entry) != 4:
+            raise PatternError(f"ends[{index}] must be (unit_left, unit_right, nets_left, nets_right), not {entry!r}")
+        units_by_letter[left], units_by_letter[right], nets[left], nets[right] = entry
+        roles[left], roles[right] = f"left{index}", f"right{index}"
+        pairs.append((left, right))
+        rows[index] = left + rows[index] + right
+    if len(rows[0]) != len(rows[1]):
+        raise PatternError(f"rows {rows} differ in length; give ends to both rows or to neither")
+    if dummies:
+        rows = [DUMMY + row + DUMMY for row in rows]
+
+    block = device_rows(layout, name, rows, units_by_letter, nets, dummy_net, mirror_pairs=pairs, dummy=dummy,
+                        kit_name=kit_name)
+    return block, roles

@@ -1,4 +1,4 @@
-"""StrongARM comparator layout, built from YAMP primitives and routed by the YAMP router."""
+"""Complementary StrongARM layout, built from YAMP primitives and routed by the YAMP router."""
 
 import os
 import sys
@@ -10,52 +10,37 @@ if ROOT not in sys.path:
 
 import klayout.db as db  # noqa: E402
 
-from yamp import guard, kit, primitives  # noqa: E402
+from yamp import circuit as connectivity, guard, kit, primitives  # noqa: E402
 from yamp.route import Router  # noqa: E402
 
 PITCH = kit.PITCH_DBU
+CIRCUIT = os.path.join(ROOT, "designs", "strongarm", "circuit.toml")
 SIZES = os.path.join(ROOT, "designs", "strongarm", "sizes.toml")
 OUTPUT = os.path.join(ROOT, "build", "gds", "strongarm.gds")
 
-# PATTERNS
-# Rows from the bottom; D is a dummy. Mirror pairs must be antisymmetric about the axis,
-# so a pair of n units a side takes two rows, n/2 of each device to a side of the axis.
-RESET_ROWS = ["DFCEGD"]
-RESET_LETTERS = {"C": "M7", "E": "M8", "F": "M9", "G": "M10"}
-RESET_PAIRS = [("C", "E"), ("F", "G")]
-
-
-def tail_rows(units):
-    return ["D" + "T" * units + "D"]
-
-
-def pair_rows(units):
-    half = units // 2
-    return ["D" + "A" * half + "B" * half + "D", "D" + "B" * half + "A" * half + "D"]
-
-
-input_rows = latch_rows = latch_p_rows = pair_rows
-
-
-# NETS
-NETS = {
-    "M0": {"G": "clk", "D": "tail", "S": "vss"},
-    "M1": {"G": "inp", "D": "P", "S": "tail"},
-    "M2": {"G": "inn", "D": "Q", "S": "tail"},
-    "M3": {"G": "outp", "D": "outn", "S": "P"},
-    "M4": {"G": "outn", "D": "outp", "S": "Q"},
-    "M5": {"G": "outp", "D": "outn", "S": "vdd"},
-    "M6": {"G": "outn", "D": "outp", "S": "vdd"},
-    "M7": {"G": "clk", "D": "P", "S": "vdd"},
-    "M8": {"G": "clk", "D": "Q", "S": "vdd"},
-    "M9": {"G": "clk", "D": "outn", "S": "vdd"},
-    "M10": {"G": "clk", "D": "outp", "S": "vdd"},
+# BLOCKS
+# Each block is a centred pair about the mirror axis x = 0: the pair's units half to a side in
+# each of two rows, swapped between the rows, with one unit of the centre device on the axis of
+# each row and, where named, one unit of a mirror pair at each end of a row. A 0.26 um unit takes
+# five routing tracks, so only a row of odd length keeps such units on the grid.
+# name: (pair, centre, first row's ends, second row's ends, dummies at the ends)
+NMOS_BLOCKS = {
+    "input": ("input", "M0", None, None, False),
+    "latch_n": ("latch_n", "MC1", "assist", "preset", False),
 }
-# The second net of a pair crosses the axis one track off, with Metal3 jogs. Q leads
-# its pair because that order left P and Q closest in extracted wiring capacitance.
-PAIRS = [("inp", "inn"), ("outn", "outp"), ("Q", "P")]
-SINGLES = ["tail", "clk", "vss", "vdd"]  # each routed as its own mirror image
-PORTS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
+PMOS_BLOCKS = {
+    "latch_p": ("latch_p", "MC2", "reset_out", "reset_pq", False),
+    "pinput": ("pinput", "MP0", None, None, True),
+}
+
+# ROUTING
+# Pairs of nets are routed as mirror images, the second net crossing the axis one or two tracks
+# off. The extracted trip point moved by up to 9 mV with the order in which nets are routed and
+# with which net of a pair leads, since each crossing's surroundings follow from what was routed
+# before it. This order gave the least trip point of the orders tried on the part 3 layout
+# (the note "Trip point of the extracted comparator", complementary block).
+PAIRS = [("P", "Q"), ("inp", "inn"), ("outp", "outn"), ("X", "Y")]
+SINGLES = ["clk", "clkb", "tail", "tp", "vss", "vdd"]  # each routed as its own mirror image
 BLOCK_GAP = 2 * PITCH  # between the ptap ring and the NWell of the ntap ring
 
 
@@ -63,16 +48,33 @@ class LayoutError(RuntimeError):
     """KLayout's -r runner ends with status 0 on SystemExit, so errors raise this instead."""
 
 
-def load_sizes(path):
+def load_circuit(path=CIRCUIT):
+    try:
+        return connectivity.load(path)
+    except connectivity.CircuitError as error:
+        raise LayoutError(str(error)) from None
+
+
+def load_sizes(path, circuit):
     try:
         with open(path, "rb") as handle:
             sizes = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise LayoutError(f"can't read the sizes in {path}: {error}") from error
     devices = sizes.get("device", {})
-    missing = [name for name in NETS if name not in devices]
+    missing = [name for name in circuit.devices if name not in devices]
     if missing:
         raise LayoutError(f"{path} lacks device(s) {', '.join(missing)}")
+    unknown = [name for name in devices if name not in circuit.devices]
+    if unknown:
+        raise LayoutError(f"{path} sizes {', '.join(unknown)}, which the circuit does not hold")
+    for name, device in devices.items():
+        units = device.get("units")
+        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+            raise LayoutError(f"{name} has {units!r} units in sizes.toml, not a whole number of at least 1")
+        if device.get("flavour") != circuit.devices[name].flavour:
+            raise LayoutError(f"{name} is {device.get('flavour')!r} in sizes.toml but "
+                              f"{circuit.devices[name].flavour} in the circuit")
     return devices
 
 
@@ -81,34 +83,50 @@ def spec(devices, name, frame=None):
     return (device["flavour"], float(device["finger_w"]), float(device["l"]), frame)
 
 
-def check_units(devices, name, rows, letter):
-    drawn = sum(row.count(letter) for row in rows)
-    if drawn != devices[name]["units"]:
-        raise LayoutError(f"{name} has {devices[name]['units']} units in sizes.toml "
-                         f"but the pattern {rows} draws {drawn}")
+# BLOCKS OF THE CIRCUIT
+def pair_units(devices, pair):
+    left, right = pair.devices
+    units = devices[left]["units"]
+    if devices[right]["units"] != units or units % 2:
+        raise LayoutError(f"{left} has {units} units and {right} {devices[right]['units']} in sizes.toml, "
+                          f"but a mirrored pair takes the same even count a side")
+    return units
 
 
-def patterns(devices):
-    """Each block's rows, from the unit counts in the sizes."""
-    for name in devices:
-        units = devices[name]["units"]
-        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-            raise LayoutError(f"{name} has {units!r} units in sizes.toml, not a whole number of at least 1")
-    rows = {"tail": tail_rows(devices["M0"]["units"]), "reset": RESET_ROWS}
-    for block, rule, (name_a, name_b) in (("input", input_rows, ("M1", "M2")), ("latch_n", latch_rows, ("M3", "M4")),
-                                          ("latch_p", latch_p_rows, ("M5", "M6"))):
-        units = devices[name_a]["units"]
-        if devices[name_b]["units"] != units or units % 2:
-            raise LayoutError(f"{name_a} has {units} units and {name_b} {devices[name_b]['units']} in sizes.toml, "
-                              f"but a mirrored pair takes the same even count a side")
-        rows[block] = rule(units)
-    for name, block, letter in (("M0", "tail", "T"), ("M1", "input", "A"), ("M2", "input", "B"),
-                                ("M3", "latch_n", "A"), ("M4", "latch_n", "B"),
-                                ("M5", "latch_p", "A"), ("M6", "latch_p", "B")):
-        check_units(devices, name, rows[block], letter)
-    for letter, name in RESET_LETTERS.items():
-        check_units(devices, name, RESET_ROWS, letter)
-    return rows
+def draw_block(layout, name, devices, circuit, recipe, dummy_net):
+    """One block and {device: its letter's role} from (pair, centre, first row's ends, second row's ends, dummies)."""
+    pair_name, centre, first_ends, second_ends, dummies = recipe
+    pair = circuit.pair(pair_name)
+    left, right = pair.devices
+    units = pair_units(devices, pair)
+    if devices[centre]["units"] != 2:
+        raise LayoutError(f"{centre} has {devices[centre]['units']} units in sizes.toml, but the {pair_name} "
+                          f"block holds one on the axis of each of its two rows")
+
+    # The pair is routed as a mirror image, so where its two devices differ in finger width
+    # both are drawn in the frame of the wider, which keeps their terminals equal.
+    frame = max(float(devices[device]["finger_w"]) for device in pair.devices)
+    ends, placed = [], {"A": left, "B": right, "C": centre}
+    for index, end_pair in enumerate((first_ends, second_ends)):
+        if end_pair is None:
+            ends.append(None)
+            continue
+        end_left, end_right = circuit.pair(end_pair).devices
+        for device in (end_left, end_right):
+            if devices[device]["units"] != 1:
+                raise LayoutError(f"{device} has {devices[device]['units']} units in sizes.toml, but it is drawn "
+                                  f"as one unit at an end of the {pair_name} block")
+        ends.append((spec(devices, end_left), spec(devices, end_right),
+                     circuit.devices[end_left].nets, circuit.devices[end_right].nets))
+        placed[f"left{index}"], placed[f"right{index}"] = end_left, end_right
+    try:
+        block, roles = primitives.centred_pair(
+            layout, name, units, spec(devices, left, frame), spec(devices, right, frame),
+            circuit.devices[left].nets, circuit.devices[right].nets,
+            (spec(devices, centre), circuit.devices[centre].nets), dummy_net, ends=ends, dummies=dummies)
+    except ValueError as error:
+        raise LayoutError(f"{name} block: {error}") from None
+    return block, {letter: placed[role] for letter, role in roles.items()}
 
 
 def place_block(top, block, y_bottom):
@@ -132,44 +150,48 @@ def label(layout, top, net, layer_name, point):
     top.shapes(text_layer).insert(db.Text(net, db.Trans(point)))
 
 
-def build(sizes=SIZES, output=OUTPUT):
-    devices = load_sizes(sizes)
-    rows = patterns(devices)
+def check_routing(circuit):
+    routed = [net for pair in PAIRS for net in pair] + SINGLES
+    nets = circuit.nets
+    if sorted(routed) != nets:
+        missing = sorted(set(nets) - set(routed))
+        extra = sorted(set(routed) - set(nets))
+        raise LayoutError(f"the routing order must name every net of the circuit once: missing {missing}, "
+                          f"not in the circuit {extra}")
+    swapped = {frozenset(pair) for pair in circuit.differential()}
+    for net_a, net_b in PAIRS:
+        if frozenset((net_a, net_b)) not in swapped:
+            raise LayoutError(f"{net_a} and {net_b} are routed as a mirror pair, but no matched pair swaps them")
+
+
+def build(sizes=SIZES, output=OUTPUT, circuit_path=CIRCUIT):
+    circuit = load_circuit(circuit_path)
+    check_routing(circuit)
+    devices = load_sizes(sizes, circuit)
 
     layout = db.Layout()
     layout.dbu = kit.DBU
     layout.technology_name = kit.TECHNOLOGY
-    top = layout.create_cell("strongarm")
+    top = layout.create_cell(circuit.name)
 
-    # DEVICE ROWS
-    # The input pair is routed as a mirror image, so where M1 and M2 differ in finger
-    # width both are drawn in the frame of the wider, which keeps their terminals equal.
-    tail = primitives.device_rows(layout, "tail", rows["tail"], {"T": spec(devices, "M0")},
-                                  {"T": NETS["M0"]}, dummy_net="vss")
-    input_frame = max(float(devices[name]["finger_w"]) for name in ("M1", "M2"))
-    input_pair = primitives.common_centroid_pair(
-        layout, "input_pair", rows["input"], spec(devices, "M1", input_frame), spec(devices, "M2", input_frame),
-        NETS["M1"], NETS["M2"], dummy_net="vss")
-    latch_n = primitives.cross_coupled_pair(
-        layout, "latch_n", rows["latch_n"], spec(devices, "M3"), spec(devices, "M4"),
-        NETS["M3"], NETS["M4"], dummy_net="vss")
-    resets = primitives.device_rows(
-        layout, "reset", RESET_ROWS, {letter: spec(devices, name) for letter, name in RESET_LETTERS.items()},
-        {letter: NETS[name] for letter, name in RESET_LETTERS.items()}, dummy_net="vdd",
-        mirror_pairs=RESET_PAIRS)
-    latch_p = primitives.cross_coupled_pair(
-        layout, "latch_p", rows["latch_p"], spec(devices, "M5"), spec(devices, "M6"),
-        NETS["M5"], NETS["M6"], dummy_net="vdd")
+    # DEVICE BLOCKS
+    drawn = {}
+    for blocks, dummy_net in ((NMOS_BLOCKS, "vss"), (PMOS_BLOCKS, "vdd")):
+        for name, recipe in blocks.items():
+            drawn[name] = draw_block(layout, name, devices, circuit, recipe, dummy_net)
+    placed_devices = [device for _, letters in drawn.values() for device in letters.values()]
+    if sorted(placed_devices) != sorted(circuit.devices):
+        raise LayoutError(f"the blocks draw {sorted(placed_devices)}, not the circuit's {sorted(circuit.devices)}")
 
     # FLOORPLAN
-    # NMOS blocks stack from the bottom inside one ptap ring. The PMOS latch and the
-    # reset row sit above, in the NWell of the ntap ring, with the PMOS latch next to
-    # the NMOS latch that shares its outputs. Every block is centred on the mirror axis x = 0.
+    # The NMOS blocks stack from the bottom inside one ptap ring. The PMOS blocks sit above,
+    # in the NWell of the ntap ring, the latch PMOS next to the latch NMOS that shares its
+    # outputs. Every block is centred on the mirror axis x = 0.
     terminals = []
     nmos_box = db.Box()
     y = 0
-    for block in (tail, input_pair, latch_n):
-        _, placed, box = place_block(top, block, y)
+    for name in NMOS_BLOCKS:
+        _, placed, box = place_block(top, drawn[name][0], y)
         terminals += placed
         nmos_box += box
         y = box.top
@@ -177,13 +199,13 @@ def build(sizes=SIZES, output=OUTPUT):
     ptap = guard.ptap_ring(layout, top, nmos_box, net="vss")
     terminals += ptap.terminals
 
-    # The PMOS rows and their ring form one cell, placed once the ring's extent is known.
+    # The PMOS blocks and their ring form one cell, placed once the ring's extent is known.
     well = layout.create_cell("pmos_well")
     placed = []
     pmos_box = db.Box()
     y = 0
-    for block in (latch_p, resets):
-        _, block_terminals, box = place_block(well, block, y)
+    for name in PMOS_BLOCKS:
+        _, block_terminals, box = place_block(well, drawn[name][0], y)
         placed += block_terminals
         pmos_box += box
         y = box.top
@@ -208,7 +230,8 @@ def build(sizes=SIZES, output=OUTPUT):
     # PORT LABELS
     # The label is where the extracted netlist's port node sits, so the two nets of a pair
     # are labelled at mirror points and a common net on the axis.
-    for net_a, net_b in [pair for pair in PAIRS if set(pair) <= set(PORTS)]:
+    ports = set(circuit.ports)
+    for net_a, net_b in [pair for pair in PAIRS if set(pair) <= ports]:
         # A net whose left units need no tree is labelled on a unit's terminal instead.
         left = [(terminal.layer, terminal.box) for terminal in terminals
                 if terminal.net == net_a and terminal.box.right <= 0]
@@ -216,7 +239,7 @@ def build(sizes=SIZES, output=OUTPUT):
         point = box.center()
         label(layout, top, net_a, layer_name, point)
         label(layout, top, net_b, layer_name, db.Point(-point.x, point.y))
-    for net in [net for net in SINGLES if net in PORTS]:
+    for net in [net for net in SINGLES if net in ports]:
         shapes = router.shapes(net) + [(terminal.layer, terminal.box) for terminal in terminals
                                        if terminal.net == net]
         shapes = [(name, box) for name, box in shapes if box.left == -box.right]

@@ -10,6 +10,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
+from yamp import circuit as connectivity  # noqa: E402
 from yamp.kit import DEVICES  # noqa: E402
 
 CELL = "strongarm"
@@ -19,32 +20,8 @@ FINGERS = 2  # every unit is S D S
 # Magic extracts every finger of a unit as a device of its own, and the kit draws
 # mismatch for every instance, so the schematic writes one instance a finger.
 
-# CONNECTIONS
-# device: (polarity, drain, gate, source, bulk)
-CONNECTIONS = {
-    "M0": ("nmos", "tail", "clk", "vss", "vss"),
-    "M1": ("nmos", "P", "inp", "tail", "vss"),
-    "M2": ("nmos", "Q", "inn", "tail", "vss"),
-    "M3": ("nmos", "outn", "outp", "P", "vss"),
-    "M4": ("nmos", "outp", "outn", "Q", "vss"),
-    "M5": ("pmos", "outn", "outp", "vdd", "vdd"),
-    "M6": ("pmos", "outp", "outn", "vdd", "vdd"),
-    "M7": ("pmos", "P", "clk", "vdd", "vdd"),
-    "M8": ("pmos", "Q", "clk", "vdd", "vdd"),
-    "M9": ("pmos", "outn", "clk", "vdd", "vdd"),
-    "M10": ("pmos", "outp", "clk", "vdd", "vdd"),
-}
-
-# PORTS
-PORTS = [
-    ("clk", "ipin"),
-    ("inp", "ipin"),
-    ("inn", "ipin"),
-    ("outp", "opin"),
-    ("outn", "opin"),
-    ("vdd", "iopin"),
-    ("vss", "iopin"),
-]
+CIRCUIT = HERE / "circuit.toml"
+PIN_KINDS = {"inputs": "ipin", "outputs": "opin", "supplies": "iopin"}
 
 # Pin offsets of the kit's symbols at rotation 0, as (x, y) from the origin.
 PIN_OFFSETS = {
@@ -60,7 +37,14 @@ class SizesError(ValueError):
     """sizes.toml can't be turned into a schematic."""
 
 
-def read_sizes(path):
+def read_circuit(path=CIRCUIT):
+    try:
+        return connectivity.load(path)
+    except connectivity.CircuitError as error:
+        raise SizesError(str(error)) from None
+
+
+def read_sizes(path, circuit):
     path = Path(path)
     try:
         with open(path, "rb") as handle:
@@ -74,16 +58,16 @@ def read_sizes(path):
     if not isinstance(devices, dict) or not devices:
         raise SizesError(f"{path}: no [device.*] tables")
 
-    missing = [name for name in CONNECTIONS if name not in devices]
+    missing = [name for name in circuit.devices if name not in devices]
     if missing:
         raise SizesError(f"{path}: device.{missing[0]} is missing")
-    unknown = [name for name in devices if name not in CONNECTIONS]
+    unknown = [name for name in devices if name not in circuit.devices]
     if unknown:
         raise SizesError(f"{path}: device.{unknown[0]} is not a device of the comparator")
 
     sizes = {}
-    for name, (polarity, *_) in CONNECTIONS.items():
-        sizes[name] = check_device(path, name, polarity, devices[name])
+    for name, device in circuit.devices.items():
+        sizes[name] = check_device(path, name, device.polarity, devices[name])
     return sizes
 
 
@@ -138,7 +122,12 @@ def label(x, y, rotation, name, net):
     return instance("devices/lab_pin.sym", x, y, rotation, f"name={name} sig_type=std_logic lab={net}")
 
 
-def render(sizes, source):
+def ports(circuit):
+    kinds = {net: PIN_KINDS[key] for key in PIN_KINDS for net in getattr(circuit, key)}
+    return [(net, kinds[net]) for net in circuit.ports]
+
+
+def render(sizes, source, circuit):
     lines = [
         "v {xschem version=3.4.6 file_version=1.2}",
         "G {}",
@@ -151,14 +140,14 @@ def render(sizes, source):
     ]
 
     # PORTS
-    for index, (net, kind) in enumerate(PORTS):
+    for index, (net, kind) in enumerate(ports(circuit)):
         lines.append(instance(f"devices/{kind}.sym", -400, -100 + 40 * index, 0, f"name=p{index} lab={net}"))
 
     # DEVICES
     label_index = 0
-    for column, (name, (polarity, drain, gate, source_net, bulk)) in enumerate(CONNECTIONS.items()):
-        size = sizes[name]
-        nets = {"D": drain, "G": gate, "S": source_net, "B": bulk}
+    for column, (name, device) in enumerate(circuit.devices.items()):
+        size, polarity = sizes[name], device.polarity
+        nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.bulk}
         for finger in range(FINGERS * size["units"]):
             x = COLUMN_PITCH * column
             y = ROW_PITCH * finger
@@ -201,18 +190,20 @@ def relative(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the StrongARM schematic from sizes.toml.")
+    parser = argparse.ArgumentParser(description="Write the StrongARM schematic from circuit.toml and sizes.toml.")
     parser.add_argument("--sizes", default=str(HERE / "sizes.toml"))
+    parser.add_argument("--circuit", default=str(CIRCUIT))
     parser.add_argument("--out", default=str(HERE / f"{CELL}.sch"))
     args = parser.parse_args(argv)
 
     try:
-        sizes = read_sizes(args.sizes)
+        circuit = read_circuit(args.circuit)
+        sizes = read_sizes(args.sizes, circuit)
     except SizesError as error:
         print(f"schematic.py: error: {error}", file=sys.stderr)
         return 1
 
-    write_atomic(args.out, render(sizes, relative(args.sizes)))
+    write_atomic(args.out, render(sizes, relative(args.sizes), circuit))
     return 0
 
 

@@ -14,8 +14,8 @@ OUTLINE_LAYERS = ("Activ", "GatPoly", "NWell", "Metal1", "Metal2", "Metal3", "Me
 
 
 @dataclass(frozen=True)
-class Diffusion:
-    """A source or drain net: a label, or the source and drain nets of the kind's gates on a label."""
+class Reference:
+    """A net by its label, or the source and drain nets of the kind's gates on a label."""
     net: str
     kind: str | None = None
 
@@ -26,11 +26,18 @@ class Diffusion:
 @dataclass(frozen=True)
 class Side:
     """One device of a pair: its gate net, and for devices that share a gate net, a diffusion net."""
-    gate: str
-    diffusion: Diffusion | None = None
+    gate: Reference
+    diffusion: Reference | None = None
+
+    def __post_init__(self):
+        # A bare string is taken as a label.
+        if isinstance(self.gate, str):
+            object.__setattr__(self, "gate", Reference(self.gate))
+        if isinstance(self.diffusion, str):
+            object.__setattr__(self, "diffusion", Reference(self.diffusion))
 
     def __str__(self):
-        return self.gate if self.diffusion is None else f"{self.gate}:{self.diffusion}"
+        return str(self.gate) if self.diffusion is None else f"{self.gate}:{self.diffusion}"
 
 
 @dataclass(frozen=True)
@@ -82,45 +89,52 @@ def centroid_of(flat, gates):
 
 
 class Nets:
-    """Nets traced from labels, each traced once."""
+    """Nets traced from labels, or reached from the gates on a label, each traced once."""
 
     def __init__(self, flat):
         self.flat = flat
         self.traced = {}
+        self.reached = {}
 
     def __getitem__(self, name):
         if name not in self.traced:
             self.traced[name] = self.flat.net_of_label(name)
         return self.traced[name]
 
+    def of(self, reference):
+        if reference.kind is None:
+            return self[reference.net]
+        if reference not in self.reached:
+            self.reached[reference] = self.reach(reference)
+        return self.reached[reference]
+
+    def reach(self, reference):
+        """The nets on the source and drain contacts of the reference's gates."""
+        flat = self.flat
+        gates = self[reference.net]["GatPoly"] & flat.gates(reference.kind)
+        if gates.is_empty():
+            raise CheckError(f"no {reference.kind} gate on {reference.net!r} to name {str(reference)!r} by")
+        contacts = flat.region("Cont").overlapping(flat.diffusion.interacting(gates))
+        if contacts.is_empty():
+            raise CheckError(f"the {reference.kind} gates on {reference.net!r} have no contacted source or drain")
+        return flat.trace({"Cont": contacts})
+
     def require_apart(self, first, second):
         if first != second and same_net(self[first], self[second]):
             raise CheckError(f"labels {first!r} and {second!r} are the same net")
 
 
-def diffusion_contacts(flat, nets, diffusion):
-    """The contacts of the nets that a diffusion names."""
-    if diffusion.kind is None:
-        return nets[diffusion.net]["Cont"]
-
-    # An unlabelled net is reached from the source and drain contacts of the gates named.
-    gates = nets[diffusion.net]["GatPoly"] & flat.gates(diffusion.kind)
-    if gates.is_empty():
-        raise CheckError(f"no {diffusion.kind} gate on {diffusion.net!r} to name {str(diffusion)!r} by")
-    contacts = flat.region("Cont").overlapping(flat.diffusion.interacting(gates))
-    if contacts.is_empty():
-        raise CheckError(f"the {diffusion.kind} gates on {diffusion.net!r} have no contacted source or drain")
-    return flat.trace({"Cont": contacts})["Cont"]
-
-
 def side_gates(flat, nets, kind, side):
     """The gates of one kind on the side's gate net, and on its diffusion net where it names one."""
-    gates = nets[side.gate]["GatPoly"] & flat.gates(kind)
+    gates = nets.of(side.gate)["GatPoly"] & flat.gates(kind)
+    if gates.is_empty() and side.gate.kind is not None:
+        raise CheckError(f"no {kind} gate on {str(side.gate)!r}, the source and drain nets of the "
+                         f"{side.gate.kind} gates on {side.gate.net!r}")
     if side.diffusion is not None:
-        contacts = diffusion_contacts(flat, nets, side.diffusion)
+        contacts = nets.of(side.diffusion)["Cont"]
         gates = gates.interacting(flat.diffusion.overlapping(contacts))
     if gates.is_empty():
-        where = f"gate on {side.gate!r}"
+        where = f"gate on {str(side.gate)!r}"
         if side.diffusion is not None:
             where += f" and source or drain on {str(side.diffusion)!r}"
         raise CheckError(f"no {kind} {where}")
@@ -138,10 +152,14 @@ def outline_axis(flat):
 
 
 def check_pair(flat, nets, pair, limit, axis):
-    nets.require_apart(pair.first.gate, pair.second.gate)
-    diffusions = (pair.first.diffusion, pair.second.diffusion)
-    if None not in diffusions and diffusions[0].kind is None and diffusions[1].kind is None:
-        nets.require_apart(diffusions[0].net, diffusions[1].net)
+    # Only labelled nets are compared here. Two references that reach one net are caught
+    # below, when their gates overlap.
+    references = [(pair.first.gate, pair.second.gate)]
+    if None not in (pair.first.diffusion, pair.second.diffusion):
+        references.append((pair.first.diffusion, pair.second.diffusion))
+    for first, second in references:
+        if first.kind is None and second.kind is None:
+            nets.require_apart(first.net, second.net)
 
     gates = [side_gates(flat, nets, pair.kind, side) for side in (pair.first, pair.second)]
     if not (gates[0] & gates[1]).is_empty():
@@ -219,18 +237,23 @@ def limit_value(text):
     return text
 
 
+def parse_reference(side, text, role):
+    parts = text.split("@")
+    if len(parts) == 1:
+        return Reference(text)
+    if len(parts) > 2 or parts[0] not in KINDS or not parts[1].strip():
+        raise ValueError(f"{side!r}: {role} is KIND@GATE, with KIND nmos or pmos")
+    return Reference(parts[1], parts[0])
+
+
 def parse_side(text):
     parts = text.split(":")
     if len(parts) > 2 or not all(part.strip() for part in parts):
         raise ValueError(f"{text!r} is not GATE or GATE:DIFFUSION")
+    gate = parse_reference(text, parts[0], "a gate net named by other gates")
     if len(parts) == 1:
-        return Side(parts[0])
-    reference = parts[1].split("@")
-    if len(reference) == 1:
-        return Side(parts[0], Diffusion(parts[1]))
-    if len(reference) > 2 or reference[0] not in KINDS or not reference[1].strip():
-        raise ValueError(f"{text!r}: a diffusion named by gates is KIND@GATE, with KIND nmos or pmos")
-    return Side(parts[0], Diffusion(reference[1], reference[0]))
+        return Side(gate)
+    return Side(gate, parse_reference(text, parts[1], "a diffusion named by gates"))
 
 
 def parse_pair(values, mirror):
@@ -252,8 +275,8 @@ def main(argv=None):
         description="Compare the gate-area centroids of the two devices of each matched pair, each pair "
                     "judged on its own gates. A device is the gates of one kind on a labelled gate net, "
                     "or, written GATE:DIFFUSION, those among them whose source or drain is on a second "
-                    "labelled net. An unlabelled diffusion net is written KIND@GATE, the source and "
-                    "drain nets of the KIND gates on the labelled net GATE. dx and dy are the second "
+                    "labelled net. An unlabelled gate or diffusion net is written KIND@GATE, the source "
+                    "and drain nets of the KIND gates on the labelled net GATE. dx and dy are the second "
                     "device's centroid minus the first's, or minus the first's mirror image about the "
                     "axis for a --mirror pair.")
     parser.add_argument("gds")

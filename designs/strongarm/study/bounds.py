@@ -5,8 +5,9 @@ import math
 import sys
 from dataclasses import dataclass, field
 
+from designs.strongarm.sizing import phases, strongarm
 from designs.strongarm.study import netlists
-from yamp.sizing import devices, phases, strongarm
+from yamp.sizing import devices
 
 DELAY_CORNER = "ss_1v08_m40"
 ENERGY_CORNER = "ff_1v32_125"
@@ -590,18 +591,8 @@ def pair_current(sized, pair, tail, overdrive):
     figures, width = sized.figures[pair], sized.width[pair]
     conductance = 1 / sized.resistance(tail)
     reference = devices.drive(LADDER_VGS, sized.vdd)
-
-    def device(drop):
-        return figures["id_per_um"] * width * math.exp(figures["gm_id"] * (overdrive - drop - reference))
-
-    low, high = 0.0, max(overdrive, 0.0)
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        if 2 * device(middle) > conductance * middle:
-            low = middle
-        else:
-            high = middle
-    return device(low), low
+    return phases.meet_tail(figures["id_per_um"] * width, figures["gm_id"], overdrive, reference, conductance,
+                            max(overdrive, 0.0), BISECTIONS)
 
 
 def discharge(charge, sources):

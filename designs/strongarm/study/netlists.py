@@ -3,8 +3,8 @@
 import math
 from dataclasses import dataclass
 
+from designs.strongarm.sizing import strongarm
 from yamp.kit import DEVICES
-from yamp.sizing import strongarm
 
 CELL = "strongarm"
 PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")

@@ -31,7 +31,8 @@ TERMS = {"all": (), "delvto": ("factuo", "dw", "dl"), "factuo": ("delvto", "dw",
 
 # Device groups of the block, by the leading name of their instances
 BLOCK_GROUPS = {"input": ("M1", "M2"), "latch_n": ("M3", "M4"), "latch_p": ("M5", "M6"),
-                "latch": ("M3", "M4", "M5", "M6"), "tail": ("M0",), "reset": ("M7", "M8", "M9", "M10")}
+                "latch": ("M3", "M4", "M5", "M6"), "tail": ("M0",), "reset": ("M7", "M8", "M9", "M10"),
+                "second": ("MC1", "MC2", "MP0", "MP1", "MP2", "MP3", "MP4", "MA1", "MA2")}
 
 
 class ProbeError(RuntimeError):
@@ -119,12 +120,12 @@ def masked_netlist(netlist, keep, folder):
     text = Path(netlist).read_text()
     lines, switched = [], 0
     for line in text.split("\n"):
-        match = re.match(r"^X(M\d+)_\d+\s", line)
+        match = re.match(r"^X(M[A-Z]?\d+)_\d+\s", line)
         if match and match[1] not in names:
             line += " mm_ok=0"
             switched += 1
         lines.append(line)
-    kept = sum(1 for line in lines if re.match(r"^X(M\d+)_\d+\s", line) and not line.endswith(" mm_ok=0"))
+    kept = sum(1 for line in lines if re.match(r"^X(M[A-Z]?\d+)_\d+\s", line) and not line.endswith(" mm_ok=0"))
     if not (switched and kept):
         raise ProbeError(f"{netlist} has {kept} instances to keep and {switched} to switch off; the groups are "
                          f"found by the schematic's instance names (XM1_0 and so on)")

@@ -12,10 +12,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from designs.strongarm.sizing.phases import CAPACITOR, number_of
 from yamp import kit
 from yamp.check import CheckError, read_cell
 from yamp.route import METALS, VIAS
-from yamp.sizing.phases import CAPACITOR, number_of
 
 ROOT = Path(__file__).resolve().parents[3]
 LAYOUT_SCRIPT = ROOT / "designs" / "strongarm" / "layout.py"

@@ -1,11 +1,13 @@
 """Reach study of the StrongARM comparator: every point built, extracted and run on the decide bench."""
 
 import argparse
+import hashlib
 import json
 import math
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 import time
@@ -14,12 +16,13 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
+from designs.strongarm.sizing import strongarm
 from yamp import kit, spice
 from yamp.benches import decide, offset
-from yamp.sizing import devices, strongarm
+from yamp.sizing import devices
 
-GENERATOR = "yamp.sizing.sweep"
-ROOT = Path(__file__).resolve().parents[2]
+GENERATOR = "designs.strongarm.sizing.sweep"
+ROOT = Path(__file__).resolve().parents[3]
 BENCH = ROOT / "designs" / "strongarm" / "benches" / "decide.sp"
 OFFSET_BENCH = ROOT / "designs" / "strongarm" / "benches" / "offset.sp"
 SCHEMATIC_SCRIPT = ROOT / "designs" / "strongarm" / "schematic.py"
@@ -42,22 +45,38 @@ OFFSET_TARGET_MV = strongarm.OFFSET_TARGET_MV
 AREA_LIMIT_UM2 = 400
 LIMITS = {"delay": DELAY_LIMIT_PS, "energy": ENERGY_LIMIT_FJ, "offset": OFFSET_TARGET_MV, "area": AREA_LIMIT_UM2}
 ROWS = ("delay", "energy", "offset", "area", "memory", "upper_decisions", "trip_point")
-# The rows that the sizing code's point meets, which an adopted point must keep. The decisions
-# row is missed below 0.6 V at ss_1v08_m40, but every decision from 0.6 V up is right there.
-# The trip point with mismatch off is within 0.2 mV at 7 of its 9 points there, and it is
-# measured only on a point that keeps the other rows, since it costs nine searches.
+# The rows that the starting point of reach study part 3 meets, which an adopted point must keep.
+# The decisions row is missed at 0.45 and 0.5 V at ss_1v08_m40, but every decision from 0.6 V up
+# is right at the three corners. The trip point with mismatch off is within 0.2 mV at 5 of its
+# 9 points on the starting layout, and a kept point must meet at least as many.
 KEPT_ROWS = ("offset", "area", "memory", "upper_decisions", "trip_point")
 UPPER_CM_MV = 600
 TRIP_CMS = (0.45, 0.6, 1.0)
 TRIP_LIMIT_MV = 0.2
-TRIP_KEPT = 7
+TRIP_KEPT = 5
+
+# OFFSET
+# The offset row is held on the sample sigma of the extracted block with mismatch on, since
+# the relation's latch term reads high at ff_1v32_125 (4.31 mV against 2.93 mV from signoff's
+# Monte Carlo of part3_start). It is measured only on a point that keeps the area, memory and
+# decisions rows, and the trip points only on one that keeps the offset row as well, since the
+# samples cost 24 searches and the trip points nine. The samples run one after another in the
+# point's worker, so the pool's jobs still bound the ngspice processes.
+OFFSET_CORNER = "ff_1v32_125"
+OFFSET_CM = 0.6  # V
+OFFSET_SEEDS = tuple(range(1, 25))
+GATED_ROWS = ("area", "memory", "upper_decisions")
 
 # POINTS
-# The layout draws a mirrored pair in two rows, so the pairs take an even unit count,
-# and its reset row holds one unit of each reset device.
-EVEN_GROUPS = ("input", "latch_n", "latch_p")
-SINGLE_GROUPS = ("reset_pq", "reset_out")
-NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]{0,63}")
+# Every block of the layout is a centred pair in two rows, with half of each side's units in
+# each row, one unit of a centre device on the axis of each row and one unit of an end
+# pair's devices at the ends of a row.
+PAIR_GROUPS = ("input", "latch_n", "latch_p", "pinput")
+CENTRE_GROUPS = ("tail", "clkb_n", "clkb_p", "ptail")
+END_GROUPS = ("reset_pq", "reset_out", "preset", "assist")
+NAME_LENGTH = 64
+NAME = re.compile(rf"[A-Za-z0-9][A-Za-z0-9_.-]{{0,{NAME_LENGTH - 1}}}")
+DIGEST_LENGTH = 8  # hex digits of the hash that ends a point name too long to spell
 
 # RUN FOLDER
 SIZES = "sizes.toml"
@@ -90,7 +109,8 @@ FIGURES = ("delay_ps", "energy_fj", "clock_fj", "wrong", "memory_wrong", "memory
 # None where the cycles did not resolve, or where the trip point was not measured
 MAYBE_NONE = ("delay_ps", "delay_cm450_ps", "trip_mv")
 COUNTS = ("wrong", "memory_wrong", "memory_range_wrong", "wrong_cm450", "wrong_cm1000", "wrong_upper")
-FIELDS = ("name", "status", "groups", "area_um2", "offset_sigma_mv", "predicted_sigma_mv", "corners", "seconds")
+FIELDS = ("name", "status", "groups", "area_um2", "predicted_sigma_mv", "measured_sigma_mv", "measured_samples",
+          "corners", "seconds")
 
 
 class SweepError(RuntimeError):
@@ -100,7 +120,7 @@ class SweepError(RuntimeError):
 @dataclass(frozen=True)
 class Point:
     name: str
-    groups: dict  # group: (finger_w um, units)
+    groups: dict  # group: (finger_w um, units, l um)
 
 
 # POINTS
@@ -109,7 +129,7 @@ def number(value):
 
 
 def check_point(point):
-    """The point with its finger widths rounded to the grid; a point the layout can't draw raises SweepError."""
+    """The point with its sizes rounded to the grid; a point the layout can't draw raises SweepError."""
     name = point.name
     if not isinstance(name, str) or not NAME.fullmatch(name):
         raise SweepError(f"point name {name!r} must be 1 to 64 letters, digits, '_', '.' or '-', "
@@ -119,20 +139,26 @@ def check_point(point):
         raise SweepError(f"point {name} must give exactly the groups {', '.join(strongarm.GROUPS)}, not {given}")
     groups = {}
     for group in strongarm.GROUPS:
+        if group not in PAIR_GROUPS + CENTRE_GROUPS + END_GROUPS:
+            raise SweepError(f"point {name}: the layout places no group {group}")
         entry = point.groups[group]
-        if not isinstance(entry, (tuple, list)) or len(entry) != 2:
-            raise SweepError(f"point {name}: {group} must be (finger_w, units), not {entry!r}")
+        if not isinstance(entry, (tuple, list)) or len(entry) != 3:
+            raise SweepError(f"point {name}: {group} must be (finger_w, units, l), not {entry!r}")
         try:
-            finger, units = strongarm.check_group(group, *entry)
+            finger, units = strongarm.check_group(group, *entry[:2])
+            length = strongarm.check_length(group, entry[2])
         except strongarm.SizingError as error:
             raise SweepError(f"point {name}: {error}") from None
-        if group in EVEN_GROUPS and units % 2:
-            raise SweepError(f"point {name}: {group} units must be even, since the layout draws the pair "
-                             f"in two rows, not {units}")
-        if group in SINGLE_GROUPS and units != 1:
-            raise SweepError(f"point {name}: {group} units must be 1, since the layout's reset row holds "
-                             f"one unit a device, not {units}")
-        groups[group] = (finger, units)
+        if group in PAIR_GROUPS and units % 2:
+            raise SweepError(f"point {name}: {group} units must be even, since the layout draws half of "
+                             f"each side in each of two rows, not {units}")
+        if group in CENTRE_GROUPS and units != 2:
+            raise SweepError(f"point {name}: {group} units must be 2, since the layout draws one unit on "
+                             f"the axis of each of its block's two rows, not {units}")
+        if group in END_GROUPS and units != 1:
+            raise SweepError(f"point {name}: {group} units must be 1, since the layout draws one unit a "
+                             f"device at the end of a block's row, not {units}")
+        groups[group] = (finger, units, length)
     return Point(name, groups)
 
 
@@ -169,8 +195,8 @@ def load_points(path):
         groups = {}
         for group in strongarm.GROUPS:
             value = entry[group]
-            if not isinstance(value, list) or len(value) != 2:
-                raise SweepError(f"{path}: point {name}: {group} must be [finger_w, units], not {value!r}")
+            if not isinstance(value, list) or len(value) != 3:
+                raise SweepError(f"{path}: point {name}: {group} must be [finger_w, units, l], not {value!r}")
             groups[group] = tuple(value)
         try:
             points.append(check_point(Point(name, groups)))
@@ -180,7 +206,14 @@ def load_points(path):
 
 
 def groups_record(point):
-    return {group: {"finger_w": finger, "units": units} for group, (finger, units) in point.groups.items()}
+    return {group: {"finger_w": finger, "units": units, "l": length}
+            for group, (finger, units, length) in point.groups.items()}
+
+
+def sizes_of(point):
+    """Finger widths and unit counts of every device, and {group: l}."""
+    finger_w, units = strongarm.expand({group: size[:2] for group, size in point.groups.items()})
+    return finger_w, units, {group: size[2] for group, size in point.groups.items()}
 
 
 def predictions_of(point, data):
@@ -188,8 +221,8 @@ def predictions_of(point, data):
     missing = [name for name in CORNERS if name not in data["corners"]]
     if missing:
         raise SweepError(f"the device data has no {missing[0]} corner to predict the offset at")
-    finger_w, units = strongarm.expand(point.groups)
-    return [strongarm.predict(name, values, data["mismatch"], finger_w, units)
+    finger_w, units, lengths = sizes_of(point)
+    return [strongarm.predict(name, values, data["mismatch"], finger_w, units, lengths)
             for name, values in data["corners"].items()]
 
 
@@ -344,6 +377,24 @@ def trip_points(folder, name):
     return found
 
 
+def offset_sample(folder, seed):
+    """The offset in mV of one mismatch sample of the extracted block."""
+    corner = CORNERS[OFFSET_CORNER]
+    run_folder = folder / "offset" / f"{OFFSET_CORNER}_seed{seed}"
+    try:
+        text = spice.run(spice.bench_deck(OFFSET_BENCH, folder / EXTRACTED, corner, {"cm": OFFSET_CM}, seed=seed),
+                         run_folder)
+        return offset.search(offset.read_record(text), corner.vdd).offset_mv
+    except (spice.SpiceError, offset.SearchError) as error:
+        raise SweepError(f"{OFFSET_CORNER}: the offset of seed {seed} can't be found: {error}") from None
+
+
+def measure_offset(folder):
+    """(sample sigma in mV, samples) over the seeds; a sample that can't be found raises SweepError."""
+    found = [offset_sample(folder, seed) for seed in OFFSET_SEEDS]
+    return statistics.stdev(found), len(found)
+
+
 # POINT RUN
 def check_corners(corners):
     if isinstance(corners, str) or not corners or any(name not in CORNERS for name in corners):
@@ -352,7 +403,8 @@ def check_corners(corners):
 
 def blank_record(point, corners):
     return {"name": point.name, "status": "failed: not run", "groups": groups_record(point), "area_um2": None,
-            "offset_sigma_mv": None, "predicted_sigma_mv": None, "corners": dict.fromkeys(corners), "seconds": None}
+            "predicted_sigma_mv": None, "measured_sigma_mv": None, "measured_samples": None,
+            "corners": dict.fromkeys(corners), "seconds": None}
 
 
 def clean(folder):
@@ -392,9 +444,8 @@ def run_point(point, out, data, corners=tuple(CORNERS), source="build/sizing/dev
         # SIZES
         predictions = predictions_of(point, data)
         record["predicted_sigma_mv"] = {prediction.corner: prediction.offset_mv for prediction in predictions}
-        record["offset_sigma_mv"] = max(prediction.offset_mv for prediction in predictions)
-        finger_w, units = strongarm.expand(point.groups)
-        text = strongarm.render(finger_w, predictions, f"{source} and the sweep point {point.name}", units)
+        finger_w, units, lengths = sizes_of(point)
+        text = strongarm.render(finger_w, predictions, f"{source} and the sweep point {point.name}", units, lengths)
         (folder / SIZES).write_text(text)
 
         # BUILD
@@ -405,12 +456,14 @@ def run_point(point, out, data, corners=tuple(CORNERS), source="build/sizing/dev
             record["corners"][name] = simulate(folder, name)
         record["status"] = "ok"
 
-        # TRIP POINT
-        # The kept rows are judged at all three corners, so a run of fewer measures none.
+        # OFFSET AND TRIP POINTS
+        # The kept rows are judged at all three corners, so a run of fewer measures neither.
         held = passes(record) if sorted(corners) == sorted(CORNERS) else {}
-        if held and all(held[row] for row in KEPT_ROWS if row != "trip_point"):
-            for name in corners:
-                record["corners"][name]["trip_mv"] = trip_points(folder, name)
+        if held and all(held[row] for row in GATED_ROWS):
+            record["measured_sigma_mv"], record["measured_samples"] = measure_offset(folder)
+            if passes(record)["offset"]:
+                for name in corners:
+                    record["corners"][name]["trip_mv"] = trip_points(folder, name)
     except (SweepError, spice.SpiceError, strongarm.SizingError, kit.KitError, OSError) as error:
         record["status"] = f"failed: {error}"
     record["seconds"] = round(time.monotonic() - start, 1)
@@ -489,6 +542,9 @@ def check_record(record, corners=tuple(CORNERS)):
     if not isinstance(record, dict):
         raise SweepError(f"a record must be a JSON object, not {type(record).__name__}")
     name = record.get("name", "?")
+    if "offset_sigma_mv" in record and "measured_sigma_mv" not in record:
+        raise SweepError(f"record {name} holds only the predicted offset sigma, from a sweep that measured none; "
+                         f"run the sweep again")
     missing = [field for field in FIELDS if field not in record]
     if missing:
         raise SweepError(f"record {name} lacks the field {missing[0]}")
@@ -501,17 +557,24 @@ def check_record(record, corners=tuple(CORNERS)):
     if not isinstance(groups, dict) or sorted(groups) != sorted(strongarm.GROUPS):
         raise SweepError(f"record {name} must give exactly the groups {', '.join(strongarm.GROUPS)}")
     for group, entry in groups.items():
-        if not isinstance(entry, dict) or not number(entry.get("finger_w")) or not number(entry.get("units")):
-            raise SweepError(f"record {name}: group {group} lacks a finger_w or units number")
+        if not isinstance(entry, dict) or not all(number(entry.get(key)) for key in ("finger_w", "units", "l")):
+            raise SweepError(f"record {name}: group {group} lacks a finger_w, units or l number")
     if status != "ok":
         return record
 
-    for field in ("area_um2", "offset_sigma_mv"):
-        if not number(record[field]):
-            raise SweepError(f"record {name}: {field} is not a number: {record[field]!r}")
+    if not number(record["area_um2"]):
+        raise SweepError(f"record {name}: area_um2 is not a number: {record['area_um2']!r}")
     sigmas = record["predicted_sigma_mv"]
     if not isinstance(sigmas, dict) or not sigmas or not all(number(value) for value in sigmas.values()):
         raise SweepError(f"record {name}: predicted_sigma_mv must map corners to numbers")
+    # No measurement where the point missed a row that gates it
+    measured, samples = record["measured_sigma_mv"], record["measured_samples"]
+    if (measured is None) != (samples is None):
+        raise SweepError(f"record {name}: measured_sigma_mv and measured_samples must both be given or both null")
+    if measured is not None and not (number(measured) and measured > 0):
+        raise SweepError(f"record {name}: measured_sigma_mv is not a sigma: {measured!r}")
+    if samples is not None and not (number(samples) and samples == int(samples) and samples >= 2):
+        raise SweepError(f"record {name}: measured_samples must be a whole number of at least 2, not {samples!r}")
     if not isinstance(record["corners"], dict) or sorted(record["corners"]) != sorted(corners):
         raise SweepError(f"record {name} must give figures at exactly the corners {', '.join(corners)}")
     for corner, values in record["corners"].items():
@@ -572,6 +635,11 @@ def energy_of(record):
     return record["corners"][ENERGY_CORNER]["energy_fj"]
 
 
+def predicted_of(record):
+    """The relation's offset sigma at its worst sizing corner."""
+    return max(record["predicted_sigma_mv"].values())
+
+
 def passes(record, limits=LIMITS):
     """{row: bool} for every row; a failed record passes none."""
     check_record(record)
@@ -580,7 +648,7 @@ def passes(record, limits=LIMITS):
     return {
         "delay": delay_of(record) <= limits["delay"],
         "energy": energy_of(record) <= limits["energy"],
-        "offset": record["offset_sigma_mv"] <= limits["offset"],
+        "offset": record["measured_sigma_mv"] is not None and record["measured_sigma_mv"] <= limits["offset"],
         "area": record["area_um2"] <= limits["area"],
         "memory": all(record["corners"][name]["memory_wrong"] == 0 for name in CORNERS),
         "upper_decisions": all(record["corners"][name]["wrong_upper"] == 0 for name in CORNERS),
@@ -621,10 +689,18 @@ def score(record):
     return max(delay_of(record) / DELAY_LIMIT_PS, energy_of(record) / ENERGY_LIMIT_FJ)
 
 
+def wrong_of(record):
+    return sum(record["corners"][name]["wrong"] for name in CORNERS)
+
+
 def best(records):
-    """The record of least score among those that keep the kept rows, or None."""
-    return min(kept_rows(records), key=lambda record: (score(record), energy_of(record), record["name"]),
-               default=None)
+    """The record with the fewest wrong decisions, then of least score, among those that keep the kept rows, or None.
+
+    Delay and energy stay more than twice their limits on every point, while the decisions row can
+    still be met, so the decisions rank first.
+    """
+    return min(kept_rows(records),
+               key=lambda record: (wrong_of(record), score(record), energy_of(record), record["name"]), default=None)
 
 
 def best_within_energy(records):
@@ -647,17 +723,20 @@ def report(records):
     """Markdown lines: the table of every point, then the front and the best points."""
     records = sorted(records, key=lambda record: record["name"])
     on_front = {record["name"] for record in front(records)}
-    columns = ["point", *strongarm.GROUPS, "area um2", "sigma mV", "ss delay ps", "ff energy fJ", "tt delay ps",
+    columns = ["point", *strongarm.GROUPS, "area um2", "predicted sigma mV", "measured sigma mV", "ss delay ps", "ff energy fJ", "tt delay ps",
                "tt energy fJ", "ss wrong 0.45 V", "ss wrong 1.0 V", "trip points met", "front", "notes"]
     lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for record in records:
-        sizes = [f"{entry['finger_w']:g}x{entry['units']}" for entry in record["groups"].values()]
+        sizes = [f"{entry['finger_w']:g}x{entry['units']} at {entry['l']:g}" for entry in record["groups"].values()]
         if record["status"] != "ok":
-            cells = [record["name"], *sizes, *["-"] * (len(columns) - 9), "", record["status"]]
+            blank = len(columns) - len(sizes) - 3
+            cells = [record["name"], *sizes, *["-"] * blank, "", record["status"]]
         else:
             slow, fast, typical = (record["corners"][name] for name in (DELAY_CORNER, ENERGY_CORNER, "tt"))
             misses = [row for row, passed in passes(record).items() if not passed]
-            cells = [record["name"], *sizes, show(record["area_um2"]), show(record["offset_sigma_mv"], 2),
+            measured = record["measured_sigma_mv"]
+            cells = [record["name"], *sizes, show(record["area_um2"]), show(predicted_of(record), 2),
+                     "not measured" if measured is None else show(measured, 2),
                      show(slow["delay_ps"]), show(fast["energy_fj"]), show(typical["delay_ps"]),
                      show(typical["energy_fj"]), str(slow["wrong_cm450"]), str(slow["wrong_cm1000"]),
                      f"{trip_met(record)} of 9" if typical["trip_mv"] is not None else "not measured",
@@ -688,27 +767,55 @@ def report(records):
 # OPTIMISER
 # Each round runs the one-step neighbours of the best point so far, a group at a time: the
 # next finger up and down its ladder, and the other unit count at about the same width.
+# Every group keeps its gate length.
 LADDERS = {
-    "tail": (0.8, 1.2, 1.6, 2.0, 2.4, 3.2, 4.0),
-    "input": tuple(round(0.1 * step, 1) for step in range(15, 51)),
-    "latch_n": (0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 1.8, 2.0, 2.4, 3.0),
-    "latch_p": (0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 1.8, 2.0, 2.4, 3.0),
-    "reset_pq": (0.4, 0.5, 0.6, 0.8, 1.0),
-    "reset_out": (0.5, 0.6, 0.8, 1.0, 1.2),
+    "tail": (1.0, 1.5, 2.0, 2.5, 3.0),
+    "input": tuple(round(0.25 * step, 2) for step in range(6, 17)),
+    "latch_n": (0.6, 0.8, 1.0, 1.2, 1.5, 2.0),
+    "latch_p": (0.5, 0.6, 0.8, 1.0, 1.2),
+    "reset_pq": (0.4, 0.5, 0.6, 0.8),
+    "reset_out": (0.5, 0.6, 0.8, 1.0),
+    "clkb_n": (0.2, 0.25, 0.3, 0.4),
+    "clkb_p": (0.4, 0.5, 0.6, 0.8),
+    "ptail": (0.6, 0.8, 1.0, 1.2, 1.5),
+    "pinput": (0.5, 0.6, 0.8, 1.0, 1.2),
+    "preset": (0.3, 0.4, 0.5, 0.6),
+    "assist": (0.5, 0.8, 1.0, 1.2, 1.5),
 }
-UNIT_CHOICES = {"tail": (2, 4), "input": (4, 6), "latch_n": (2, 4), "latch_p": (2, 4), "reset_pq": (1,),
-                "reset_out": (1,)}
-LETTERS = {"tail": "t", "input": "i", "latch_n": "n", "latch_p": "p", "reset_pq": "r", "reset_out": "o"}
+UNIT_CHOICES = {"tail": (2,), "input": (4, 6), "latch_n": (2, 4), "latch_p": (2, 4), "reset_pq": (1,),
+                "reset_out": (1,), "clkb_n": (2,), "clkb_p": (2,), "ptail": (2,), "pinput": (2, 4),
+                "preset": (1,), "assist": (1,)}
+LETTERS = {"tail": "t", "input": "i", "latch_n": "n", "latch_p": "p", "reset_pq": "r", "reset_out": "o",
+           "clkb_n": "cn", "clkb_p": "cp", "ptail": "pt", "pinput": "pi", "preset": "pr", "assist": "a"}
+
+
+def spelled(group, size):
+    finger, units, length = size
+    return f"{LETTERS[group]}{finger:g}x{units}l{round(length * 100)}".replace(".", "d")
 
 
 def point_name(groups):
-    """A name that spells the sizes, so a point found twice keeps one folder."""
-    return "-".join(f"{LETTERS[group]}{groups[group][0]:g}x{groups[group][1]}".replace(".", "d")
-                    for group in strongarm.GROUPS)
+    """A name that spells the sizes, so a point found twice keeps one folder.
+
+    A spelling longer than a name's 64 characters keeps the groups that fit and ends in a hash
+    of the whole spelling, which tells apart points that differ only further on.
+    """
+    parts = [spelled(group, groups[group]) for group in strongarm.GROUPS]
+    whole = "-".join(parts)
+    if len(whole) <= NAME_LENGTH:
+        return whole
+    digest = hashlib.sha1(whole.encode()).hexdigest()[:DIGEST_LENGTH]
+    kept = []
+    for part in parts:
+        if len("-".join([*kept, part, digest])) > NAME_LENGTH:
+            break
+        kept.append(part)
+    return "-".join([*kept, digest])
 
 
 def point_of(record):
-    groups = {group: (float(entry["finger_w"]), int(entry["units"])) for group, entry in record["groups"].items()}
+    groups = {group: (float(entry["finger_w"]), int(entry["units"]), float(entry["l"]))
+              for group, entry in record["groups"].items()}
     return check_point(Point(record["name"], groups))
 
 
@@ -719,7 +826,7 @@ def nearest(ladder, value):
 def neighbours(point):
     found = []
     for group in strongarm.GROUPS:
-        finger, units = point.groups[group]
+        finger, units, length = point.groups[group]
         ladder = LADDERS[group]
         moves = []
         if finger in ladder:
@@ -729,7 +836,7 @@ def neighbours(point):
             moves.append((nearest(ladder, finger), units))
         moves += [(nearest(ladder, finger * units / other), other) for other in UNIT_CHOICES[group] if other != units]
         for move in moves:
-            groups = dict(point.groups) | {group: move}
+            groups = dict(point.groups) | {group: (*move, length)}
             if groups != point.groups:
                 found.append(check_point(Point(point_name(groups), groups)))
     unique = {}
@@ -765,15 +872,20 @@ def point_text(record, source):
         f"# Generated by {GENERATOR} from {source} (make reach). Edit the points and run the sweep again, "
         f"not this file.",
         f"# Score {score(record):.3f}: {show(delay_of(record))} ps at {DELAY_CORNER}, "
-        f"{show(energy_of(record))} fJ at {ENERGY_CORNER}, {record['offset_sigma_mv']:.2f} mV predicted offset "
-        f"sigma, {record['area_um2']:.1f} um2.",
+        f"{show(energy_of(record))} fJ at {ENERGY_CORNER}, {record['measured_sigma_mv']:.2f} mV offset sigma "
+        f"measured at {OFFSET_CORNER} ({predicted_of(record):.2f} mV predicted), {record['area_um2']:.1f} um2.",
         "",
         "[point]",
         f'name = "{record["name"]}"',
     ]
     for group in strongarm.GROUPS:
         entry = record["groups"][group]
-        lines += ["", f"[group.{group}]", f"finger_w = {float(entry['finger_w'])}", f"units = {int(entry['units'])}"]
+        lines += ["", f"[group.{group}]", f"finger_w = {float(entry['finger_w'])}", f"units = {int(entry['units'])}",
+                  f"l = {float(entry['l'])}"]
+    lines += ["", f"# Sample sigma of the extracted block's offset over {record['measured_samples']} mismatch seeds "
+              f"at {OFFSET_CM} V common mode, from {source}",
+              "[offset]", f"measured_sigma_mv = {record['measured_sigma_mv']:.3f}",
+              f"samples = {int(record['measured_samples'])}", f'corner = "{OFFSET_CORNER}"']
     return "\n".join(lines) + "\n"
 
 

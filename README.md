@@ -1,8 +1,8 @@
 # YAMP
 
-YAMP (Yield-Aware Matched Primitives) is a Python library on `klayout.db` that draws matched analog structures for IHP SG13G2: common-centroid pairs, cross-coupled pairs, dummy rows and guard rings. Current mirrors with ratio arrays are not built yet. Every device comes from the kit's SG13_dev PCells, and the nets between them are drawn by our own router. The first block built with it is an NMOS-input StrongARM latch comparator on sg13_lv at 1.2 V (`designs/strongarm/`).
+YAMP (Yield-Aware Matched Primitives) is a Python library on `klayout.db` that draws matched analog structures for IHP SG13G2: common-centroid pairs, cross-coupled pairs, pairs with a centre device, dummy rows and guard rings. Current mirrors with ratio arrays are not built yet. Every device comes from the kit's SG13_dev PCells, and the nets between them are drawn by our own router. The first block built with it is a complementary StrongARM latch comparator on sg13_lv at 1.2 V (`designs/strongarm/`).
 
-Device sizes live in one file per block (`sizes.toml`), which the sizing code (`yamp.sizing`) writes from ngspice runs of the kit's models and the point that the reach study adopted. The xschem schematic and the layout are both generated from it, so they can't drift apart. Nothing in the repository is a drawn GDS.
+A block's devices, nets, matched pairs and wiring budget are written once, in its `circuit.toml`, and its device sizes in `sizes.toml`, which the block's sizing code (`designs/strongarm/sizing/`) writes from ngspice runs of the kit's models (`yamp.sizing.devices`) and the point that the reach study adopted. The xschem schematic and the layout are both generated from the two files, so they can't drift apart. Nothing in the repository is a drawn GDS.
 
 ## Running it
 
@@ -34,16 +34,17 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 
 | target | does |
 | --- | --- |
-| `sizes` | runs the kit device data and the sizing of the adopted point (`designs/strongarm/reach_point.toml`) into `build/sizing/sizes.toml` |
-| `reach-points` | writes the reach study's first sweep points from the phase model (`designs/strongarm/reach_points.toml`) |
-| `reach` | the reach study's sweep: builds, extracts and simulates every point and its optimiser rounds in `build/reach/`, writes `build/reach/report.md` and adopts the best point (`JOBS` workers, default `nproc`; about 10 minutes with 7 workers) |
+| `devices` | runs the kit's device data into `build/sizing/devices.json` |
+| `sizes` | sizes the adopted point (`designs/strongarm/reach_point.toml`) into `build/sizing/sizes.toml` |
+| `reach` | the reach study's sweep from `designs/strongarm/reach_points.toml`: builds, extracts and simulates every point and its optimiser rounds in `build/reach/`, writes `build/reach/report.md` and adopts the best point (`JOBS` workers, default `nproc`) |
 | `study` | the topology study (reach study, part 2): every point of `designs/strongarm/study/points.toml` through the decide bench at four corners, and the offset samples of its finalists, in `build/study/` (about 6 minutes with 5 workers) |
-| `schematic` | writes `designs/strongarm/strongarm.sch` from `sizes.toml` |
+| `schematic` | writes `designs/strongarm/strongarm.sch` from `circuit.toml` and `sizes.toml` |
 | `netlist` | netlists the schematic with xschem into `build/netlist/strongarm.spice` |
 | `views` | copies the built sizes over `designs/strongarm/sizes.toml`, then netlists it and copies the netlist over the committed one |
 | `layout` | runs `designs/strongarm/layout.py` to write `build/gds/strongarm.gds` |
 | `signoff` | netlist, layout and `signoff run signoff/strongarm.toml` |
-| `check` | our own checks on the built GDS (built first only when it is missing): the centroid of each matched pair on its own gates (the input pair, the NMOS and the PMOS latch pair, and the two reset pairs as mirror images), and the guard rings |
+| `check` | our own checks on the built GDS (built first only when it is missing): the centroid of each matched pair on its own gates (the NMOS and PMOS input pairs and latch pairs, and the reset, assist and X/Y reset pairs as mirror images), and the guard rings |
+| `check-wiring` | each switched node's extracted wiring against its budget in `circuit.toml`, on the netlist that `signoff extract` last wrote (not part of `check` while nodes are over budget) |
 | `time-transient` | times ten clock cycles of the extracted netlist at ss_1v08_m40 on one thread (after `make signoff`) |
 | `test` | the CI job |
 | `clean` | removes `build/` |
@@ -54,8 +55,9 @@ The committed sizes and netlist must equal the ones just built, which signoff ho
 
 | path | contents |
 | --- | --- |
-| `yamp/` | the library: kit data, devices, placement, primitives, guard rings, router, own checks, own ngspice runs (`yamp.spice`), the kit device data and the comparator's sizing (`yamp.sizing`), and the benches' posts (`yamp.benches`) |
-| `designs/strongarm/` | sizes, schematic generator, schematic, committed netlist, layout script, benches (decide, offset, and the staircase that a test holds the offset search against) |
+| `yamp/` | the library: kit data, devices, placement, primitives, guard rings, router, the connectivity table's reader (`yamp.circuit`), own checks (centroid, guard rings, wiring budget), own ngspice runs (`yamp.spice`), the kit device data (`yamp.sizing.devices`), and the benches' posts (`yamp.benches`) |
+| `designs/strongarm/` | connectivity table, sizes, schematic generator, schematic, committed netlist, layout script, benches (decide, offset, and the staircase that a test holds the offset search against) |
+| `designs/strongarm/sizing/` | the comparator's sizing relations, the phase model of reach study part 1 and the sweep with the layout in the loop |
 | `designs/strongarm/study/` | the topology study: the candidates' netlists, their hand bounds and sized models, floorplan sketches and wiring, the track capacitance of part 1's extraction, the study's points and its runner |
 | `signoff/` | signoff configurations, the locked limits files and `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for planted-bug patches; no test uses a file taken from elsewhere yet, so there is no `fixtures/` folder |

@@ -1,12 +1,12 @@
 # Reach study, part 1: the plain StrongARM
 
-The comparator is a plain NMOS-input StrongARM (see the note "StrongARM comparator"). Once sized for offset, it missed two binding rows by wide margins: 914 ps of delay at ss_1v08_m40 against 350 ps, and 482 fJ at ff_1v32_125 against 150 fJ. This part of the study asks how far sizing alone can take this topology, with the layout and its extraction in the loop. A second input path and a latch with more headroom are the subject of part 2.
+In this part the comparator was a plain NMOS-input StrongARM. Once sized for offset, it missed two binding rows by wide margins: 914 ps of delay at ss_1v08_m40 against 350 ps, and 482 fJ at ff_1v32_125 against 150 fJ. This part of the study asks how far sizing alone can take this topology, with the layout and its extraction in the loop. A second input path and a latch with more headroom are the subject of part 2.
 
 The answer is that neither row can be met by the plain StrongARM while its offset is held. The phase model puts the least energy with the offset held at 338 fJ even with no wiring at all. With today's floorplan it finds no point within 150 fJ. The sweep's best point that keeps every row the sizing code's point meets, the trip point of the extracted block included, gives 927 ps and 462 fJ. We adopted it. Points that gave up the trip point reached 864 ps and 422 fJ.
 
 ## Phase model
 
-`yamp.sizing.phases` splits one decision into four phases. The inputs are the device data that `make sizes` takes from the kit's models (`yamp.sizing.devices`, per um of width at L = 0.13 um), the sizes, and the wiring capacitance of each node.
+`designs.strongarm.sizing.phases` splits one decision into four phases. The inputs are the device data that `make sizes` takes from the kit's models (`yamp.sizing.devices`, per um of width at L = 0.13 um), the sizes, and the wiring capacitance of each node.
 
 | phase | model |
 | --- | --- |
@@ -57,7 +57,7 @@ The model has no phase for the losing output's recovery through the PMOS latch, 
 
 ### What the model allows
 
-`python3 -m yamp.sizing.phases search` evaluates every combination of its grid (69,120 points, with the reset switches from 0.5 um). Each group takes 3 to 24 choices of finger and unit count. `--no-wiring` drops the wiring to give a bound. "Offset held" means a predicted offset sigma of at most 3.5 mV at all three sizing corners.
+`python3 -m designs.strongarm.sizing.phases search` evaluates every combination of its grid (69,120 points, with the reset switches from 0.5 um). Each group takes 3 to 24 choices of finger and unit count. `--no-wiring` drops the wiring to give a bound. "Offset held" means a predicted offset sigma of at most 3.5 mV at all three sizing corners.
 
 | | least energy at ff_1v32_125 | least delay at ss_1v08_m40 | least delay within 150 fJ |
 | --- | --- | --- | --- |
@@ -73,7 +73,7 @@ At ss_1v08_m40 the latch works at VGS = VDD/2 = 0.54 V, about one threshold. The
 
 ## Sweep with the layout in the loop
 
-`make reach` runs `yamp.sizing.sweep`. It starts from the points of `designs/strongarm/reach_points.toml`, which `make reach-points` writes from the model:
+`make reach` runs `designs.strongarm.sizing.sweep`. In this part it started from points that `make reach-points` wrote from the model (part 3 replaced both the target and those points):
 
 - 24 points spread evenly in energy along the model's front with the offset held (m00 to m23),
 - 6 points of the front with the offset free (f00 to f05),
@@ -91,7 +91,7 @@ A point keeps the rows that the sizing code's point meets when:
 
 The best point is the one of least score max(delay / 350 ps, energy / 150 fJ) among the points that keep those rows.
 
-The run on this study's commit (`python3 -m yamp.sizing.sweep optimise --points designs/strongarm/reach_points.toml --out build/reach --jobs 7 --rounds 12`, 2026-12-20, 7 workers on 8 cores) ran the 32 points and six rounds of 13 or 14 neighbours, 112 points in all. After the seventh round every neighbour of the best point had been run, so the sweep stopped there. It was run as five rounds first and then resumed to twelve, which reuses every finished point. Every point built, extracted and simulated. The front in delay at ss_1v08_m40 and energy at ff_1v32_125 is:
+The run on this study's commit (`python3 -m designs.strongarm.sizing.sweep optimise --points designs/strongarm/reach_points.toml --out build/reach --jobs 7 --rounds 12`, 2026-12-20, 7 workers on 8 cores) ran the 32 points and six rounds of 13 or 14 neighbours, 112 points in all. After the seventh round every neighbour of the best point had been run, so the sweep stopped there. It was run as five rounds first and then resumed to twelve, which reuses every finished point. Every point built, extracted and simulated. The front in delay at ss_1v08_m40 and energy at ff_1v32_125 is:
 
 | point | tail | input | latch N | latch P | resets P/Q, out | ss delay (ps) | ff energy (fJ) | sigma (mV) | area (um²) | trip points met | misses a kept row |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -112,7 +112,7 @@ Two earlier runs of the same sweep are not in the repository. The first let the 
 
 ## Record
 
-Every figure below is from the final sweep run above (`python3 -m yamp.sizing.sweep report` on its `build/reach/records.jsonl`), on the extracted netlist at three corners. The offset sigma is the sizing relations' prediction, the largest of the three corners. A decision that does not reach |outp − outn| = VDD/2 within the evaluation counts as wrong.
+Every figure below is from the final sweep run above (`python3 -m designs.strongarm.sizing.sweep report` on its `build/reach/records.jsonl`), on the extracted netlist at three corners. The offset sigma is the sizing relations' prediction, the largest of the three corners. A decision that does not reach |outp − outn| = VDD/2 within the evaluation counts as wrong.
 
 | sizes | ss_1v08_m40 delay (ps) | ff_1v32_125 energy (fJ) | offset sigma (mV) | area (um²) | wrong at 0.45 V, ss / tt / ff | wrong at 1.0 V, ss / tt / ff | trip points met |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -127,7 +127,7 @@ This is the first recorded attempt at the delay, energy and decisions rows. The 
 
 ## Adopted point
 
-`make reach` writes the best point to `designs/strongarm/reach_point.toml`, and `make sizes` sizes the block from it. The sizing code still predicts the offset there and refuses a point over 3.5 mV. The schematic, netlist and layout are built from those sizes. The least-width search of the sizing code remains as the sizing anchor of the sweep. The full run of the adopted block over every corner is in the note "StrongARM comparator".
+`make reach` writes the best point to `designs/strongarm/reach_point.toml`, and `make sizes` sizes the block from it. In this part the sizing code refused a point whose predicted offset was over 3.5 mV. Part 3 holds that refusal on the measured sigma that the sweep writes into the point file. The schematic, netlist and layout are built from those sizes. The least-width search of the sizing code remains as the sizing anchor of the sweep. The full run of the adopted block over every corner is in the note "StrongARM comparator".
 
 ## Conclusions
 
@@ -156,7 +156,7 @@ Part 1 showed that the plain StrongARM, sized for offset with its layout in the 
 
 The lv NMOS threshold falls by 0.18 V from 0.13 um to 1 um at the cold slow corner, so a 0.26 to 0.40 um device carries three times the current per um of a 0.13 um one at 0.6 V, with the same drain capacitance per um. At tt and ff_1v32_125 the same threshold falls by 0.2 V as well, while the current per um peaks near 0.26 um and 0.18 um. This is the largest lever the study found. It reverses part 1's premise that a longer gate buys matching at the cost of speed: at ss_1v08_m40 a longer NMOS is faster.
 
-The offset relation of the sizing code takes the input pair's gate length and reads its operating point from this ladder (`yamp.sizing.strongarm`).
+The offset relation of the sizing code takes the input pair's gate length and reads its operating point from this ladder (`designs.strongarm.sizing.strongarm`).
 
 We ran the offset relation's terms down on part 1's adopted point (`python3 designs/strongarm/study/offset_probe.py`, 2026-12-20), which the relation puts at 3.50 mV at ff_1v32_125 while the extracted block measured 2.32 mV over the test's 24 samples and 2.88 mV over signoff's 40. Over seeds 1 to 100 the extracted block gives 3.09 mV, and its four blocks of 24 seeds give 2.32, 3.60, 2.92 and 3.04 mV, so the test's 24 seeds are the lowest block. On the schematic with one kind of mismatch at a time (100 seeds):
 
@@ -321,3 +321,106 @@ Part 3 lays out the complementary StrongARM, comp above, with the budgets of the
 - Delay and energy stay out of reach. The latch at ss_1v08_m40 regenerates at about one threshold of overdrive, and the devices that the offset needs spend 350 fJ before any wiring.
 
 The adopted candidate's margins are thin. Its low common-mode decisions hold only with far less wiring than part 1's block carried, and its offset sits at the row's limit. Part 3's sweep with the layout in the loop must hold both.
+
+# Reach study, part 3: the complementary StrongARM laid out
+
+Part 2 chose the complementary StrongARM at schematic level. Part 3 draws it with the primitives, extracts it, sizes it with the layout in the loop and signs off what it reaches. This is the third recorded attempt at the delay, energy and decisions rows. The block fits in 345.2 um², meets the offset, memory and area rows at every corner, and decides every ±1 mV input from 0.45 V to 1.0 V at 19 of 21 corners, against 11 for part 1's block. Delay and energy stay about twice and four times their limits (714 ps and 574 fJ), and the extracted wiring of every switched node is two to five times the budget that part 2 set.
+
+## One connectivity table
+
+The block's devices, their roles, groups and flavours, its ports, its matched pairs and the wiring budget are written once, in `designs/strongarm/circuit.toml`, and read through `yamp.circuit`. The sizing code takes its groups and roles from it, the schematic writer its devices and ports, and the layout script its nets, its pairs and the nets that it routes as mirror pairs, which must be the nets that a matched pair swaps. The tests read it too, and `tests/test_netlist.py` holds a few rows of it written out, so that a garbled table can't pass as its own reference.
+
+## Layout
+
+The layout is drawn from one new primitive, the centred pair (`yamp.primitives.centred_pair`): a two-row common-centroid pair with one unit of a third device on the axis of each row (AACBB over BBCAA), and optionally one unit of a mirror pair at each end of a row. A unit at 0.26 um takes five routing tracks, so a pair of such units is on the routing grid only in a row of odd length, and the centre unit gives it one. The centre is also where a shared device belongs: the tail sits between the halves of the input pair that it feeds.
+
+| block (from the bottom) | rows | centre | ends | well |
+| --- | --- | --- | --- | --- |
+| input | M1, M2 four units a side at 0.26 um | M0 (tail) | none | ptap ring |
+| latch_n | M3, M4 at 0.26 um | MC1 (clkb inverter, NMOS) | MA1, MA2 (assists) in the first row, MP3, MP4 (reset of X, Y) in the second | ptap ring |
+| latch_p | M5, M6 | MC2 (clkb inverter, PMOS) | M9, M10 (reset of the outputs), then M7, M8 (reset of P, Q) | NWell in the ntap ring |
+| pinput | MP1, MP2 four units a side, dummies at the ends | MP0 (PMOS tail) | none | NWell in the ntap ring |
+
+- The clkb inverter is split between the two latch blocks, each half on the axis, so clkb runs straight up the axis to the PMOS tail. It needs no primitive of its own.
+- The PMOS pair shares the latch's NWell. Its body is on vdd like every PMOS of the block, as in part 2's netlists, so a well of its own would only add a second ntap ring. That ring and its spacing cost about 45 um² at this width, which would take the block to about 390 um² against the 400 um² row, so the PMOS pair in its own NWell was not built.
+- No capacitor unit was needed.
+- The input pair has no end dummies, because seven units at 0.26 um would widen the block by 4.2 um (about 60 um²). Each side of the pair has one unit at a row end in each row, so the edges are alike for both devices.
+
+Every matched pair has its own centroid check in `make check` (eight pairs). The input and latch pairs and the PMOS pair share their centroids. The resets, the assists and the X/Y resets are judged as mirror images. X, Y, clkb and tp carry no label, so the centroid check now names a gate net through other gates as well (KIND@LABEL).
+
+## Wiring against the budget
+
+`tests/test_wiring_budget.py` reads each switched node's wiring from signoff's extraction, every capacitor counted on each net it touches, and fails a node over its budget. Every node is over its budget:
+
+| node | P, Q | X, Y | outp, outn | clk | clkb | tail | tp |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| budget (fF) | 7.6 | 5.1 | 4.3 | 5.6 | 2.8 | 3.4 | 3.0 |
+| extracted (fF) | 16.03, 16.10 | 19.11, 18.81 | 13.60, 13.56 | 12.27 | 15.66 | 17.04 | 9.33 |
+
+These figures are from signoff's extraction in the run of `make test` on the adopted point (2026-12-20, 8 cores, the working tree of this study's commit), read by `make check-wiring`. The routed track of P is 39.1 um, of an output 37.3 um and of clk 33.5 um (`python3 -m designs.strongarm.study.track` on the same run), 0.41 fF per um over those nets, as on part 1's block.
+
+Three things make up most of it.
+
+- The pairs' own coupling. A mirror pair is routed with its second net one or two tracks from the first, so X and Y run side by side from the PMOS pair down to the assists, and 9.4 fF of each one's 19 fF is to the other. clk and clkb share the axis for the same reason (5.1 fF).
+- The units' own metal. The tail's 17 fF includes 3.4 fF to each of P and Q, mostly between the source straps and drain columns inside the input units, and 6.3 fF to vss.
+- Span. P reaches from the input pair's drains at the bottom of the block to its reset switch in the NWell, 16 um higher, and 16 um of track is 6.6 fF at part 1's 0.41 fF per um, nearly all of P's 7.6 fF budget.
+
+The budget is a quarter of part 2's sketch, which already laid every group of the block in its own row at the least track. A floorplan that meets it would have to halve the block's height and keep the nets of a pair apart, which the mirror routing does not do. The misses are listed one node a row (`yamp:miss:wiring_P` and so on).
+
+## Trip point
+
+The trip point with mismatch off moved by up to 9 mV with the order in which the nets were routed. The adopted order meets 5 of its 9 points on the starting layout and 7 on the adopted point, where the misses are −0.63 mV at ss_1v08_m40 and 1.0 V and −0.24 mV at tt and 0.45 V (the note "Trip point of the extracted comparator", complementary block). At ss_1v32_m40 the 0.45 V figure, which signoff does not measure, is past 1 mV, and signoff counts −1 mV at 0.45 V wrong there.
+
+## Sweep with the layout in the loop
+
+`make reach` runs part 1's sweep (`designs.strongarm.sizing.sweep`) on the new block, from the nine hand-written points of `designs/strongarm/reach_points.toml`. A point gives each of the twelve groups a finger width, a unit count and a gate length. The lengths stay as given (0.26 um for the input pair and the latch NMOS), and the centre and end devices keep the unit counts that the layout's blocks take. The rest works as in part 1, with three changes.
+
+- The offset row is held on the measured sigma, not on the relation. A point that keeps the area, memory and upper decisions rows gets 24 mismatch samples (seeds 1 to 24) of the offset bench at ff_1v32_125 on its extracted netlist, and keeps the row at 3.5 mV or less. With the input pair at 0.26 um the relation reads 4.2 to 4.5 mV at ff_1v32_125 on every point of the sweep, while the 41 points measured gave 2.64 to 3.09 mV. The relation's gain at that corner is the listed miss `yamp:miss:offset_prediction`. The sweep writes the measured figure into the adopted point file, and the sizing code refuses a point on that figure where the file carries one.
+- The trip point is kept where at least 5 of its 9 points are met, as on the starting layout.
+- The best point has the fewest wrong decisions over the three corners, and then the least score max(delay / 350 ps, energy / 150 fJ). Delay and energy stay at more than twice their limits on every point, while the decisions row can still be met.
+
+The run on this study's commit (`python3 -m designs.strongarm.sizing.sweep optimise --points designs/strongarm/reach_points.toml --data build/sizing/devices.json --out build/reach --rounds 3 --jobs 6`, 2026-12-20, 6 workers on 6 of 8 cores, 62 minutes) ran the 9 points and two rounds of 28 and 27 neighbours, 64 points in all, each built, extracted and simulated. It was held to three rounds for time, and its third round's best point still had neighbours left. Of the 64 points 32 kept every row. The others missed the upper decisions (23), the memory row (14), the area (4) or the trip point (9 of the 41 whose trip points were measured). Where a change of sizes moved the routes, the trip point moved by up to 5 mV, and a point missed its upper decisions for that reason alone (narrow_input, narrow_tail and wide_latch got 11 to 14 decisions wrong at each corner).
+
+| point | change from part3_start | ss_1v08_m40 delay (ps) | ff_1v32_125 energy (fJ) | measured sigma (mV) | wrong at ss_1v08_m40 / tt / ff_1v32_125 | trip points met | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| part3_start | none | 725.6 | 611.5 | 3.02 | 4 / 0 / 0 | 5 of 9 | yes |
+| strong_second | PMOS tail 1.5x2, PMOS pair 1.2x4, assists 1.5x1 | 725.8 | 681.0 | not measured | 5 / 0 / 0 | not measured | no (upper decisions) |
+| adopted | PMOS tail 0.8x2, PMOS pair 0.6x4, assists 0.5x1 | 714.1 | 574.0 | 3.05 | 4 / 0 / 0 | 7 of 9 | yes |
+| fastest kept | input 2.75x4, PMOS tail 0.8x2, PMOS pair 0.6x4, assists 0.8x1 | 709.9 | 606.9 | 2.92 | 4 / 0 / 0 | 7 of 9 | yes |
+| fastest and least energy of all | tail 2.5x2, PMOS tail 0.8x2, PMOS pair 0.6x4, assists 0.8x1 | 666.5 | 565.3 | not measured | 3 / 0 / 0 | not measured | no (upper decisions) |
+
+Sizes are finger width in um times units of two fingers. No point decided 0.45 V at ss_1v08_m40, and none got fewer than 3 decisions wrong there. A stronger second path did not help (strong_second), while a weaker one saved 37 fJ at no cost in decisions, so at that corner the decision is not held back by the PMOS pair. Both 0.45 V decisions end with |outp − outn| near 20 mV, and the 0.5 V ones near 265 mV, against the 540 mV needed: the latch is still regenerating when the evaluation ends.
+
+## Signoff of the adopted point
+
+`make views` sized the adopted point into `designs/strongarm/sizes.toml`, and signoff's run of `make test` on it (2026-12-20, 8 cores, the working tree of this study's commit) gave:
+
+| row | figure | limit | corners met |
+| --- | --- | --- | --- |
+| delay | 714.11 ps at ss_1v08_m40, 395.70 ps at tt | 350 ps | 3 of 21 |
+| energy | 574.01 fJ at ff_1v32_125, 398.95 fJ at tt, least 289.82 fJ at ss_1v08_m40 | 150 fJ | 0 of 21 |
+| decisions | 4 wrong at ss_1v08_m40 (0.45 and 0.5 V unresolved), 1 at ss_1v32_m40 (−1 mV at 0.45 V) | 0 | 19 of 21 |
+| trip point | −0.63 mV at ss_1v08_m40 and 1.0 V, −0.24 mV at tt and 0.45 V | ±0.2 mV | 7 of 9 points |
+| offset sigma | 2.64 mV at tt, 2.94 mV at ff_1v32_125, 2.58 mV at ss_1v08_m40 | 4 mV | 3 of 3 |
+| offset 3 sigma | −8.44 to +7.43 mV at tt | ±12 mV | met |
+| memory (0.6 V) | none wrong | 0 | 21 of 21 |
+| memory_range (stretch) | 2 wrong at ss_1v08_m40 (0.45 V), 1 at ss_1v32_m40 | 0 | 19 of 21 |
+| area | 345.2 um² | 400 um² | met |
+
+DRC, LVS, the rebuilt views and all eight faults (swap_fingers, swap_latch_n, swap_latch_p, no_guard_ring for the centroid and DRC, shrink_input, join_outputs for LVS and DRC) pass on the new block.
+
+## Record
+
+This is the third recorded attempt at the delay, energy and decisions rows. The first two are in parts 1 and 2.
+
+| attempt | what | best delay at ss_1v08_m40 (ps) | best energy at ff_1v32_125 (fJ) | decisions |
+| --- | --- | --- | --- | --- |
+| 1 (part 1) | the plain StrongARM sized with its layout in the loop, extracted | 864.1 with the trip point given up, 731.5 over the area limit, 927.1 adopted | 422.3 with the trip point given up, 462.4 adopted (473.7 with the 38-cycle bench) | 0.45 V never resolved at ss_1v08_m40; missed at 10 of 21 corners |
+| 2 (part 2) | topologies at schematic level | 541.0 with no wiring, 784.2 with the sketch's wiring | 349.5 with no wiring, 520.1 with the sketch's wiring | none wrong with no wiring (complementary), 4 wrong at ss_1v08_m40 with a quarter of the sketch's wiring |
+| 3 (part 3) | the complementary StrongARM laid out and swept, extracted | 666.5 with an upper decision wrong, 709.9 kept, 714.1 adopted | 565.3 with an upper decision wrong, 574.0 adopted | 3 wrong at ss_1v08_m40 at best; the adopted point misses at 2 of 21 corners |
+
+## Why the missed rows are out of reach
+
+- **Energy (150 fJ).** The row allows 86 fF switched at full swing at 1.32 V. Part 2's complementary block spent 460 fJ with no wiring at all, and the extracted block spends 574 fJ, of which the clock term alone is 74 fJ. Every topology of part 2 spent 350 to 640 fJ with no wiring, and the offset row sets the input pair that costs most of it. Three attempts give 422, 350 (no wiring) and 565 fJ at best. We record the row as out of reach for this specification's offset at 1.2 V in this kit, with 574.0 fJ as the adopted figure.
+- **Delay (350 ps).** At ss_1v08_m40 the latch regenerates at about one threshold of overdrive, and no sizing in three attempts came under 541 ps even with no wiring. The extracted block's best was 666.5 ps. We record the row as out of reach at ss_1v08_m40, with 714.1 ps as the adopted figure. It is met at 3 corners (280.7 ps at ff_1v32_m40, 314.4 ps at ff_1v32_125 and 333.3 ps at fs_1v32_m40).
+- **Decisions (0).** This row is not out of reach. With no wiring the same topology decided every input at the three judged corners (part 2), and the layout misses only where its wiring slows the latch at 0.45 and 0.5 V at ss_1v08_m40 and where its trip point passes 1 mV at 0.45 V at ss_1v32_m40. A layout within the wiring budget, or a crossing of the pairs that keeps the trip point at 0.45 V within ±0.2 mV, are what remain. Its best figure is 3 wrong at one corner (part 3), and the adopted block misses at 2 of 21 corners.

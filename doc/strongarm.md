@@ -1,21 +1,26 @@
 # StrongARM comparator
 
-The comparator is an NMOS-input StrongARM latch on sg13_lv at 1.2 V. Clock low resets P, Q and both outputs to VDD through four PMOS switches. Clock high turns on the tail, the input pair discharges P and Q, the latch NMOS pair then pulls the outputs, and the PMOS cross-coupled pair regenerates. The outputs are the resetting outp and outn of the latch itself.
+The comparator is a complementary StrongARM latch on sg13_lv at 1.2 V (reach study, part 3). Clock low resets P, Q and both outputs to VDD through four PMOS switches, and an in-block inverter drives clkb high, which holds X and Y low and turns off the PMOS tail. Clock high turns on the NMOS tail, the input pair discharges P and Q, the latch NMOS pair then pulls the outputs, and the PMOS cross-coupled pair regenerates. At the same time clkb falls, the PMOS pair charges X and Y, and the assists on X and Y pull P and Q down as the NMOS pair does, which carries the decision at low common modes where the NMOS pair is barely on. The outputs are the resetting outp and outn of the latch itself. The devices, nets and matched pairs are in `designs/strongarm/circuit.toml`.
 
 ## Sizes
 
-The sizes below are those of `designs/strongarm/sizes.toml`, which `make sizes` writes from the point that the reach study adopted (see the note "Reach study, part 1"). Every device is built from two-finger units, and each finger is its own instance in the schematic, as the extraction sees it. All gates are 0.13 um long.
+The sizes below are those of `designs/strongarm/sizes.toml`, which `make sizes` writes from the point that the reach study's sweep adopted (the note "Reach study, part 3"). Every device is built from two-finger units, and each finger is its own instance in the schematic, as the extraction sees it.
 
-| device | role | units | finger (um) | W (um) |
-| --- | --- | --- | --- | --- |
-| M0 | tail | 2 | 2.0 | 8.0 |
-| M1, M2 | input pair | 4 each | 3.85 | 30.8 each |
-| M3, M4 | latch NMOS | 2 each | 2.0 | 8.0 each |
-| M5, M6 | latch PMOS | 2 each | 1.2 | 4.8 each |
-| M7, M8 | reset of P, Q | 1 each | 0.5 | 1.0 each |
-| M9, M10 | reset of outn, outp | 1 each | 0.8 | 1.6 each |
+| device | role | units | finger (um) | L (um) | W (um) |
+| --- | --- | --- | --- | --- | --- |
+| M0 | tail | 2 | 2.0 | 0.13 | 8.0 |
+| M1, M2 | input pair | 4 each | 2.5 | 0.26 | 20.0 each |
+| M3, M4 | latch NMOS | 2 each | 1.0 | 0.26 | 4.0 each |
+| M5, M6 | latch PMOS | 2 each | 0.8 | 0.13 | 3.2 each |
+| M7, M8 | reset of P, Q | 1 each | 0.5 | 0.13 | 1.0 each |
+| M9, M10 | reset of outn, outp | 1 each | 0.8 | 0.13 | 1.6 each |
+| MC1, MC2 | clkb inverter, NMOS and PMOS | 2 each | 0.25, 0.5 | 0.13 | 1.0, 2.0 |
+| MP0 | PMOS tail, on clkb | 2 | 0.8 | 0.13 | 3.2 |
+| MP1, MP2 | PMOS pair, drains X and Y | 4 each | 0.6 | 0.13 | 4.8 each |
+| MP3, MP4 | reset of X, Y to vss, on clkb | 1 each | 0.5 | 0.13 | 1.0 each |
+| MA1, MA2 | assists, P and Q to vss, gates Y and X | 1 each | 0.5 | 0.13 | 1.0 each |
 
-The layout draws each pair in two rows, so the input and latch pairs take an even unit count, and the reset row holds one unit a device. The layout is 11.84 x 32.14 um (380.5 um2).
+The layout draws each pair as a centred pair in two rows, with one unit of a third device on the axis of each row and one unit of a mirror pair at each end of some rows (the note "Reach study, part 3", layout). So the pairs take an even unit count, the tails and the two halves of the clkb inverter two units, and the resets and assists one. The layout is 13.52 x 25.53 um (345.2 um2).
 
 ## Sizing
 
@@ -62,15 +67,15 @@ The noise follows the reference thesis's relation for a common-source stage with
 
 The sizing code has a least-width search. Of all finger widths on its grids (input 1.0 to 4.0 um in 50 nm steps, so that 80% of one is still on the kit's grid; latch 0.4 to 3.0 um in 100 nm steps), it takes the least summed width of the three pairs whose predicted offset is at most 3.5 mV at every sizing corner. The tail is the least that sinks both input devices' current at tt with at most 0.1 V across it, and the resets are 1.0 um. This gave the block its sizes until the reach study (input 3.85 um x 4, latch 2.0 um x 2 and 1.2 um x 2, tail 2.4 um x 2).
 
-The block is now sized from the point that the reach study's sweep adopted (`designs/strongarm/reach_point.toml`). That point was chosen on the extracted block's delay at ss_1v08_m40 and energy at ff_1v32_125, among the points that keep the offset target, the area, the memory and upper decisions and the trip point. It differs from the least-width search's sizes only in the tail (2.0 um fingers for 2.4 um) and the resets. The sizing code sets the point's widths and unit counts, predicts its offset and noise, and refuses it if the predicted offset is over 3.5 mV at a sizing corner. Forty samples estimate a sigma to about 11%, so the prediction is held that far under the 4 mV limit. Noise is predicted and not held, because its row is a stretch one.
+The block is now sized from the point that the reach study's sweep adopted (`designs/strongarm/reach_point.toml`). That point was chosen on the extracted block's decisions, then on its delay at ss_1v08_m40 and energy at ff_1v32_125, among the points that keep the offset target, the area, the memory and upper decisions and at least 5 of the 9 trip points. With the input pair at 0.26 um the offset relation reads 4.31 mV at ff_1v32_125, while the extracted block gave 3.05 mV over the sweep's 24 samples and 2.94 mV over signoff's 40, so the sweep holds the offset target on the measured sigma and writes it into the point file, and the sizing code refuses a point on that figure where the file carries one (3.5 mV). The sweep's 24 samples estimate a sigma to about 14%, and 3.5 mV leaves about that to the 4 mV limit. Noise is predicted and not held, because its row is a stretch one.
 
-The reset switches are 0.5 um on P and Q and 0.8 um on the outputs. With 0.5 um output resets the decide bench decided +1 mV the wrong way right after -1 mV at 0.95 and 1.0 V at ss_1v08_m40 (design review T2), and the reach study's candidates start at 0.8 um (T4). The 0.5 um reset of P and Q came from the sweep's last rounds, and signoff holds its memory and decisions at every corner.
+The relation still predicts every sizing corner, and its gain at ff_1v32_125 is the listed miss `yamp:miss:offset_prediction`. The second path is outside both relations.
 
 | corner | predicted offset sigma (mV) | σpre (mV) | σlatch (mV) | G | predicted noise (uV rms) | integration (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.77 | 2.67 | 6.65 | 8.7 | 279 | 35.3 |
-| ff_1v32_125 | 3.50 | 2.85 | 8.37 | 4.1 | 454 | 11.6 |
-| ss_1v08_m40 | 2.78 | 2.75 | 6.47 | 16.8 | 179 | 130.6 |
+| tt | 2.53 | 2.15 | 7.09 | 5.3 | 460 | 16.0 |
+| ff_1v32_125 | 4.31 | 2.44 | 8.61 | 2.4 | 799 | 7.2 |
+| ss_1v08_m40 | 2.36 | 2.26 | 6.83 | 9.8 | 296 | 38.3 |
 
 ## Decide bench
 
@@ -88,47 +93,47 @@ A memory pair is a 1 mV decision right after a 100 mV one of the opposite sign (
 
 ## Results
 
-These figures are from the signoff run of `make test` on the reach study's adopted point (2026-12-20, 8 cores, the working tree that became the study's commit), on the extracted netlist (`parasitics = "rc"`). The per-common-mode points are the decide bench's datasheet lines in that run's `spec/decide/<corner>/post.log`. A delay is the slower of +1 mV and -1 mV, and an energy the larger. "None" is a common mode where a decision didn't resolve within the evaluation.
+These figures are from the signoff run of `make test` on the reach study's adopted point (2026-12-20, 8 cores, the working tree that became the commit of reach study part 3), on the extracted netlist (`parasitics = "rc"`). The per-common-mode points are the decide bench's datasheet lines in that run's `spec/decide/<corner>/post.log`. A delay is the slower of +1 mV and -1 mV, and an energy the larger. "None" is a common mode where a decision didn't resolve within the evaluation.
 
 | cm (V) | tt delay (ps) | tt energy (fJ) | tt wrong | ss_1v08_m40 delay (ps) | ss_1v08_m40 energy (fJ) | ss_1v08_m40 wrong | ff_1v32_125 delay (ps) | ff_1v32_125 energy (fJ) | ff_1v32_125 wrong |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0.45 | none | 233 | 2 | none | 74 | 2 | 404 | 384 | 0 |
-| 0.50 | 658 | 289 | 0 | none | 123 | 2 | 333 | 392 | 0 |
-| 0.55 | 482 | 297 | 0 | none | 186 | 2 | 285 | 397 | 0 |
-| 0.60 | 394 | 303 | 0 | 927 | 213 | 0 | 255 | 402 | 0 |
-| 0.65 | 346 | 308 | 0 | 772 | 233 | 0 | 235 | 409 | 0 |
-| 0.70 | 318 | 316 | 0 | 710 | 240 | 0 | 222 | 417 | 0 |
-| 0.75 | 302 | 322 | 0 | 687 | 245 | 0 | 214 | 424 | 0 |
-| 0.80 | 293 | 328 | 0 | 686 | 250 | 0 | 208 | 431 | 0 |
-| 0.85 | 291 | 334 | 0 | 700 | 255 | 0 | 205 | 439 | 0 |
-| 0.90 | 290 | 341 | 0 | 731 | 261 | 0 | 205 | 447 | 0 |
-| 0.95 | 294 | 347 | 0 | 772 | 266 | 0 | 206 | 455 | 0 |
-| 1.00 | 305 | 355 | 0 | 858 | 271 | 0 | 207 | 462 | 0 |
+| 0.45 | 555 | 380 | 0 | none | 206 | 2 | 363 | 507 | 0 |
+| 0.50 | 489 | 384 | 0 | none | 211 | 2 | 339 | 511 | 0 |
+| 0.55 | 431 | 389 | 0 | 800 | 224 | 0 | 326 | 518 | 0 |
+| 0.60 | 396 | 394 | 0 | 714 | 224 | 0 | 314 | 524 | 0 |
+| 0.65 | 376 | 398 | 0 | 682 | 228 | 0 | 307 | 533 | 0 |
+| 0.70 | 365 | 373 | 0 | 671 | 235 | 0 | 302 | 543 | 0 |
+| 0.75 | 361 | 355 | 0 | 679 | 241 | 0 | 299 | 550 | 0 |
+| 0.80 | 358 | 349 | 0 | 702 | 247 | 0 | 298 | 558 | 0 |
+| 0.85 | 360 | 348 | 0 | 738 | 254 | 0 | 298 | 566 | 0 |
+| 0.90 | 369 | 353 | 0 | 775 | 261 | 0 | 297 | 574 | 0 |
+| 0.95 | 378 | 359 | 0 | 820 | 268 | 0 | 296 | 564 | 0 |
+| 1.00 | 388 | 370 | 0 | 893 | 275 | 0 | 298 | 541 | 0 |
 
-The clock term, the largest over a run's cycles, was 74.23 fJ at tt, 59.01 fJ at ss_1v08_m40 and 91.74 fJ at ff_1v32_125. No memory decision was wrong at any of the 21 corners.
+The energy row takes the largest of all 38 cycles, the delay and memory cycles included (398.95 fJ at tt, 289.82 fJ at ss_1v08_m40, 574.01 fJ at ff_1v32_125). The clock term, the largest over a run's cycles, was 59.82 fJ at tt, 47.08 fJ at ss_1v08_m40 and 74.08 fJ at ff_1v32_125. No memory decision at 0.6 V was wrong at any of the 21 corners.
 
 The offset rows ran 40 mismatch samples at 0.6 V in the same run.
 
-| corner | offset sigma (mV) | predicted (mV) |
-| --- | --- | --- |
-| tt | 2.88 | 2.77 |
-| ff_1v32_125 | 2.88 | 3.50 |
-| ss_1v08_m40 | 2.82 | 2.78 |
+| corner | offset sigma (mV) | mean (mV) | predicted (mV) |
+| --- | --- | --- | --- |
+| tt | 2.64 | -0.50 | 2.53 |
+| ff_1v32_125 | 2.94 | -0.43 | 4.31 |
+| ss_1v08_m40 | 2.58 | -0.55 | 2.36 |
 
-Mean ± 3σ at tt was -8.35 to +8.94 mV. Under the shrink_input fault it was -23.87 to -5.88 mV in that run, so the fault fails the row.
+Mean ± 3σ at tt was -8.44 to +7.43 mV. The shrink_input fault failed the row in that run, as it must.
 
 ### Against the specification
 
-- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 394 ps at tt and 927 ps at ss_1v08_m40, against 350 ps. The energy is 355 fJ at tt and 462 fJ at ff_1v32_125, against 150 fJ. The note "Reach study, part 1" shows that the plain StrongARM can't meet either row with its offset held, and records this as the first attempt. The note "Reach study, part 2" records the second, at schematic level.
-- With the memory pairs at 0.45 V and 1.0 V added to the decide bench, the energy row's largest cycle became a 1.0 V memory cycle, and `make test` on 2026-12-20 (8 cores) gave 370.50 fJ at tt and 473.71 fJ at ff_1v32_125 on the same block. The table above is from the 30-cycle bench. The stretch row memory_range is missed at 11 of 21 corners in that run, at 0.45 V wherever 0.45 V does not resolve, and at 1.0 V at ss_1v08_m40, ss_1v08_125 and fs_1v08_125.
-- The low end of the common-mode range isn't decided at ss_1v08_m40 (design review R4), and at tt the 0.45 V decisions don't resolve within the evaluation.
+- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 395.5 ps at tt and 713.7 ps at ss_1v08_m40, against 350 ps, and the row is met at 3 of 21 corners. The energy is 398.95 fJ at tt and 574.01 fJ at ff_1v32_125, against 150 fJ. The notes "Reach study, part 1" to "part 3" record the three attempts at these rows, and why delay and energy are out of reach.
+- The decisions row is missed at 2 of 21 corners. At ss_1v08_m40 the 0.45 V and 0.5 V decisions don't resolve within the evaluation, and at ss_1v32_m40 -1 mV at 0.45 V decides the wrong way, because the extracted trip point there is past 1 mV. The stretch row memory_range is missed at the same two corners, at 0.45 V.
+- The trip point row is met at 7 of its 9 points (the note "Trip point of the extracted comparator").
 - The offset, memory (0.6 V) and area rows are met.
 
 ### Accuracy of the benches
 
-- The decide bench limits its time step to 20 ps. On the extracted netlist at tt, a step of 2 ps gave a delay 1.0% longer (418.4 ps against 414.3 ps) and an energy 0.7% higher, and 5 ps agreed with 2 ps within 0.1%. These runs were on the first-cut layout, through `yamp.spice`, by a script outside the repository.
-- `tests/test_clock_energy.py` holds the clock term of one cycle against the extracted clk capacitance, each capacitor with the swing of both its ends, plus the gate charge of the clocked devices from a second simulation, within 10%. On the sized layout it read 78.60 fJ against 81.03 fJ (21.31 fF of wiring, 33.58 fF with its swings, and 22.69 fF of gate charge over VDD), and the gap is mostly the 20 ps step.
-- `tests/test_staircase.py` holds the offset search against a staircase of 0.05 mV steps on one mismatch sample (seed 3) of the extracted block, within 0.2 mV. On the sized layout the search gave -2.49 mV and the staircase -2.52 mV. With the 0.4 um reset switches of the first sizing (design review T2), they gave -3.08 and -2.10 mV. We take that to be the memory of the narrow resets, since the same seed agreed once they were 1.0 um.
-- `tests/test_sizing_offset.py` holds the predicted sigma at ff_1v32_125 against 24 samples of the extracted offset bench, within a factor of 1.4. It read 3.25 mV against the predicted 3.50 mV.
-- These three figures are from one pytest run of those tests on commit e365601, on the layout of the least-width search's sizes. In the `make test` run on the adopted point, the clock and staircase tests passed without printing their figures. The offset test read 2.32 mV against 3.50 mV (a ratio of 1.51), and it stands as the listed miss `yamp:miss:offset_prediction`, while signoff's 40 samples in the same run gave 2.88 mV. Why the 24 samples read lower than on the earlier layout was not run down. The relation takes the input device with its source grounded, and the narrower tail lets the tail node rise, which is one candidate.
-- `tests/test_sizing_phases.py` holds the reach study's phase model against one decision of the extracted block (see the note "Reach study, part 1").
+- The decide bench limits its time step to 20 ps. On the extracted netlist at tt, a step of 2 ps gave a delay 1.0% longer (418.4 ps against 414.3 ps) and an energy 0.7% higher, and 5 ps agreed with 2 ps within 0.1%. These runs were on the first-cut layout of the plain StrongARM, through `yamp.spice`, by a script outside the repository, and were not repeated on the complementary block.
+- `tests/test_clock_energy.py` holds the clock term of one cycle against the extracted clk capacitance, each capacitor with the swing of both its ends, plus the gate charge of the clocked devices from a second simulation, within 10%. On the adopted layout it read 55.49 fJ against 57.32 fJ (12.27 fF of wiring, 18.38 fF with its swings, and 21.43 fF of gate charge over VDD in 20 devices), and the gap is mostly the 20 ps step.
+- `tests/test_staircase.py` holds the offset search against a staircase of 0.05 mV steps on one mismatch sample (seed 3) of the extracted block, within 0.2 mV. On the adopted layout the search gave -0.93 mV and the staircase -0.90 mV. With the 0.4 um reset switches of the plain StrongARM's first sizing (design review T2), they had given -3.08 and -2.10 mV, which we took to be the memory of the narrow resets.
+- `tests/test_sizing_offset.py` holds the predicted sigma at ff_1v32_125 against 24 samples of the extracted offset bench, within a factor of 1.4. On the adopted layout it read 3.05 mV against the predicted 4.31 mV (a ratio of 1.41), and it stands as the listed miss `yamp:miss:offset_prediction`.
+- `tests/test_sizing_phases.py` holds part 1's phase model against one decision of the extracted block. The model holds the plain StrongARM at 0.13 um, and on the complementary block it read 931.4 ps against 718.5 ps at ss_1v08_m40, with the phase to P at 260.3 against 116.8 ps, so it stands as the listed miss `yamp:miss:phase_model_comp`.
+- These figures are from one pytest run of those tests with `-s` on the working tree of reach study part 3, after the `make test` run above.

@@ -94,6 +94,25 @@ Both netlists were then run through the offset bench at tt with `yamp.spice`, an
 
 The labels were taken out again, and the check names P and Q through the input devices instead. So the extracted trip point depends on where the extraction puts a net's capacitor nodes, which follows the ports and not the geometry alone, by about 1 mV at 1.0 V on this block. A floorplan change that adds or moves a label must be judged on its extracted figures like any other layout change. Which of the two networks is nearer the silicon was not found out.
 
+## On the complementary block
+
+Part 3 of the reach study replaced the block with the complementary StrongARM (the note "Reach study, part 3"). It has four pairs of nets to route as mirror pairs (inp/inn, outp/outn, P/Q and X/Y) and six common nets (clk, clkb, tail, tp, vdd, vss), and every differential net of a common-centroid pair reaches both sides of the axis, so each pair crosses it. The figures below are in mV at 0.45, 0.6 and 1.0 V, on part 3's starting sizes, each from the offset bench through `yamp.spice` on the netlist that `signoff extract` wrote for that layout. The scripts that built the variants and ran the nine points are not committed.
+
+| attempt | routing order | tt | ff_1v32_125 | ss_1v08_m40 |
+| --- | --- | --- | --- | --- |
+| 0 | the plain block's order with the new nets added: tail, tp, clk, clkb, vss, vdd, then inp/inn, outn/outp, Q/P, X/Y | −1.61, +0.44, −0.63 | −1.32, +0.24, −0.63 | −1.42, +0.34, −0.93 |
+| 1 | as 0 with Y leading its pair | +2.00, +0.34, −0.63 | +1.90, +0.54, −0.73 | +1.51, +0.24, −0.93 |
+| 2 | as 0 with X/Y routed first | −1.42, +0.63, −0.34 | −1.12, +0.54, −0.34 | −1.22, +0.44, −0.93 |
+| 3 | as 0 with clkb routed after vdd | +0.05, −0.93, −2.59 | +0.05, −0.83, −2.59 | −0.05, −0.83, −2.49 |
+| 4 | clk, clkb, tail, tp, vss, vdd, then P/Q, inp/inn, outp/outn, X/Y (adopted) | −0.44, +0.15, −0.15 | −0.24, +0.15, −0.15 | −0.34, +0.15, −0.63 |
+| 5 | as 4, each pair crossing the axis a second time with the other net leading (rejected) | +1.90, +0.44, +0.24 | +3.17, +1.61, +0.83 | +1.03, −0.05, −0.24 |
+
+Attempt 0 was also run by signoff, which gave the same nine figures. Attempts 1 to 3 are three of six hand orders, and attempt 4 is the best of 13 random orders that routed out of 20 drawn (seven left a net without a way). Across those 20 orders the largest of the nine figures ranged from 0.63 to 9.23 mV. Attempt 4 meets 5 of the 9 points. In attempt 5 only X and Y took a second crossing, because the other pairs' second crossings ran on metal that they already held, and X and Y's moved the 0.45 V figures by 2 to 3 mV the wrong way.
+
+The X/Y crossing weighs most at 0.45 V, where the PMOS pair decides. In attempt 0 the extraction put 0.49 fF between clkb and X against 0.13 fF between clkb and Y, and clkb falls by VDD when evaluation starts while X and Y are reset low. Making Y lead its pair (attempt 1) moved the 0.45 V figure from −1.6 to +2.0 mV. At the cold corners at 1.32 V, the 0.45 V figure of attempt 4 is past 1 mV, so signoff counts −1 mV at 0.45 V wrong there (the decisions row, on `signoff/pending`).
+
+The routing order is a weak handle. A change of sizes moves the crossings, and the reach study's sweep keeps a point only where at least 5 of the 9 points are met, as on the starting layout. The crossing channel of the next section is still the next attempt.
+
 ## What is left
 
 - On the layout of attempt 8, at 1.0 V and at ff_1v32_125, 0.6 V the figure lay one or two search steps outside the limit. The largest differences left in the extracted netlist of attempt 8 were tail−P against tail−Q (0.11 fF), clk−P against clk−Q (0.03 fF) and clk−inp against clk−inn (0.10 fF, which moves nothing with ideal input sources). The tail difference alone accounts for about 0.2 to 0.3 mV.
