@@ -4,25 +4,24 @@ These times plan the CI budget of the design review's finding R5. No test assert
 
 ## CI on 2 cores
 
-The stage table below was measured on a clean clone of commit 929dd7d (the adopted point of reach study part 1, with the decide bench of 38 cycles), run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-20, so that every process of the run shared two cores of the 8-core machine (Xeon at 2.0 GHz), while no other job ran on those two cores. The run ended with SIGNOFF OPEN and exit status 0 after 1353 s (22.6 minutes), against the 60 minutes that CI may take.
+The stage table below was measured on a clean clone of commit 1e9d22e (the complementary StrongARM of reach study part 3), run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-20, so that every process of the run shared two cores of the 8-core machine (Xeon at 2.0 GHz), while no other job ran on those two cores. For its first 20 minutes a second clean clone of the same commit ran on the other six cores, which shared the machine's memory and disk. The run ended with SIGNOFF OPEN and exit status 0 after 1780 s (29.7 minutes), against the 60 minutes that CI may take. The clone on six cores took 1188 s.
 
 | stage | budget | measured on 2 cores |
 | --- | --- | --- |
 | installs, device data and sizing, schematic netlist, layout, own checks | 8 min | not timed on its own |
-| pytest (926 tests and 6 expected failures) | 4 min | 370 s |
-| signoff drc, lvs and pex | 4 min | 41 s |
-| decide at 21 corners, offset with 40 samples at 3 corners, trip point at 9 points | 18 min | 620 s |
-| faults (8 entries; shrink_input runs the 40 samples of offset_3sigma again at tt) | 12 min | 318 s |
+| pytest (1135 tests and 17 expected failures) | 4 min | 479 s |
+| signoff drc, lvs and pex | 4 min | 39 s |
+| decide at 21 corners, offset with 40 samples at 3 corners, trip point at 9 points | 18 min | 832 s |
+| faults (8 entries; shrink_input runs the 40 samples of offset_3sigma again at tt) | 12 min | 427 s |
 | noise and kickback (stretch) | 4 min | not built |
 | classab | 4 min | not built |
-| whole run | 60 min | 1353 s |
+| whole run | 60 min | 1780 s |
 
-signoff prints each check's time. Its checks overlap, so the times do not add up to the whole, and the first row is not given. pytest runs over its 4-minute budget, since its tests of the extracted block and the topology study's tests run ngspice on two cores. The whole run keeps 37 minutes of slack, so no bench was made faster.
-
-An earlier run of the same kind on commit bced655 took about 27 minutes, while 126 other ngspice runs were started on all eight cores in the middle of it. It is not used here.
+signoff prints each check's time. Its checks overlap, so the times do not add up to the whole, and the first row is not given. pytest runs over its 4-minute budget, since its tests of the extracted block, the topology study's tests and the sweep's end-to-end test run ngspice on two cores. The complementary block has 80 devices against 44, and its spec stage took 35% longer than the plain block's on commit 929dd7d (620 s). The whole run keeps 30 minutes of slack, so no bench was made faster.
 
 ### Earlier 2-core runs
 
+- Commit 929dd7d (the adopted point of reach study part 1, 926 tests): 1353 s; pytest 370 s, spec 620 s, faults 318 s, drc, lvs and pex 41 s.
 - Commit e365601 (the sized comparator, 579 tests): 1272 s; pytest 266 s, spec 647 s, faults 321 s. The same `make test` on all 8 cores took 658 s.
 - Commit 5aaef48 (the adopted point, 654 tests): 678 s; pytest 152 s, spec 332 s, faults 173 s. The spec and fault runs were half as long as on e365601 on the same two cores. We have not found out why.
 
