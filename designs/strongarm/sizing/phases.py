@@ -3,13 +3,14 @@
 import argparse
 import itertools
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from designs.strongarm.sizing import strongarm
+from yamp.check import CheckError
+from yamp.check import wiring as capacitance
 from yamp.sizing import devices
 
 LOAD_F = 5e-15  # the decide bench's load on each output
@@ -21,8 +22,6 @@ WIRED_NETS = {"p": ("p", "q"), "out": ("outp", "outn"), "tail": ("tail",), "clk"
 # Wiring of the sizing code's layout (commit 18d0912) as signoff extracted it, for the
 # candidates, so that they follow from the device data alone.
 LAYOUT_WIRING = {"p": 20.71e-15, "out": 13.99e-15, "tail": 21.32e-15, "clk": 21.31e-15}
-CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
-SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
 class PhaseError(ValueError):
@@ -65,33 +64,14 @@ def wiring(text):
 
     P stands for P and Q and out for both outputs, each as the mean of the two.
     """
-    total = {}
-    for number, line in enumerate(text.split("\n"), 1):
-        if not line[:1] in ("C", "c"):
-            continue
-        match = CAPACITOR.match(line.strip())
-        if not match:
-            raise PhaseError(f"line {number} is not a two-terminal capacitor: {line.strip()}")
-        value = number_of(match[3])
-        if value is None or value < 0:
-            raise PhaseError(f"line {number} has no capacitance: {line.strip()}")
-        for node in (match[1], match[2]):
-            net = node.split("__")[0].lower()
-            total[net] = total.get(net, 0.0) + value
+    try:
+        total = {net: float(farads) for net, farads in capacitance.read_netlist(text).items()}
+    except CheckError as error:
+        raise PhaseError(str(error)) from None
     missing = [net for nets in WIRED_NETS.values() for net in nets if net not in total]
     if missing:
         raise PhaseError(f"the netlist holds no wiring capacitance on {', '.join(missing)}")
     return {node: sum(total[net] for net in nets) / len(nets) for node, nets in WIRED_NETS.items()}
-
-
-def number_of(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.lower())
-    if not match:
-        return None
-    suffix = match[2][:1]
-    if suffix and suffix not in SCALE:
-        return None
-    return float(match[1]) * SCALE.get(suffix, 1.0)
 
 
 # CAPACITANCES

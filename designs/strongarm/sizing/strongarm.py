@@ -173,9 +173,11 @@ def group_lengths(lengths=None):
 
 
 def at_lengths(data, lengths):
-    """A corner's data with the input and latch ops read from the ladder at their groups' gate lengths."""
+    """A corner's data with the input and latch ops read from the ladder at the given groups' gate lengths."""
     ops = dict(data["ops"])
     for group in LADDER_GROUPS:
+        if group not in lengths:
+            continue
         try:
             ops[group] = devices.at_length(data, ROLES[lead(group)][1], lengths[group])
         except devices.DeviceDataError as error:
@@ -185,11 +187,7 @@ def at_lengths(data, lengths):
 
 def at_input_length(data, length):
     """A corner's data with the input op read from the ladder at the input pair's gate length."""
-    try:
-        op = devices.at_length(data, "lv_nmos", length)
-    except devices.DeviceDataError as error:
-        raise SizingError(f"input pair: {error}") from None
-    return dict(data, ops=dict(data["ops"], input=op))
+    return at_lengths(data, {"input": length})
 
 
 def predict(name, data, mismatch, fingers, units=UNITS, lengths=None):

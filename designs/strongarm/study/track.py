@@ -12,9 +12,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from designs.strongarm.sizing.phases import CAPACITOR, number_of
 from yamp import kit
 from yamp.check import CheckError, read_cell
+from yamp.check.wiring import CAPACITOR, farads
 from yamp.route import METALS, VIAS
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -153,12 +153,13 @@ def wiring(text, source, nets=NETS):
     for number, line in enumerate(text.split("\n"), 1):
         if line[:1] not in ("C", "c"):
             continue
-        match = CAPACITOR.match(line.strip())
+        match = CAPACITOR.fullmatch(line.strip())
         if not match:
             raise TrackError(f"{source} line {number} is not a two-terminal capacitor: {line.strip()}")
-        value = number_of(match[3])
+        value = farads(match[3])
         if value is None or value < 0:
             raise TrackError(f"{source} line {number} has no capacitance: {line.strip()}")
+        value = float(value)
         ends = (net_of(match[1]), net_of(match[2]))
         if ends[0] == ends[1]:
             raise TrackError(f"{source} line {number} joins two nodes of net {ends[0]}: {line.strip()}")
