@@ -24,10 +24,10 @@ kit:
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/$(KIT)" || \
 		{ echo "error: PDK_ROOT='$(PDK_ROOT)' holds no $(KIT) kit" >&2; exit 1; }
 
-# The test extra is installed only where klayout.db or pytest is missing, so a
-# machine that has both needs no registry.
+# The test extra is installed only where klayout.db, pytest or matplotlib is missing, so a
+# machine that has them needs no registry.
 deps:
-	@$(PYTHON) -c 'import klayout.db, pytest' 2>/dev/null || $(PYTHON) -m pip install -e ".[test]"
+	@$(PYTHON) -c 'import klayout.db, pytest, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -e ".[test]"
 
 # SIZING
 # Device data from the kit's models, then the sizes of the reach study's adopted point with

@@ -83,13 +83,13 @@ The decide bench (`designs/strongarm/benches/decide.sp`) runs 38 cycles of the 5
 
 | cycles | common mode (V) | input (mV) | judged by |
 | --- | --- | --- | --- |
-| 0 to 3 | 0.60 | -100, +1, +100, -1 | memory and memory_range rows |
+| 0 to 3 | 0.60 | -100, +1, +100, -1 | memory row |
 | 4, 5 | 0.60 | +1, -1 | delay row |
 | 6 to 29 | 0.45 to 1.00 in 50 mV steps, two cycles each | +1, -1 | decisions row, datasheet points |
-| 30 to 33 | 1.00 | -100, +1, +100, -1 | memory_range row |
-| 34 to 37 | 0.45 | -100, +1, +100, -1 | memory_range row |
+| 30 to 33 | 1.00 | -100, +1, +100, -1 | memory row |
+| 34 to 37 | 0.45 | -100, +1, +100, -1 | memory row |
 
-A memory pair is a 1 mV decision right after a 100 mV one of the opposite sign (cycles 1, 3, 31, 33, 35 and 37). The memory row counts only the pairs at 0.6 V, as its locked text says. The stretch row memory_range counts all six, and the post also prints them by common mode (`memory_wrong_cm450`, `memory_wrong_cm600`, `memory_wrong_cm1000`), so that the reset of a second input path is seen at both ends of the range (design review R14). A decision is wrong unless both outputs were at least 0.9 VDD just before the clock rose and |outp - outn| reached VDD/2 with the input's sign at the end of evaluation. The energy row takes the largest energy of all 38 cycles.
+A memory pair is a 1 mV decision right after a 100 mV one of the opposite sign (cycles 1, 3, 31, 33, 35 and 37). The memory row counts all six (`memory_range_wrong`), so that the reset of a second input path is seen at both ends of the range (design review R14), and the post also prints them by common mode (`memory_wrong_cm450`, `memory_wrong_cm600`, `memory_wrong_cm1000`). `memory_wrong` counts the two pairs at 0.6 V alone, which was the memory row's figure until the specification took in the other two common modes. A decision is wrong unless both outputs were at least 0.9 VDD just before the clock rose and |outp - outn| reached VDD/2 with the input's sign at the end of evaluation. The energy row takes the largest energy of all 38 cycles.
 
 ## Results
 
@@ -125,9 +125,9 @@ Mean ± 3σ at tt was -8.44 to +7.43 mV. The shrink_input fault failed the row i
 ### Against the specification
 
 - Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 395.5 ps at tt and 713.7 ps at ss_1v08_m40, against 350 ps, and the row is met at 3 of 21 corners. The energy is 398.95 fJ at tt and 574.01 fJ at ff_1v32_125, against 150 fJ. The notes "Reach study, part 1" to "part 3" record the three attempts at these rows, and why delay and energy are out of reach.
-- The decisions row is missed at 2 of 21 corners. At ss_1v08_m40 the 0.45 V and 0.5 V decisions don't resolve within the evaluation, and at ss_1v32_m40 -1 mV at 0.45 V decides the wrong way, because the extracted trip point there is past 1 mV. The stretch row memory_range is missed at the same two corners, at 0.45 V.
+- The decisions row is missed at 2 of 21 corners. At ss_1v08_m40 the 0.45 V and 0.5 V decisions don't resolve within the evaluation, and at ss_1v32_m40 -1 mV at 0.45 V decides the wrong way, because the extracted trip point there is past 1 mV. The memory pairs at 0.45 V are missed at the same two corners, which in this run were counted by the stretch row memory_range. The memory row now counts them, so it stands on `signoff/pending` as well.
 - The trip point row is met at 7 of its 9 points (the note "Trip point of the extracted comparator").
-- The offset, memory (0.6 V) and area rows are met.
+- The offset and area rows are met, and so are the memory pairs at 0.6 V and 1.0 V.
 
 ### Accuracy of the benches
 
