@@ -90,7 +90,7 @@ def test_deck_measures_each_cycle_at_its_own_times(cycle):
         "cm": f"at={start + 1.985:g}n",
         "delay": f"trig at={start + 1.015:g}n targ gap val=0.5 rise=1 td={start + 1.015:g}n",
         "qvdd": f"integ i(vdd) from={start + 0.95:g}n to={start + 2.95:g}n",
-        "qclk": f"integ i(vclk) from={start + 1:g}n to={start + 2:g}n",
+        "qclk": f"integ i(vclk) from={start + 0.9:g}n to={start + 1.9:g}n",
     }
     for kind, words in times.items():
         assert measures[f"{kind}{cycle:02d}"].endswith(words)
@@ -404,6 +404,10 @@ def test_schematic_decides_every_cycle_at_typical(tmp_path, ngspice):
     assert 150 <= found.energy_fj <= 400
     assert 25 <= found.clock_fj <= 70
     assert len(found.delay_cm_ps) == 12
+
+    # Every cycle's clock charge is the same clk capacitance charged to VDD, whatever the input.
+    clocks = [cycle.clock_fj for cycle in found.cycles]
+    assert min(clocks) >= 0.9 * max(clocks)
 
     result = run_post(folder)
     assert result.returncode == 0, result.stderr

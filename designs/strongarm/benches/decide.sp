@@ -38,7 +38,9 @@ vcm cm 0 pwl(0 600m 12.3n 600m 12.33n 450m 16.3n 450m 16.33n 500m 20.3n 500m 20.
 * passed over. Where no decision comes, the measure finds a later crossing, which the post
 * discards, or fails, so every delay measure is listed in the bench's may_fail. An ideal clock
 * source takes back on the falling edge what it gave on the rising one, so its charge is
-* integrated only while clk rises and stays high. The run ends in the reset after the last cycle,
+* integrated only while clk rises and stays high, from 100 ps before the rising edge to 100 ps
+* before the falling one. An integral whose window starts on the edge itself dropped the edge's
+* first time step, 4% of the charge in most cycles and 60% in cycle 35. The run ends in the reset after the last cycle,
 * at its first step past 76.97 ns, by a stop condition, so that no step has to land on the
 * transient's end time: runs that had to end at 77 ns or at 76.96 ns failed at their last point
 * with a time step too small (at 76.96 ns the last step asked for was 2.5e-23 s).
@@ -56,7 +58,7 @@ meas tran vid00 find v(vid) at=1.985n
 meas tran cm00 find v(cm) at=1.985n
 meas tran delay00 trig at=1.015n targ gap val=0.5 rise=1 td=1.015n
 meas tran qvdd00 integ i(vdd) from=0.95n to=2.95n
-meas tran qclk00 integ i(vclk) from=1n to=2n
+meas tran qclk00 integ i(vclk) from=0.9n to=1.9n
 
 meas tran reset01 find lower at=2.99n
 meas tran diff01 find diff at=3.985n
@@ -64,7 +66,7 @@ meas tran vid01 find v(vid) at=3.985n
 meas tran cm01 find v(cm) at=3.985n
 meas tran delay01 trig at=3.015n targ gap val=0.5 rise=1 td=3.015n
 meas tran qvdd01 integ i(vdd) from=2.95n to=4.95n
-meas tran qclk01 integ i(vclk) from=3n to=4n
+meas tran qclk01 integ i(vclk) from=2.9n to=3.9n
 
 meas tran reset02 find lower at=4.99n
 meas tran diff02 find diff at=5.985n
@@ -72,7 +74,7 @@ meas tran vid02 find v(vid) at=5.985n
 meas tran cm02 find v(cm) at=5.985n
 meas tran delay02 trig at=5.015n targ gap val=0.5 rise=1 td=5.015n
 meas tran qvdd02 integ i(vdd) from=4.95n to=6.95n
-meas tran qclk02 integ i(vclk) from=5n to=6n
+meas tran qclk02 integ i(vclk) from=4.9n to=5.9n
 
 meas tran reset03 find lower at=6.99n
 meas tran diff03 find diff at=7.985n
@@ -80,7 +82,7 @@ meas tran vid03 find v(vid) at=7.985n
 meas tran cm03 find v(cm) at=7.985n
 meas tran delay03 trig at=7.015n targ gap val=0.5 rise=1 td=7.015n
 meas tran qvdd03 integ i(vdd) from=6.95n to=8.95n
-meas tran qclk03 integ i(vclk) from=7n to=8n
+meas tran qclk03 integ i(vclk) from=6.9n to=7.9n
 
 * DELAY CYCLES
 meas tran reset04 find lower at=8.99n
@@ -89,7 +91,7 @@ meas tran vid04 find v(vid) at=9.985n
 meas tran cm04 find v(cm) at=9.985n
 meas tran delay04 trig at=9.015n targ gap val=0.5 rise=1 td=9.015n
 meas tran qvdd04 integ i(vdd) from=8.95n to=10.95n
-meas tran qclk04 integ i(vclk) from=9n to=10n
+meas tran qclk04 integ i(vclk) from=8.9n to=9.9n
 
 meas tran reset05 find lower at=10.99n
 meas tran diff05 find diff at=11.985n
@@ -97,7 +99,7 @@ meas tran vid05 find v(vid) at=11.985n
 meas tran cm05 find v(cm) at=11.985n
 meas tran delay05 trig at=11.015n targ gap val=0.5 rise=1 td=11.015n
 meas tran qvdd05 integ i(vdd) from=10.95n to=12.95n
-meas tran qclk05 integ i(vclk) from=11n to=12n
+meas tran qclk05 integ i(vclk) from=10.9n to=11.9n
 
 * COMMON MODE 0.45 V
 meas tran reset06 find lower at=12.99n
@@ -106,7 +108,7 @@ meas tran vid06 find v(vid) at=13.985n
 meas tran cm06 find v(cm) at=13.985n
 meas tran delay06 trig at=13.015n targ gap val=0.5 rise=1 td=13.015n
 meas tran qvdd06 integ i(vdd) from=12.95n to=14.95n
-meas tran qclk06 integ i(vclk) from=13n to=14n
+meas tran qclk06 integ i(vclk) from=12.9n to=13.9n
 
 meas tran reset07 find lower at=14.99n
 meas tran diff07 find diff at=15.985n
@@ -114,7 +116,7 @@ meas tran vid07 find v(vid) at=15.985n
 meas tran cm07 find v(cm) at=15.985n
 meas tran delay07 trig at=15.015n targ gap val=0.5 rise=1 td=15.015n
 meas tran qvdd07 integ i(vdd) from=14.95n to=16.95n
-meas tran qclk07 integ i(vclk) from=15n to=16n
+meas tran qclk07 integ i(vclk) from=14.9n to=15.9n
 
 * COMMON MODE 0.50 V
 meas tran reset08 find lower at=16.99n
@@ -123,7 +125,7 @@ meas tran vid08 find v(vid) at=17.985n
 meas tran cm08 find v(cm) at=17.985n
 meas tran delay08 trig at=17.015n targ gap val=0.5 rise=1 td=17.015n
 meas tran qvdd08 integ i(vdd) from=16.95n to=18.95n
-meas tran qclk08 integ i(vclk) from=17n to=18n
+meas tran qclk08 integ i(vclk) from=16.9n to=17.9n
 
 meas tran reset09 find lower at=18.99n
 meas tran diff09 find diff at=19.985n
@@ -131,7 +133,7 @@ meas tran vid09 find v(vid) at=19.985n
 meas tran cm09 find v(cm) at=19.985n
 meas tran delay09 trig at=19.015n targ gap val=0.5 rise=1 td=19.015n
 meas tran qvdd09 integ i(vdd) from=18.95n to=20.95n
-meas tran qclk09 integ i(vclk) from=19n to=20n
+meas tran qclk09 integ i(vclk) from=18.9n to=19.9n
 
 * COMMON MODE 0.55 V
 meas tran reset10 find lower at=20.99n
@@ -140,7 +142,7 @@ meas tran vid10 find v(vid) at=21.985n
 meas tran cm10 find v(cm) at=21.985n
 meas tran delay10 trig at=21.015n targ gap val=0.5 rise=1 td=21.015n
 meas tran qvdd10 integ i(vdd) from=20.95n to=22.95n
-meas tran qclk10 integ i(vclk) from=21n to=22n
+meas tran qclk10 integ i(vclk) from=20.9n to=21.9n
 
 meas tran reset11 find lower at=22.99n
 meas tran diff11 find diff at=23.985n
@@ -148,7 +150,7 @@ meas tran vid11 find v(vid) at=23.985n
 meas tran cm11 find v(cm) at=23.985n
 meas tran delay11 trig at=23.015n targ gap val=0.5 rise=1 td=23.015n
 meas tran qvdd11 integ i(vdd) from=22.95n to=24.95n
-meas tran qclk11 integ i(vclk) from=23n to=24n
+meas tran qclk11 integ i(vclk) from=22.9n to=23.9n
 
 * COMMON MODE 0.60 V
 meas tran reset12 find lower at=24.99n
@@ -157,7 +159,7 @@ meas tran vid12 find v(vid) at=25.985n
 meas tran cm12 find v(cm) at=25.985n
 meas tran delay12 trig at=25.015n targ gap val=0.5 rise=1 td=25.015n
 meas tran qvdd12 integ i(vdd) from=24.95n to=26.95n
-meas tran qclk12 integ i(vclk) from=25n to=26n
+meas tran qclk12 integ i(vclk) from=24.9n to=25.9n
 
 meas tran reset13 find lower at=26.99n
 meas tran diff13 find diff at=27.985n
@@ -165,7 +167,7 @@ meas tran vid13 find v(vid) at=27.985n
 meas tran cm13 find v(cm) at=27.985n
 meas tran delay13 trig at=27.015n targ gap val=0.5 rise=1 td=27.015n
 meas tran qvdd13 integ i(vdd) from=26.95n to=28.95n
-meas tran qclk13 integ i(vclk) from=27n to=28n
+meas tran qclk13 integ i(vclk) from=26.9n to=27.9n
 
 * COMMON MODE 0.65 V
 meas tran reset14 find lower at=28.99n
@@ -174,7 +176,7 @@ meas tran vid14 find v(vid) at=29.985n
 meas tran cm14 find v(cm) at=29.985n
 meas tran delay14 trig at=29.015n targ gap val=0.5 rise=1 td=29.015n
 meas tran qvdd14 integ i(vdd) from=28.95n to=30.95n
-meas tran qclk14 integ i(vclk) from=29n to=30n
+meas tran qclk14 integ i(vclk) from=28.9n to=29.9n
 
 meas tran reset15 find lower at=30.99n
 meas tran diff15 find diff at=31.985n
@@ -182,7 +184,7 @@ meas tran vid15 find v(vid) at=31.985n
 meas tran cm15 find v(cm) at=31.985n
 meas tran delay15 trig at=31.015n targ gap val=0.5 rise=1 td=31.015n
 meas tran qvdd15 integ i(vdd) from=30.95n to=32.95n
-meas tran qclk15 integ i(vclk) from=31n to=32n
+meas tran qclk15 integ i(vclk) from=30.9n to=31.9n
 
 * COMMON MODE 0.70 V
 meas tran reset16 find lower at=32.99n
@@ -191,7 +193,7 @@ meas tran vid16 find v(vid) at=33.985n
 meas tran cm16 find v(cm) at=33.985n
 meas tran delay16 trig at=33.015n targ gap val=0.5 rise=1 td=33.015n
 meas tran qvdd16 integ i(vdd) from=32.95n to=34.95n
-meas tran qclk16 integ i(vclk) from=33n to=34n
+meas tran qclk16 integ i(vclk) from=32.9n to=33.9n
 
 meas tran reset17 find lower at=34.99n
 meas tran diff17 find diff at=35.985n
@@ -199,7 +201,7 @@ meas tran vid17 find v(vid) at=35.985n
 meas tran cm17 find v(cm) at=35.985n
 meas tran delay17 trig at=35.015n targ gap val=0.5 rise=1 td=35.015n
 meas tran qvdd17 integ i(vdd) from=34.95n to=36.95n
-meas tran qclk17 integ i(vclk) from=35n to=36n
+meas tran qclk17 integ i(vclk) from=34.9n to=35.9n
 
 * COMMON MODE 0.75 V
 meas tran reset18 find lower at=36.99n
@@ -208,7 +210,7 @@ meas tran vid18 find v(vid) at=37.985n
 meas tran cm18 find v(cm) at=37.985n
 meas tran delay18 trig at=37.015n targ gap val=0.5 rise=1 td=37.015n
 meas tran qvdd18 integ i(vdd) from=36.95n to=38.95n
-meas tran qclk18 integ i(vclk) from=37n to=38n
+meas tran qclk18 integ i(vclk) from=36.9n to=37.9n
 
 meas tran reset19 find lower at=38.99n
 meas tran diff19 find diff at=39.985n
@@ -216,7 +218,7 @@ meas tran vid19 find v(vid) at=39.985n
 meas tran cm19 find v(cm) at=39.985n
 meas tran delay19 trig at=39.015n targ gap val=0.5 rise=1 td=39.015n
 meas tran qvdd19 integ i(vdd) from=38.95n to=40.95n
-meas tran qclk19 integ i(vclk) from=39n to=40n
+meas tran qclk19 integ i(vclk) from=38.9n to=39.9n
 
 * COMMON MODE 0.80 V
 meas tran reset20 find lower at=40.99n
@@ -225,7 +227,7 @@ meas tran vid20 find v(vid) at=41.985n
 meas tran cm20 find v(cm) at=41.985n
 meas tran delay20 trig at=41.015n targ gap val=0.5 rise=1 td=41.015n
 meas tran qvdd20 integ i(vdd) from=40.95n to=42.95n
-meas tran qclk20 integ i(vclk) from=41n to=42n
+meas tran qclk20 integ i(vclk) from=40.9n to=41.9n
 
 meas tran reset21 find lower at=42.99n
 meas tran diff21 find diff at=43.985n
@@ -233,7 +235,7 @@ meas tran vid21 find v(vid) at=43.985n
 meas tran cm21 find v(cm) at=43.985n
 meas tran delay21 trig at=43.015n targ gap val=0.5 rise=1 td=43.015n
 meas tran qvdd21 integ i(vdd) from=42.95n to=44.95n
-meas tran qclk21 integ i(vclk) from=43n to=44n
+meas tran qclk21 integ i(vclk) from=42.9n to=43.9n
 
 * COMMON MODE 0.85 V
 meas tran reset22 find lower at=44.99n
@@ -242,7 +244,7 @@ meas tran vid22 find v(vid) at=45.985n
 meas tran cm22 find v(cm) at=45.985n
 meas tran delay22 trig at=45.015n targ gap val=0.5 rise=1 td=45.015n
 meas tran qvdd22 integ i(vdd) from=44.95n to=46.95n
-meas tran qclk22 integ i(vclk) from=45n to=46n
+meas tran qclk22 integ i(vclk) from=44.9n to=45.9n
 
 meas tran reset23 find lower at=46.99n
 meas tran diff23 find diff at=47.985n
@@ -250,7 +252,7 @@ meas tran vid23 find v(vid) at=47.985n
 meas tran cm23 find v(cm) at=47.985n
 meas tran delay23 trig at=47.015n targ gap val=0.5 rise=1 td=47.015n
 meas tran qvdd23 integ i(vdd) from=46.95n to=48.95n
-meas tran qclk23 integ i(vclk) from=47n to=48n
+meas tran qclk23 integ i(vclk) from=46.9n to=47.9n
 
 * COMMON MODE 0.90 V
 meas tran reset24 find lower at=48.99n
@@ -259,7 +261,7 @@ meas tran vid24 find v(vid) at=49.985n
 meas tran cm24 find v(cm) at=49.985n
 meas tran delay24 trig at=49.015n targ gap val=0.5 rise=1 td=49.015n
 meas tran qvdd24 integ i(vdd) from=48.95n to=50.95n
-meas tran qclk24 integ i(vclk) from=49n to=50n
+meas tran qclk24 integ i(vclk) from=48.9n to=49.9n
 
 meas tran reset25 find lower at=50.99n
 meas tran diff25 find diff at=51.985n
@@ -267,7 +269,7 @@ meas tran vid25 find v(vid) at=51.985n
 meas tran cm25 find v(cm) at=51.985n
 meas tran delay25 trig at=51.015n targ gap val=0.5 rise=1 td=51.015n
 meas tran qvdd25 integ i(vdd) from=50.95n to=52.95n
-meas tran qclk25 integ i(vclk) from=51n to=52n
+meas tran qclk25 integ i(vclk) from=50.9n to=51.9n
 
 * COMMON MODE 0.95 V
 meas tran reset26 find lower at=52.99n
@@ -276,7 +278,7 @@ meas tran vid26 find v(vid) at=53.985n
 meas tran cm26 find v(cm) at=53.985n
 meas tran delay26 trig at=53.015n targ gap val=0.5 rise=1 td=53.015n
 meas tran qvdd26 integ i(vdd) from=52.95n to=54.95n
-meas tran qclk26 integ i(vclk) from=53n to=54n
+meas tran qclk26 integ i(vclk) from=52.9n to=53.9n
 
 meas tran reset27 find lower at=54.99n
 meas tran diff27 find diff at=55.985n
@@ -284,7 +286,7 @@ meas tran vid27 find v(vid) at=55.985n
 meas tran cm27 find v(cm) at=55.985n
 meas tran delay27 trig at=55.015n targ gap val=0.5 rise=1 td=55.015n
 meas tran qvdd27 integ i(vdd) from=54.95n to=56.95n
-meas tran qclk27 integ i(vclk) from=55n to=56n
+meas tran qclk27 integ i(vclk) from=54.9n to=55.9n
 
 * COMMON MODE 1.00 V
 meas tran reset28 find lower at=56.99n
@@ -293,7 +295,7 @@ meas tran vid28 find v(vid) at=57.985n
 meas tran cm28 find v(cm) at=57.985n
 meas tran delay28 trig at=57.015n targ gap val=0.5 rise=1 td=57.015n
 meas tran qvdd28 integ i(vdd) from=56.95n to=58.95n
-meas tran qclk28 integ i(vclk) from=57n to=58n
+meas tran qclk28 integ i(vclk) from=56.9n to=57.9n
 
 meas tran reset29 find lower at=58.99n
 meas tran diff29 find diff at=59.985n
@@ -301,7 +303,7 @@ meas tran vid29 find v(vid) at=59.985n
 meas tran cm29 find v(cm) at=59.985n
 meas tran delay29 trig at=59.015n targ gap val=0.5 rise=1 td=59.015n
 meas tran qvdd29 integ i(vdd) from=58.95n to=60.95n
-meas tran qclk29 integ i(vclk) from=59n to=60n
+meas tran qclk29 integ i(vclk) from=58.9n to=59.9n
 
 * MEMORY PAIRS AT 1.00 V
 meas tran reset30 find lower at=60.99n
@@ -310,7 +312,7 @@ meas tran vid30 find v(vid) at=61.985n
 meas tran cm30 find v(cm) at=61.985n
 meas tran delay30 trig at=61.015n targ gap val=0.5 rise=1 td=61.015n
 meas tran qvdd30 integ i(vdd) from=60.95n to=62.95n
-meas tran qclk30 integ i(vclk) from=61n to=62n
+meas tran qclk30 integ i(vclk) from=60.9n to=61.9n
 
 meas tran reset31 find lower at=62.99n
 meas tran diff31 find diff at=63.985n
@@ -318,7 +320,7 @@ meas tran vid31 find v(vid) at=63.985n
 meas tran cm31 find v(cm) at=63.985n
 meas tran delay31 trig at=63.015n targ gap val=0.5 rise=1 td=63.015n
 meas tran qvdd31 integ i(vdd) from=62.95n to=64.95n
-meas tran qclk31 integ i(vclk) from=63n to=64n
+meas tran qclk31 integ i(vclk) from=62.9n to=63.9n
 
 meas tran reset32 find lower at=64.99n
 meas tran diff32 find diff at=65.985n
@@ -326,7 +328,7 @@ meas tran vid32 find v(vid) at=65.985n
 meas tran cm32 find v(cm) at=65.985n
 meas tran delay32 trig at=65.015n targ gap val=0.5 rise=1 td=65.015n
 meas tran qvdd32 integ i(vdd) from=64.95n to=66.95n
-meas tran qclk32 integ i(vclk) from=65n to=66n
+meas tran qclk32 integ i(vclk) from=64.9n to=65.9n
 
 meas tran reset33 find lower at=66.99n
 meas tran diff33 find diff at=67.985n
@@ -334,7 +336,7 @@ meas tran vid33 find v(vid) at=67.985n
 meas tran cm33 find v(cm) at=67.985n
 meas tran delay33 trig at=67.015n targ gap val=0.5 rise=1 td=67.015n
 meas tran qvdd33 integ i(vdd) from=66.95n to=68.95n
-meas tran qclk33 integ i(vclk) from=67n to=68n
+meas tran qclk33 integ i(vclk) from=66.9n to=67.9n
 
 * MEMORY PAIRS AT 0.45 V
 meas tran reset34 find lower at=68.99n
@@ -343,7 +345,7 @@ meas tran vid34 find v(vid) at=69.985n
 meas tran cm34 find v(cm) at=69.985n
 meas tran delay34 trig at=69.015n targ gap val=0.5 rise=1 td=69.015n
 meas tran qvdd34 integ i(vdd) from=68.95n to=70.95n
-meas tran qclk34 integ i(vclk) from=69n to=70n
+meas tran qclk34 integ i(vclk) from=68.9n to=69.9n
 
 meas tran reset35 find lower at=70.99n
 meas tran diff35 find diff at=71.985n
@@ -351,7 +353,7 @@ meas tran vid35 find v(vid) at=71.985n
 meas tran cm35 find v(cm) at=71.985n
 meas tran delay35 trig at=71.015n targ gap val=0.5 rise=1 td=71.015n
 meas tran qvdd35 integ i(vdd) from=70.95n to=72.95n
-meas tran qclk35 integ i(vclk) from=71n to=72n
+meas tran qclk35 integ i(vclk) from=70.9n to=71.9n
 
 meas tran reset36 find lower at=72.99n
 meas tran diff36 find diff at=73.985n
@@ -359,7 +361,7 @@ meas tran vid36 find v(vid) at=73.985n
 meas tran cm36 find v(cm) at=73.985n
 meas tran delay36 trig at=73.015n targ gap val=0.5 rise=1 td=73.015n
 meas tran qvdd36 integ i(vdd) from=72.95n to=74.95n
-meas tran qclk36 integ i(vclk) from=73n to=74n
+meas tran qclk36 integ i(vclk) from=72.9n to=73.9n
 
 meas tran reset37 find lower at=74.99n
 meas tran diff37 find diff at=75.985n
@@ -367,6 +369,6 @@ meas tran vid37 find v(vid) at=75.985n
 meas tran cm37 find v(cm) at=75.985n
 meas tran delay37 trig at=75.015n targ gap val=0.5 rise=1 td=75.015n
 meas tran qvdd37 integ i(vdd) from=74.95n to=76.95n
-meas tran qclk37 integ i(vclk) from=75n to=76n
+meas tran qclk37 integ i(vclk) from=74.9n to=75.9n
 .endc
 .end
