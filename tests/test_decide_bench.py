@@ -213,8 +213,8 @@ def test_failed_delay_cycle_prints_a_note_and_no_delay(cycle):
         ({"diff10": "0.6001"}, 0),
         ({"diff11": "-0.5999"}, 1),
         ({"diff11": "-0.6001"}, 0),
-        ({"diff20": "-1.19"}, 1),
-        ({"diff21": "1.19"}, 1),
+        ({"diff20": "1.19"}, 1),
+        ({"diff21": "-1.19"}, 1),
         ({"reset15": "1.0799"}, 1),
         ({"reset15": "1.0801"}, 0),
         ({"diff06": "0.1", "diff29": "0.2"}, 2),
@@ -223,6 +223,16 @@ def test_failed_delay_cycle_prints_a_note_and_no_delay(cycle):
 def test_sweep_decisions(changes, wrong):
     found = verdict(changes)
     assert (found.wrong, found.memory_wrong) == (wrong, 0)
+
+
+# A comparator whose reset leaves it toggling decides +, -, +, - whatever its input. The sweep
+# repeats a sign at every step of the common mode, so such a run gets half the sweep wrong.
+def test_a_toggling_comparator_fails_the_sweep():
+    toggled = {f"diff{cycle:02d}": "1.19" if cycle % 2 == 0 else "-1.19" for cycle in decide.SWEEP}
+    found = verdict(toggled)
+    assert (found.wrong, found.memory_wrong) == (12, 0)
+    repeats = [cycle for cycle in decide.SWEEP[1:] if decide.INPUTS_MV[cycle] == decide.INPUTS_MV[cycle - 1]]
+    assert len(repeats) == len(decide.SWEEP) // 2 - 1
 
 
 @pytest.mark.parametrize(
@@ -339,7 +349,7 @@ def test_charge_of_the_wrong_sign_is_refused(name):
 @pytest.mark.parametrize(
     ("changes", "message"),
     [
-        ({"vid13": "1.000000e-03"}, "vid13 is 1.0000 mV where the post expects -1 mV"),
+        ({"vid13": "-1.000000e-03"}, "vid13 is -1.0000 mV where the post expects 1 mV"),
         ({"vid00": "-1.000000e-03"}, "vid00 is -1.0000 mV where the post expects -100 mV"),
         ({"cm20": "7.500000e-01"}, "cm20 is 750.0000 mV where the post expects 800 mV"),
         ({"cm05": "4.500000e-01"}, "cm05 is 450.0000 mV where the post expects 600 mV"),

@@ -12,7 +12,11 @@ MEMORY = (1, 3)  # the memory row's pairs, at 0.6 V
 DELAY = (4, 5)
 SWEEP = tuple(range(6, 30))
 MEMORY_RANGE = MEMORY + (31, 33, 35, 37)  # the pairs at 0.6, 1.0 and 0.45 V
-INPUTS_MV = (-100, 1, 100, -1, 1, -1) + (1, -1) * (len(SWEEP) // 2) + (-100, 1, 100, -1) * 2
+# Each common mode of the sweep takes +1 then -1 mV where the one before took -1 then +1, so two
+# decisions of one sign follow each other at every step and a comparator that only toggles fails.
+INPUTS_MV = ((-100, 1, 100, -1, 1, -1) + tuple(sign for step in range(len(SWEEP) // 2)
+                                              for sign in ((1, -1) if step % 2 == 0 else (-1, 1)))
+             + (-100, 1, 100, -1) * 2)
 COMMON_MODES_MV = ((600,) * SWEEP[0] + tuple(450 + 50 * (step // 2) for step in range(len(SWEEP)))
                    + (1000,) * 4 + (450,) * 4)
 EVALUATION_PS = 985.0  # from the 50% point of the rising clock to the falling edge

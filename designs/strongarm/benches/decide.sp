@@ -13,20 +13,21 @@ cn outn 0 5f
 * INPUT
 * Each cycle's input is set during reset, 0.3 ns after the falling edge. Cycles 0 to 3 are the
 * memory pairs at 0.60 V, 4 and 5 the delay cycles, and from cycle 6 to 29 each common mode
-* from 0.45 V to 1.00 V takes +1 mV and then -1 mV. Cycles 30 to 33 repeat the memory pairs
-* at 1.00 V and cycles 34 to 37 at 0.45 V.
+* from 0.45 V to 1.00 V takes +1 mV and -1 mV, in the order opposite to the common mode before,
+* so that two decisions of one sign follow each other at every step: a comparator whose reset
+* leaves it toggling decides every alternating sequence right. Cycles 30 to 33 repeat the memory
+* pairs at 1.00 V and cycles 34 to 37 at 0.45 V.
 binp inp 0 v = v(cm) + v(vid) / 2
 binn inn 0 v = v(cm) - v(vid) / 2
 vvid vid 0 pwl(0 -100m 2.3n -100m 2.33n 1m 4.3n 1m 4.33n 100m 6.3n 100m 6.33n -1m 8.3n -1m 8.33n 1m
-+ 10.3n 1m 10.33n -1m 12.3n -1m 12.33n 1m 14.3n 1m 14.33n -1m 16.3n -1m 16.33n 1m
-+ 18.3n 1m 18.33n -1m 20.3n -1m 20.33n 1m 22.3n 1m 22.33n -1m 24.3n -1m 24.33n 1m
-+ 26.3n 1m 26.33n -1m 28.3n -1m 28.33n 1m 30.3n 1m 30.33n -1m 32.3n -1m 32.33n 1m
-+ 34.3n 1m 34.33n -1m 36.3n -1m 36.33n 1m 38.3n 1m 38.33n -1m 40.3n -1m 40.33n 1m
-+ 42.3n 1m 42.33n -1m 44.3n -1m 44.33n 1m 46.3n 1m 46.33n -1m 48.3n -1m 48.33n 1m
-+ 50.3n 1m 50.33n -1m 52.3n -1m 52.33n 1m 54.3n 1m 54.33n -1m 56.3n -1m 56.33n 1m
-+ 58.3n 1m 58.33n -1m 60.3n -1m 60.33n -100m 62.3n -100m 62.33n 1m 64.3n 1m 64.33n 100m
-+ 66.3n 100m 66.33n -1m 68.3n -1m 68.33n -100m 70.3n -100m 70.33n 1m 72.3n 1m 72.33n 100m
-+ 74.3n 100m 74.33n -1m)
++ 10.3n 1m 10.33n -1m 12.3n -1m 12.33n 1m 14.3n 1m 14.33n -1m 16.3n -1m 16.33n -1m 18.3n -1m 18.33n
++ 1m 20.3n 1m 20.33n 1m 22.3n 1m 22.33n -1m 24.3n -1m 24.33n -1m 26.3n -1m 26.33n 1m 28.3n 1m
++ 28.33n 1m 30.3n 1m 30.33n -1m 32.3n -1m 32.33n -1m 34.3n -1m 34.33n 1m 36.3n 1m 36.33n 1m 38.3n
++ 1m 38.33n -1m 40.3n -1m 40.33n -1m 42.3n -1m 42.33n 1m 44.3n 1m 44.33n 1m 46.3n 1m 46.33n -1m
++ 48.3n -1m 48.33n -1m 50.3n -1m 50.33n 1m 52.3n 1m 52.33n 1m 54.3n 1m 54.33n -1m 56.3n -1m 56.33n
++ -1m 58.3n -1m 58.33n 1m 60.3n 1m 60.33n -100m 62.3n -100m 62.33n 1m 64.3n 1m 64.33n 100m 66.3n
++ 100m 66.33n -1m 68.3n -1m 68.33n -100m 70.3n -100m 70.33n 1m 72.3n 1m 72.33n 100m 74.3n 100m
++ 74.33n -1m)
 vcm cm 0 pwl(0 600m 12.3n 600m 12.33n 450m 16.3n 450m 16.33n 500m 20.3n 500m 20.33n 550m
 + 24.3n 550m 24.33n 600m 28.3n 600m 28.33n 650m 32.3n 650m 32.33n 700m 36.3n 700m
 + 36.33n 750m 40.3n 750m 40.33n 800m 44.3n 800m 44.33n 850m 48.3n 850m 48.33n 900m
