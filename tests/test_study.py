@@ -27,6 +27,17 @@ def test_one_instance_a_finger_with_its_length():
     assert text.split("\n")[1] == ".subckt strongarm clk inp inn outp outn vdd vss"
 
 
+# Magic extracts a 2 um finger of the tail's unit with these areas on today's layout (the shared
+# drain column on tail, the outer source column on vss), and a 2.5 um input finger likewise.
+def test_drawn_diffusion_is_the_units_as_extracted():
+    text = netlists.netlist("sa", dict(SA, input=(2.5, 4, 0.26)), drawn_diffusion=True)
+    tail = next(line for line in text.split("\n") if line.startswith("XM0_0 "))
+    assert tail.endswith("w=2u l=0.13u ng=1 m=1 ad=0.38p pd=2.38u as=0.68p ps=4.68u")
+    pair = next(line for line in text.split("\n") if line.startswith("XM1_0 "))
+    assert pair.endswith("w=2.5u l=0.26u ng=1 m=1 ad=0.475p pd=2.88u as=0.85p ps=5.68u")
+    assert "ad=" not in netlists.netlist("sa", SA)
+
+
 def test_wiring_is_a_capacitor_to_vss_on_its_node():
     text = netlists.netlist("sa", SA, {"P": 20.5e-15, "tail": 0.0})
     assert re.search(r"(?m)^Cw_P P vss 20\.500f$", text)

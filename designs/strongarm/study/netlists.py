@@ -78,6 +78,22 @@ def second_path(left, right):
     )
 
 
+def clock_sourced_path(left, right):
+    """second_path with the PMOS pair's sources on clk instead of a PMOS tail on clkb.
+
+    In reset the pair's sources sit at 0 V under gates at the common mode, so it is off with
+    no tail; in evaluation clk itself supplies its current.
+    """
+    return (
+        pmos("MP1", "pinput", "X", "inp", "clk"),
+        pmos("MP2", "pinput", "Y", "inn", "clk"),
+        nmos("MP3", "preset", "X", "clkb", "vss"),
+        nmos("MP4", "preset", "Y", "clkb", "vss"),
+        nmos("MA1", "assist", left, "Y", "vss"),
+        nmos("MA2", "assist", right, "X", "vss"),
+    )
+
+
 # DOUBLE TAIL
 # The first stage integrates on fp and fn, reset high on clk. The second stage's outputs op and
 # on are held low in reset by MR1 and MR2 and rise through their own tail on clkb. Output
@@ -114,6 +130,7 @@ DYNAMIC_BIAS = tuple(nmos("M0", "tail", "tail", "clk", "cb") if device.name == "
 CANDIDATES = {
     "sa": STRONGARM,
     "sa_comp": STRONGARM + CLKB + second_path("P", "Q"),
+    "sa_clkp": STRONGARM + CLKB + clock_sourced_path("P", "Q"),
     "dt": DOUBLE_TAIL + CLKB,
     "dt_comp": DOUBLE_TAIL + CLKB + second_path("fp", "fn"),
     "dt_db": DYNAMIC_BIAS + CLKB,
@@ -182,18 +199,36 @@ def check_wiring(candidate, wiring):
     return {node: float(wiring[node]) for node in switched if wiring.get(node)}
 
 
+# DIFFUSION
+# A unit is drawn S D S, so its two fingers share the drain column and each has a source column
+# of its own, and Magic extracts each finger with the areas below. Given no areas, the kit's
+# model gives a single-finger instance a whole column on either side, which nearly doubles the
+# drain junction of every switched node.
+SHARED_COLUMN_UM = 0.19  # a finger's half of the unit's 0.38 um drain column
+OUTER_COLUMN_UM = 0.34  # a source column
+
+
+def diffusion_words(finger):
+    return (f"ad={finger * SHARED_COLUMN_UM:.6g}p pd={finger + 2 * SHARED_COLUMN_UM:.6g}u "
+            f"as={finger * OUTER_COLUMN_UM:.6g}p ps={2 * finger + 2 * OUTER_COLUMN_UM:.6g}u")
+
+
 # NETLIST
-def netlist(candidate, sizes, wiring=None, title=None):
-    """The candidate as .subckt strongarm, with one capacitor to vss for each wired node."""
+def netlist(candidate, sizes, wiring=None, title=None, drawn_diffusion=False):
+    """The candidate as .subckt strongarm, with one capacitor to vss for each wired node.
+
+    With drawn_diffusion, every finger carries the source and drain areas of the drawn unit.
+    """
     sizes = check_sizes(candidate, sizes)
     wiring = check_wiring(candidate, wiring or {})
     lines = [f"* {title or candidate}", f".subckt {CELL} {' '.join(PORTS)}"]
     for device in devices(candidate):
         finger, units, length = sizes[device.group]
         model = DEVICES[device.flavour][1]
+        areas = f" {diffusion_words(finger)}" if drawn_diffusion else ""
         for index in range(FINGERS * units):
             lines.append(f"X{device.name}_{index} {device.drain} {device.gate} {device.source} {device.bulk} "
-                         f"{model} w={finger:g}u l={length:g}u ng=1 m=1")
+                         f"{model} w={finger:g}u l={length:g}u ng=1 m=1{areas}")
     for node, farads in wiring.items():
         lines.append(f"Cw_{node} {node} vss {farads * 1e15:.3f}f")
     return "\n".join(lines + [".ends", ""])

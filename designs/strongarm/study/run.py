@@ -125,8 +125,8 @@ def judge_decide(text, vdd):
     }
 
 
-def decide_run(folder, corner_name):
-    corner = CORNERS[corner_name]
+def decide_run(folder, corner_name, corners=CORNERS):
+    corner = corners[corner_name]
     run_folder = folder / "decide" / corner_name
     try:
         text = spice.run(spice.bench_deck(DECIDE, folder / "cell.spice", corner), run_folder, may_fail=MAY_FAIL)
@@ -135,8 +135,8 @@ def decide_run(folder, corner_name):
         raise StudyError(f"{folder.name} at {corner_name}: {error}") from None
 
 
-def offset_run(folder, corner_name, seed):
-    corner = CORNERS[corner_name]
+def offset_run(folder, corner_name, seed, corners=CORNERS):
+    corner = corners[corner_name]
     run_folder = folder / "offset" / f"{corner_name}_seed{seed}"
     try:
         text = spice.run(spice.bench_deck(OFFSET, folder / "cell.spice", corner, {"cm": OFFSET_CM}, seed=seed),
