@@ -16,7 +16,7 @@ NETLIST := build/netlist/strongarm.spice
 GDS := build/gds/strongarm.gds
 
 .PHONY: all kit deps devices sizes schematic netlist layout signoff check check-centroid check-guard test views clean time-transient \
-	reach study check-wiring
+	reach study check-wiring ledger front joint
 
 all: netlist layout
 
@@ -57,6 +57,30 @@ reach: devices
 study:
 	$(PYTHON) -m designs.strongarm.study.run run --points designs/strongarm/study/points.toml --out build/study \
 		--jobs $(JOBS)
+
+# JOINT FRONT
+# Reach study part 4: the energy ledger of one decision on the built schematic netlist and on
+# the last extraction, the front of the candidates at schematic level with its plot, and the
+# joint bound's reach table. None of them is part of CI.
+ledger: netlist
+	$(PYTHON) -m designs.strongarm.study.ledger --netlist $(NETLIST) --out build/ledger/schematic
+	@test -f build/extracted/strongarm.spice || \
+		{ echo "error: no extracted netlist; run signoff extract signoff/strongarm.toml first" >&2; exit 1; }
+	$(PYTHON) -m designs.strongarm.study.ledger --netlist build/extracted/strongarm.spice --out build/ledger/extracted
+	$(PYTHON) -m designs.strongarm.study.ledger --netlist build/extracted/strongarm.spice --no-wiring \
+		--out build/ledger/no_wiring
+
+front:
+	$(PYTHON) -m designs.strongarm.study.front run --points designs/strongarm/study/front.toml --out build/front \
+		--jobs $(JOBS)
+	$(PYTHON) -m designs.strongarm.study.front summary --records build/front/records.jsonl \
+		--out tests/cases/front/summary.json
+	$(PYTHON) -m designs.strongarm.study.front_plot --summary tests/cases/front/summary.json \
+		--out doc/figures/reach_front.png
+
+joint: devices
+	$(PYTHON) -m designs.strongarm.study.joint reach --data build/sizing/devices.json \
+		--calibration tests/cases/joint/calibration.json tests/cases/front/summary.json
 
 # SCHEMATIC AND NETLIST
 schematic:

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of YAMP and the StrongARM comparator was read by three reviewers before any layout existed. Their findings (R1 to R10), the cases of a second reading of the plan (S1 onwards) and the cases found in the project's own runs (T1 onwards) are tracked here with the part of the project that answers each one. A row whose part is not built yet says so, and its open item is on ``signoff/pending``.
+The plan of YAMP and the StrongARM comparator was read by three reviewers before any layout existed. Their findings (R1 to R10, and R11 onwards from later readings between the parts of the reach study), the cases of a second reading of the plan (S1 onwards) and the cases found in the project's own runs (T1 onwards) are tracked here with the part of the project that answers each one. A row whose part is not built yet says so, and its open item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,21 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - medium
      - A dynamic-bias tail is studied only on the double tail's first stage, whose latch has its own tail.
      - ``tests/test_study_bounds.py`` (at part 1's P and Q, no capacitor meets both corners on the plain StrongARM, nor on the double tail), and the study's runs of the dynamic-bias double tail.
+   * - R17
+     - Part 4 maps the front at schematic level with estimated wiring, while the adopted sizes are signed off on part 3's floorplan, whose wiring is two to five times that. Size changes alone moved part 3's trip point by up to 5 mV and gave 11 to 14 wrong decisions a corner, so a front point can lose the low common-mode decisions and the offset margin once it is drawn.
+     - medium
+     - A front point replaces ``sizes.toml`` only after it is built, extracted and judged on the floorplan that will be signed off: decisions and memory at every corner, the trip point at its nine points and at 0.45 V at ss_1v32_m40, and 40 offset samples at three corners. A point that fails there stays a study point.
+     - The adoption record of the note "Reach study, part 4", which ran the front's best complementary point through the sweep on today's floorplan, and signoff on whatever is adopted.
+   * - R19
+     - A joint bound held only to predict the front within 25% can read up to 25% long, and a long reading would record a row out of reach that a sizing meets. The wiring budget is a ceiling, not a floor, and energy at 0.6 V is not the row's figure, which takes the largest decision.
+     - medium
+     - The bound (``designs.strongarm.study.joint``) is divided by its largest measured over-read on the points it is held to, takes zero wiring until the floorplan's unrouted floor is extracted, admits every sizing whose input pair's own threshold term meets the offset row, and judges energy on the decision of largest energy.
+     - ``tests/test_joint.py`` (the model within 25% of each calibration and front point that decides every input, the shaded bound never reading one of them long, the shading taking the largest over-read in either order, the offset condition just past 4 mV refused), and the reach table of the note "Reach study, part 4".
+   * - R21
+     - Part 3 recorded delay and energy out of reach because its candidates spent 350 to 640 fJ with no wiring and none came under 541 ps. Those were the figures of the points it tried, not floors. Runs outside the project found plain StrongARMs with no wiring at 328 ps at ss_1v08_m40 and at 133 fJ at 0.6 V (180 fJ at 1.0 V).
+     - high
+     - Part 3's out-of-reach claims are withdrawn, and each pending row states its best figure of all the attempts. Part 4 splits the energy by branch with a ledger of its own, reproduces the two outside points, maps the joint front, and records a row out of reach only where the shaded joint bound puts every sizing of every candidate past its limit while the decisions row holds.
+     - ``tests/test_ledger.py`` (the branches add to the decide bench's energy within 3%, a branch left out fails, one known capacitor within 5%), the two outside points in ``tests/cases/front/summary.json``, ``tests/test_front.py``, and the record table of the note "Reach study, part 4".
    * - S1
      - With an SR latch on the outputs, the outputs hold the last decision through reset. An unresolved decision after a correct one at full swing then counts as correct, and the delay measure can cross VDD/2 on the wrong edge.
      - medium
@@ -117,3 +132,13 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - medium
      - ``make check`` runs the centroid check (``yamp.check.centroid``) on every matched pair, each judged on its own gates. The input pair and the two latch pairs are named by their gate nets and their device kind. The reset pairs of P and Q and of the outputs share clk, so each device is named by its drain net, and the pair is judged as mirror images about the axis, since one unit a side can't share a centroid. P and Q carry no label, because signoff's RC extraction makes every label a port, and labels on P and Q changed the extracted resistor networks of P, Q and the tail and moved the trip point at tt and 1.0 V from +0.15 to +1.22 mV (the note "Trip point of the extracted comparator", section "Labels on inner nets"). The check names them instead as the drain nets of the input devices (``nmos@inp`` and ``nmos@inn``).
      - ``tests/test_check_centroid.py`` (a latch pair just past 5 nm fails alone while the other passes, opposite shifts of the two latches fail in both orders although they cancel when both kinds are taken together, a mirror pair at and just past the limit, drains named through the input gates, a missing label and an unreadable GDS fail), ``tests/test_strongarm_centroid.py`` (the block with either latch drawn with its rows alike, or both in opposite senses, fails ``make check-centroid`` on exactly those pairs), and the swap_latch_n and swap_latch_p fault entries.
+   * - T6
+     - The decide bench integrated the clock source's charge from the rising edge itself. ngspice's integral then dropped the edge's first time step, so the clock term read about 4% low in most cycles and up to three quarters low in the last memory cycles (on the schematic at tt, 11.5 fJ in cycle 37, where the new window reads 42.2 to 45.1 fJ in every cycle). The energy ledger's first runs showed it, since its clock branch differed from cycle to cycle where the clk capacitance does not.
+     - medium
+     - The clock charge is integrated from 100 ps before the rising edge to 100 ps before the falling one, where clk is flat. On the extracted block at ff_1v32_125, windows with their ends anywhere in those flat parts gave the same charge within 0.05 fC, and so did differences of ngspice's integral of the whole run.
+     - ``tests/test_decide_bench.py`` (the deck's windows, and on the schematic at tt every cycle's clock term within 10% of the largest).
+   * - T7
+     - The decide bench's sweep took +1 mV then -1 mV at every common mode, and its delay and memory cycles alternate too, so a comparator whose reset leaves it toggling decides every cycle of the bench right. Part 4's reproduction of the fastest point found outside the project (pair 38 x 0.2 um, 0.3 um resets of P and Q) is one: with +1 mV held at 0.6 V at ss_1v08_m40 it decides +, then -, and the bench read it as 367 ps with no wrong decision.
+     - high
+     - Each common mode of the sweep takes its two decisions in the order opposite to the one before, so a sign repeats at every step. The same point then gets 13 decisions wrong at ss_1v08_m40 and 6 at tt.
+     - ``tests/test_decide_bench.py`` (a record that toggles through the sweep gets 12 of its 24 decisions wrong), and the front of the note "Reach study, part 4", run on the new sequence.

@@ -38,6 +38,9 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 | `sizes` | sizes the adopted point (`designs/strongarm/reach_point.toml`) into `build/sizing/sizes.toml` |
 | `reach` | the reach study's sweep from `designs/strongarm/reach_points.toml`: builds, extracts and simulates every point and its optimiser rounds in `build/reach/`, writes `build/reach/report.md` and adopts the best point (`JOBS` workers, default `nproc`) |
 | `study` | the topology study (reach study, part 2): every point of `designs/strongarm/study/points.toml` through the decide bench at four corners, and the offset samples of its finalists, in `build/study/` (about 6 minutes with 5 workers) |
+| `ledger` | the energy ledger of one decision on the built schematic netlist, on the last extraction and on that extraction without its wiring capacitors, in `build/ledger/` |
+| `front` | the joint front of reach study part 4 from `designs/strongarm/study/front.toml` at schematic level, its summary in `tests/cases/front/summary.json` and its plot in `doc/figures/reach_front.png` (about 45 minutes on 7 cores) |
+| `joint` | the joint bound's reach table over the calibration points and the front |
 | `schematic` | writes `designs/strongarm/strongarm.sch` from `circuit.toml` and `sizes.toml` |
 | `netlist` | netlists the schematic with xschem into `build/netlist/strongarm.spice` |
 | `views` | copies the built sizes over `designs/strongarm/sizes.toml`, then netlists it and copies the netlist over the committed one |
@@ -49,7 +52,7 @@ Only `SIGNOFF PASS`, the last line of a signoff run, is signed off. `SIGNOFF OPE
 | `test` | the CI job |
 | `clean` | removes `build/` |
 
-The committed sizes and netlist must equal the ones just built, which signoff holds with `[[rebuilt]]`. After a change to the sizing code, the adopted point or the schematic generator, run `make views` and commit the sizes, the schematic and the netlist together with the change. `make reach` and `make study` are not part of CI.
+The committed sizes and netlist must equal the ones just built, which signoff holds with `[[rebuilt]]`. After a change to the sizing code, the adopted point or the schematic generator, run `make views` and commit the sizes, the schematic and the netlist together with the change. `make reach`, `make study`, `make ledger`, `make front` and `make joint` are not part of CI.
 
 ## Repository
 
@@ -58,8 +61,8 @@ The committed sizes and netlist must equal the ones just built, which signoff ho
 | `yamp/` | the library: kit data, devices, placement, primitives, guard rings, router, the connectivity table's reader (`yamp.circuit`), own checks (centroid, guard rings, wiring budget), own ngspice runs (`yamp.spice`), the kit device data (`yamp.sizing.devices`), and the benches' posts (`yamp.benches`) |
 | `designs/strongarm/` | connectivity table, sizes, schematic generator, schematic, committed netlist, layout script, benches (decide, offset, and the staircase that a test holds the offset search against) |
 | `designs/strongarm/sizing/` | the comparator's sizing relations, the phase model of reach study part 1 and the sweep with the layout in the loop |
-| `designs/strongarm/study/` | the topology study: the candidates' netlists, their hand bounds and sized models, floorplan sketches and wiring, the track capacitance of part 1's extraction, the study's points and its runner |
+| `designs/strongarm/study/` | the topology study: the candidates' netlists, their hand bounds and sized models, floorplan sketches and wiring, the track capacitance of part 1's extraction, the study's points and its runner; part 4's energy ledger, joint front and joint bound |
 | `signoff/` | signoff configurations, the locked limits files and `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for planted-bug patches; no test uses a file taken from elsewhere yet, so there is no `fixtures/` folder |
-| `doc/` | the comparator's sizing and results, the design review table, run times and study notes (the reach study, the trip point of the extracted block) |
+| `doc/` | the comparator's sizing and results, the design review table, run times and study notes (the reach study, the trip point of the extracted block), and `figures/` with the plots of the study, each made by the script its note names |
 | `build/` | everything generated (not committed) |

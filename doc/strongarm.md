@@ -85,11 +85,11 @@ The decide bench (`designs/strongarm/benches/decide.sp`) runs 38 cycles of the 5
 | --- | --- | --- | --- |
 | 0 to 3 | 0.60 | -100, +1, +100, -1 | memory row |
 | 4, 5 | 0.60 | +1, -1 | delay row |
-| 6 to 29 | 0.45 to 1.00 in 50 mV steps, two cycles each | +1, -1 | decisions row, datasheet points |
+| 6 to 29 | 0.45 to 1.00 in 50 mV steps, two cycles each | +1, -1 at 0.45 V, then the order turns at each step | decisions row, datasheet points |
 | 30 to 33 | 1.00 | -100, +1, +100, -1 | memory row |
 | 34 to 37 | 0.45 | -100, +1, +100, -1 | memory row |
 
-A memory pair is a 1 mV decision right after a 100 mV one of the opposite sign (cycles 1, 3, 31, 33, 35 and 37). The memory row counts all six (`memory_range_wrong`), so that the reset of a second input path is seen at both ends of the range (design review R14), and the post also prints them by common mode (`memory_wrong_cm450`, `memory_wrong_cm600`, `memory_wrong_cm1000`). `memory_wrong` counts the two pairs at 0.6 V alone, which was the memory row's figure until the specification took in the other two common modes. A decision is wrong unless both outputs were at least 0.9 VDD just before the clock rose and |outp - outn| reached VDD/2 with the input's sign at the end of evaluation. The energy row takes the largest energy of all 38 cycles.
+Because the order of each sweep pair turns at every step, a sign repeats at every step of the common mode, so a block that only toggles from one decision to the next gets half of the sweep wrong (design review T7). A memory pair is a 1 mV decision right after a 100 mV one of the opposite sign (cycles 1, 3, 31, 33, 35 and 37). The memory row counts all six (`memory_range_wrong`), so that the reset of a second input path is seen at both ends of the range (design review R14), and the post also prints them by common mode (`memory_wrong_cm450`, `memory_wrong_cm600`, `memory_wrong_cm1000`). `memory_wrong` counts the two pairs at 0.6 V alone, which was the memory row's figure until the specification took in the other two common modes. A decision is wrong unless both outputs were at least 0.9 VDD just before the clock rose and |outp - outn| reached VDD/2 with the input's sign at the end of evaluation. The energy row takes the largest energy of all 38 cycles.
 
 ## Results
 
