@@ -419,8 +419,129 @@ This is the third recorded attempt at the delay, energy and decisions rows. The 
 | 2 (part 2) | topologies at schematic level | 541.0 with no wiring, 784.2 with the sketch's wiring | 349.5 with no wiring, 520.1 with the sketch's wiring | none wrong with no wiring (complementary), 4 wrong at ss_1v08_m40 with a quarter of the sketch's wiring |
 | 3 (part 3) | the complementary StrongARM laid out and swept, extracted | 666.5 with an upper decision wrong, 709.9 kept, 714.1 adopted | 565.3 with an upper decision wrong, 574.0 adopted | 3 wrong at ss_1v08_m40 at best; the adopted point misses at 2 of 21 corners |
 
-## Why the missed rows are out of reach
+## Why part 3 recorded the missed rows out of reach
+
+Part 4 withdrew the delay and energy claims below (design review R21). They rest on the points that the first three attempts tried, not on a bound, and runs outside the project found plain StrongARMs faster and cheaper than any of them.
+
 
 - **Energy (150 fJ).** The row allows 86 fF switched at full swing at 1.32 V. Part 2's complementary block spent 460 fJ with no wiring at all, and the extracted block spends 574 fJ, of which the clock term alone is 74 fJ. Every topology of part 2 spent 350 to 640 fJ with no wiring, and the offset row sets the input pair that costs most of it. Three attempts give 422, 350 (no wiring) and 565 fJ at best. We record the row as out of reach for this specification's offset at 1.2 V in this kit, with 574.0 fJ as the adopted figure.
 - **Delay (350 ps).** At ss_1v08_m40 the latch regenerates at about one threshold of overdrive, and no sizing in three attempts came under 541 ps even with no wiring. The extracted block's best was 666.5 ps. We record the row as out of reach at ss_1v08_m40, with 714.1 ps as the adopted figure. It is met at 3 corners (280.7 ps at ff_1v32_m40, 314.4 ps at ff_1v32_125 and 333.3 ps at fs_1v32_m40).
 - **Decisions (0).** This row is not out of reach. With no wiring the same topology decided every input at the three judged corners (part 2), and the layout misses only where its wiring slows the latch at 0.45 and 0.5 V at ss_1v08_m40 and where its trip point passes 1 mV at 0.45 V at ss_1v32_m40. A layout within the wiring budget, or a crossing of the pairs that keeps the trip point at 0.45 V within ±0.2 mV, are what remain. Its best figure is 3 wrong at one corner (part 3), and the adopted block misses at 2 of 21 corners.
+
+# Reach study, part 4: the joint front
+
+Part 4 is the fourth recorded attempt at the delay, energy and decisions rows. It splits one decision's energy by supply branch, reproduces the two plain StrongARMs found outside the project, maps the front of energy, delay and the low common-mode decisions at schematic level over the levers that part 3 held fixed, and holds a joint hand bound to it. Two faults of the decide bench came out on the way and were mended first. No point reaches either row while it decides every input. The fastest such point takes 498.9 ps at ss_1v08_m40 and the cheapest 372.4 fJ at ff_1v32_125, both with no wiring, and with half of part 3's wiring the front runs from 588.4 ps at 569.4 fJ to 769.6 ps at 492.4 fJ. The bound covers only one of the three candidates, so no row is recorded out of reach, and `sizes.toml` stays.
+
+## Two faults of the decide bench
+
+- The clock term was integrated from the rising edge itself, and ngspice's integral dropped the edge's first time step. It read about 4% low in most cycles and up to three quarters low in the last memory cycles (design review T6). The window now starts 100 ps before the rising edge and ends 100 ps before the falling one.
+- The sweep took +1 mV then −1 mV at every common mode, and the delay and memory cycles alternate as well, so a comparator that only toggles from one decision to the next decided every cycle right (design review T7). The faster of the two outside points is one: its 0.3 um reset of P and Q leaves P about 0.1 V low at ss_1v08_m40, and with +1 mV held its decisions alternate. Each common mode of the sweep now takes its pair in the order opposite to the one before, so a sign repeats at every step.
+
+Every figure of this part is on the mended bench.
+
+## Energy ledger
+
+`designs.strongarm.study.ledger` runs the decide bench twice at one corner: once as it is, and once with a 0 V source in series with every vdd terminal of the block, grouped by the devices of `circuit.toml` that they belong to. It integrates each branch over the bench's own window for one cycle, and fails unless the branches, the wiring capacitors on vdd and the clock pin add to the bench's energy within 3%. Beside each branch it prints C·ΔV·VDD of the nodes that the branch charges, where C is the node's wiring, the device capacitance of the kit's device data and the bench's load, and ΔV is the node's swing in that cycle. `tests/test_ledger.py` holds the sum, a branch left out (which fails), and one known capacitor of 100 fF on the clkb inverter, which the ledger reads at 175.6 fJ against C·ΔV·VDD of 170.9 fJ.
+
+One decision at ff_1v32_125 on part 3's adopted block (`python3 -m designs.strongarm.study.ledger --netlist NETLIST [--no-wiring] [--cm 0.6] --out build/ledger/NAME`, 2026-12-20, on the mended bench; the schematic is `build/netlist/strongarm.spice` and the extraction is signoff's of the same tree), in fJ:
+
+| branch | schematic, 0.6 V | extracted, 0.6 V | extracted without wiring capacitors, 0.6 V | extracted, largest decision (−1 mV at 0.9 V) |
+| --- | ---: | ---: | ---: | ---: |
+| latch PMOS (M5, M6) | 74.3 | 87.3 | 56.2 | 95.4 |
+| reset of P and Q (M7, M8) | 137.6 | 170.7 | 108.7 | 199.2 |
+| reset of the outputs (M9, M10) | 59.3 | 77.0 | 46.7 | 94.4 |
+| clkb inverter (MC2) | 24.3 | 49.1 | 16.8 | 48.4 |
+| PMOS tail (MP0) | 39.5 | 71.1 | 27.8 | 62.1 |
+| clock pin | 55.4 | 71.7 | 39.7 | 73.4 |
+| PMOS pair's bulk, wiring to vdd, dummies | −0.6 | −0.4 | −0.4 | −0.3 |
+| total | 389.8 | 526.3 | 295.5 | 572.6 |
+
+In every run the branches and the bench's own run agree within 0.01%.
+
+- The wiring spends 230.8 of the 526.3 fJ at 0.6 V. It raises every branch, the reset of P and Q most (62 fJ), then the PMOS tail (43 fJ), the clkb inverter and the clock (32 fJ each), the latch PMOS and the output resets (31 fJ each).
+- The reset of P and Q draws 170.7 fJ, where C·ΔV·VDD of P and Q is 142.1 fJ. In reset the input pair lifts the tail node to about a threshold under the common mode, and that charge also comes through M7 and M8, which is why this branch grows with the common mode (137.6 fJ at 0.6 V and 192.3 fJ at 1.0 V on the schematic).
+- The latch PMOS and the output resets together draw 164.3 fJ, where the outputs' C·ΔV·VDD is 108.9 fJ. The rest is current through the latch PMOS while the winning output dips by 0.65 V.
+- The PMOS tail draws 71.1 fJ against 13.4 fJ of C·ΔV·VDD on tp, because it also charges X and Y, which its column leaves out.
+- The schematic reads 94 fJ above the extraction without its wiring capacitors. Its one instance a finger carries a whole source and drain column on each side, while the drawn unit shares the drain column between its two fingers, and the extraction without capacitors also loses the units' own metal.
+
+## The two outside points
+
+Both are plain NMOS StrongARMs with no wiring. The outside figures are from runs with the kit's models outside the project, and "ours" from the front's run below (drawn diffusion, mended bench). A third column is from a probe during this part, on the bench before T7 and not committed, with one instance a device and ng equal to its fingers, which is how the kit's model shares the inner columns.
+
+| point | figure | outside | ours | one instance a device |
+| --- | --- | ---: | ---: | ---: |
+| a (pair 19.4 x 0.2 um, tail 1 um) | energy at ff_1v32_125, 0.6 V / 1.0 V (fJ) | 133.4 / 179.7 | 150.3 / 202.8 | 132.9 / 181.4 |
+| | delay at ss_1v08_m40 (ps) | 777 | 838.7 | 754 |
+| | sigma at ff_1v32_125 / ss_1v08_m40 / tt (mV) | 3.20 / 2.97 / 3.01 | 3.21 / 2.90 / 3.02 | not run |
+| | wrong at ss_1v08_m40 | 2 (at 0.45 V) | 6 | |
+| b (pair 38.0 x 0.2 um, tail 4 um) | energy at ff_1v32_125, 0.6 V / 1.0 V (fJ) | 231.1 / 318.3 | 272.0 / 372.7 | 231.1 / 322.8 |
+| | delay at ss_1v08_m40 (ps) | 328 | 413.9 | 451 |
+| | sigma at ff_1v32_125 / ss_1v08_m40 / tt (mV) | 2.82 / 2.32 / 2.34 | 2.48 / 3.37 / 2.23 | not run |
+| | wrong at ss_1v08_m40 | 2 (at 0.45 V) | 12 | |
+
+The offsets of point a agree within the spread of 40 samples. The energies differ by the diffusion: with the kit's shared columns they agree within 2%, and the drawn unit, which shares only its drain column, reads 13% higher. Point b's 328 ps could not be reproduced. It is a delay taken from an incomplete reset, since its decisions follow the one before, and on the mended bench it gets 12 decisions wrong at ss_1v08_m40 and 2 at ss_1v32_m40. So neither outside point shows that a row can be met while the block decides.
+
+## The front
+
+`designs.strongarm.study.front` runs the decide bench at 12 corners (ss_1v08_m40, tt, and every 1.32 V corner) on each point of `designs/strongarm/study/front.toml`, and 40 offset samples at ff_1v32_125 and ss_1v08_m40 on the front. The front is the set of points, at the main wiring scale, with no wrong decision or memory pair at ss_1v08_m40, ss_1v32_m40 and tt that no other such point beats in both delay at ss_1v08_m40 and energy of the worst decision over the ten 1.32 V corners. The wiring floor of each node is not extracted yet (reach study, part 5), so each node carries part 3's extracted wiring times a scale, as a capacitor to vss, and 0.5 is our estimate of floor plus routed track. Every netlist carries the drawn unit's diffusion.
+
+The candidates are the plain StrongARM (sa), part 3's complementary block with its second path from full size down to a quarter (sa_comp), and a cheaper second path of this part (sa_clkp). In sa_clkp the PMOS pair's sources sit on clk itself, with no tail and no tp node, so the pair is off in reset and gets its whole VSG in evaluation, and X and Y are reset low by NMOS on clkb as before. The levers are the input pair's length (0.13 to 0.5 um) at about 3 to 4.5 um² a device, the latch NMOS and PMOS at 0.13 and 0.26 um, the tail from 1 to 8 um and the resets from the kit's least up to 1 um.
+
+The run (`python3 -m designs.strongarm.study.front run --points designs/strongarm/study/front.toml --out build/front --jobs 7`, 2026-12-20, about 45 minutes on 7 workers, on a worktree of the mended bench with this part's study files) gave 127 points, 1524 decide runs and 640 offset samples. Its summary is `tests/cases/front/summary.json`, and `doc/figures/reach_front.png` is drawn from it by `python3 -m designs.strongarm.study.front_plot`. The worst decision was at ff_1v32_125 on every point of the front.
+
+| candidate | points (half wiring, quarter, none) | deciding every input | least delay deciding (ps) | least energy deciding (fJ) | fewest wrong at half wiring |
+| --- | --- | --- | --- | --- | --- |
+| sa | 65, 3, 3 | none | | | 8 |
+| sa_comp | 13, 1, 1 | only with a quarter of the wiring or none | 593.4 (quarter), 534.2 (none) | 508.5 (quarter), 439.6 (none) | 3 |
+| sa_clkp | 33, 4, 4 | 7 at half wiring, every point with less | 588.4 (half), 498.9 (none) | 492.4 (half), 372.4 (none) | 0 |
+
+![The joint front](figures/reach_front.png)
+
+| front point | what it changes | delay (ps) | energy (fJ) | sigma ff / ss (mV) | max(delay/350 ps, energy/150 fJ) |
+| --- | --- | ---: | ---: | --- | ---: |
+| clkp_d_p12_a45 | input 2.81x4 at 0.2 um, tail 2x2, latch NMOS 2x1 at 0.26 um, PMOS pair 1.2x4 | 588.4 | 569.4 | 3.35 / 2.92 | 3.80 |
+| clkp_d_p18_inv | input 1.88x4 at 0.2 um, PMOS pair 1.8x4, clkb inverter at its least | 654.2 | 561.7 | 3.81 / 3.49 | 3.74 |
+| clkp_a_p24_a45 | input 2.81x4, tail 2x1, latch NMOS 1x1, PMOS pair 2.4x4 | 688.4 | 558.8 | 4.10 / 2.63 | 3.73 |
+| clkp_c_p18_pr | input 1.88x4, latch NMOS 1x1, PMOS pair 1.8x4, X and Y resets 1x1 | 700.3 | 516.3 | 4.24 / 3.58 | 3.44 |
+| clkp_b_p18_pr | input 1.44x4 at 0.26 um, tail 2x1, PMOS pair 1.8x4, X and Y resets 1x1 | 769.6 | 492.4 | 4.04 / 3.15 | 3.28 |
+
+Sizes are finger width in um times units of two fingers, and the resets of P, Q and the outputs are 0.5x1 (1 um) on every front point. Three of the five miss the 4 mV offset row at ff_1v32_125 by their 40 samples, so the best front point that keeps it is clkp_d_p18_inv, at 3.74 times the energy row.
+
+- No plain StrongARM decides 0.45 V at ss_1v08_m40 and ss_1v32_m40 at any size tried, with or without wiring, as design review R4 predicts.
+- Part 3's tailed second path decides every input only with a quarter of part 3's wiring or less. At half wiring it still misses 0.45 and 0.5 V at ss_1v08_m40 with its PMOS pair at 1.8x4 and its PMOS tail at 2.4x2 or 2.4x4.
+- The clock-fed pair decides everything at half wiring once it is 1.8 to 2.4 um x 4, since only a pair with no tail gets its whole VSG at 1.08 V. It is not cheaper. In the staged runs before T7 its clock pin delivered about 215 fJ of one decision at ff_1v32_125 against 53 fJ on the plain block of the same sizes, and a real clock buffer would have to carry that current, which the bench's ideal clock source hides along with the slower edge that buffer would give.
+- Each quarter of part 3's wiring costs 44 to 61 ps and 63 to 69 fJ (clkp_d_p18_a45 and comp_d_p18 at 0, 0.25 and 0.5).
+- The staged runs that chose this grid, on the bench before T7 and with whole diffusion columns, showed the other levers. Resets of P and Q at the kit's least (0.15x1, 0.3 um) leave memory at ss_1v08_m40 with the wiring, and resets of 0.5x1 (1 um) remove it for about 17 fJ. A wider tail and a 0.26 um latch NMOS shorten the delay, a 0.13 um latch PMOS beats 0.26 um, and of the input lengths at 3 um² only 0.2 and 0.26 um resolved every delay cycle with a 2 um tail.
+
+## Joint bound and reach
+
+`designs.strongarm.study.joint` extends part 2's sized model of sa and sa_comp with the terms that the ledger shows: the input pair's channel charge, the tail node lifted to a threshold under the common mode, the current through the latch PMOS while the outputs regenerate, and a regeneration time scaled by a factor fitted at each corner for the Miller capacitance and the large-signal end of the swing, which the device data does not hold. Drain junctions follow the drawn unit. The bound speaks only for sizings that decide every input, so it is held to the simulated points that do, and the others are left out of its shading and its delay comparison. Of the 16 calibration points (`tests/cases/joint/calibration.json`) and the front's 127, four such points are of a candidate the model covers, all sa_comp: comp_l26 and comp_l40_half with no wiring, and comp_d_p18 with none and with a quarter. On those the model reads the delay at 0.92 to 1.08 and the energy at 0.89 to 0.98 of the simulation, and `tests/test_joint.py` holds every held point within 25%. The shaded bound divides the delay by 1.077 and the energy by 0.980.
+
+The reach search (`python3 -m designs.strongarm.study.joint reach --data build/sizing/devices.json --calibration tests/cases/joint/calibration.json tests/cases/front/summary.json`, 2026-12-20, 142,560 sizings of sa_comp, 109,440 of which meet the offset condition) takes no wiring, which lies under any floor. A sizing counts when its input pair's threshold term alone meets the 4 mV sigma row, a condition that every sizing meeting the row must meet.
+
+| row | least shaded bound (sa_comp) | at the sizing | judgment for sa_comp |
+| --- | --- | --- | --- |
+| delay at ss_1v08_m40 | 436.8 ps | input 7.5x2 at 0.26 um, tail 4x1, latch NMOS 2x1 at 0.26 um, the rest at 0.15 um | past 350 ps at every sizing |
+| energy at ff_1v32_125 | 105.5 fJ | input 0.95x1 at 0.6 um, tail 0.5x1, latch NMOS 0.5x1 at 0.26 um, half the second path (923.6 ps shaded) | not ruled out |
+| energy with the delay within 350 ps | none | | no sizing |
+
+No row is recorded out of reach. The bound covers sa_comp alone: no plain StrongARM decides every input, so the model has no held point for sa and its sizings are not searched, and sa_clkp is not modelled. The judgment for sa_comp also rests on four held points, all near the same sizes, and its grid reaches far beyond them. The least-energy sizing and the least-delay sizing of an earlier search, simulated, both missed 22 or more decisions, so the energy that the bound leaves open has not been reached by a sizing that decides.
+
+## Adoption
+
+No front point replaces `sizes.toml` (design review R17). The front holds only sa_clkp points, which today's layout does not draw. The best sa_comp point, comp_d_p18, misses 3 decisions at ss_1v08_m40 at half wiring. Its nearest drawable neighbour was built and extracted on today's floorplan by the sweep (`python3 -m designs.strongarm.sizing.sweep run` on that one point, 2026-12-20): the input pair at 2.09x4 at 0.18 um for the sizing code's ladder of lengths, and both latch pairs as two units a side for the layout's latch blocks, at the same widths. It gave 891.8 ps at ss_1v08_m40 and 566.8 fJ at ff_1v32_125, with 6 decisions and 3 memory pairs wrong at ss_1v08_m40, in 360.7 um², so it stays a study point. The floorplan of part 5 adopts the sizes.
+
+## Signoff of the adopted block on the mended bench
+
+Part 3's block is unchanged. Signoff in `.ci/run` on a clean clone of this part's commits (2026-12-20, 8 cores) gave the same delay (714.11 ps at ss_1v08_m40, met at 3 of 21 corners), the same wrong decisions (4 at ss_1v08_m40 and 1 at ss_1v32_m40) and memory pairs (2 and 1), the same trip point and offsets, and 572.57 fJ at ff_1v32_125 against 574.01 fJ before. The block does not toggle, so the new sweep order found nothing new on it. The clock window moves each cycle's energy by a few fJ, and the largest decision at ff_1v32_125 is now −1 mV at 0.9 V.
+
+## Record
+
+This is the fourth recorded attempt at the delay, energy and decisions rows. The first three are in parts 1 to 3, whose figures are on the decide bench before T6 and T7.
+
+| attempt | what | best delay at ss_1v08_m40 (ps) | best energy at ff_1v32_125 (fJ) | decisions |
+| --- | --- | --- | --- | --- |
+| 1 (part 1) | the plain StrongARM sized with its layout in the loop, extracted | 864.1 with the trip point given up, 927.1 adopted | 422.3 with the trip point given up, 462.4 adopted | 0.45 V never resolved at ss_1v08_m40; missed at 10 of 21 corners |
+| 2 (part 2) | topologies at schematic level | 541.0 with no wiring, 784.2 with the sketch's wiring | 349.5 with no wiring, 520.1 with the sketch's wiring | none wrong with no wiring (complementary), 4 wrong at ss_1v08_m40 with a quarter of the sketch's wiring |
+| 3 (part 3) | the complementary StrongARM laid out and swept, extracted | 666.5 with an upper decision wrong, 714.1 adopted | 565.3 with an upper decision wrong, 574.0 adopted | 3 wrong at ss_1v08_m40 at best; the adopted point misses at 2 of 21 corners |
+| 4 (part 4) | the joint front at schematic level, drawn diffusion, mended bench | 498.9 deciding every input with no wiring, 588.4 with half of part 3's wiring; 401.7 with 19 decisions wrong | 372.4 deciding every input with no wiring, 492.4 with half wiring; 213.4 with 8 decisions wrong | none wrong at the three judged corners with half wiring (7 points of sa_clkp); 6 wrong at ss_1v08_m40 on today's floorplan for the drawable complementary point |

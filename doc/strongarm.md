@@ -124,7 +124,7 @@ Mean ± 3σ at tt was -8.44 to +7.43 mV. The shrink_input fault failed the row i
 
 ### Against the specification
 
-- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 395.5 ps at tt and 713.7 ps at ss_1v08_m40, against 350 ps, and the row is met at 3 of 21 corners. The energy is 398.95 fJ at tt and 574.01 fJ at ff_1v32_125, against 150 fJ. The notes "Reach study, part 1" to "part 3" record the three attempts at these rows, and why delay and energy are out of reach.
+- Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 395.5 ps at tt and 713.7 ps at ss_1v08_m40, against 350 ps, and the row is met at 3 of 21 corners. The energy is 398.95 fJ at tt and 574.01 fJ at ff_1v32_125, against 150 fJ. The notes "Reach study, part 1" to "part 4" record the four attempts at these rows. No row is recorded out of reach (design review R21). On the decide bench as mended in part 4 (design review T6 and T7), signoff gave the same block 572.57 fJ at ff_1v32_125 and the same delay, decisions and memory figures (make test in the clean clone of part 4, 2026-12-20).
 - The decisions row is missed at 2 of 21 corners. At ss_1v08_m40 the 0.45 V and 0.5 V decisions don't resolve within the evaluation, and at ss_1v32_m40 -1 mV at 0.45 V decides the wrong way, because the extracted trip point there is past 1 mV. The memory pairs at 0.45 V are missed at the same two corners, which in this run were counted by the stretch row memory_range. The memory row now counts them, so it stands on `signoff/pending` as well.
 - The trip point row is met at 7 of its 9 points (the note "Trip point of the extracted comparator").
 - The offset and area rows are met, and so are the memory pairs at 0.6 V and 1.0 V.
