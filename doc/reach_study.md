@@ -515,7 +515,7 @@ Sizes are finger width in um times units of two fingers, and the resets of P, Q 
 
 ## Joint bound and reach
 
-`designs.strongarm.study.joint` extends part 2's sized model of sa and sa_comp with the terms that the ledger shows: the input pair's channel charge, the tail node lifted to a threshold under the common mode, the current through the latch PMOS while the outputs regenerate, and a regeneration time scaled by a factor fitted at each corner for the Miller capacitance and the large-signal end of the swing, which the device data does not hold. Drain junctions follow the drawn unit. The bound speaks only for sizings that decide every input, so it is held to the simulated points that do, and the others are left out of its shading and its delay comparison. Of the 16 calibration points (`tests/cases/joint/calibration.json`) and the front's 127, four such points are of a candidate the model covers, all sa_comp: comp_l26 and comp_l40_half with no wiring, and comp_d_p18 with none and with a quarter. On those the model reads the delay at 0.92 to 1.08 and the energy at 0.89 to 0.98 of the simulation, and `tests/test_joint.py` holds every held point within 25%. The shaded bound divides the delay by 1.077 and the energy by 0.980.
+`designs.strongarm.study.joint` extends part 2's sized model of sa and sa_comp with the terms that the ledger shows: the input pair's channel charge, the tail node lifted to a threshold under the common mode, the current through the latch PMOS while the outputs regenerate, and a regeneration time scaled by a factor fitted at each corner for the Miller capacitance and the large-signal end of the swing, which the device data does not hold. Drain junctions follow the drawn unit. The bound speaks only for sizings that decide every input, so it is held to the simulated points that do, and the others are left out of its shading and its delay comparison. Of the 16 calibration points (`tests/cases/joint/calibration.json`) and the front's 127, four such points are of a candidate the model covers, all sa_comp: comp_l26 and comp_l40_half with no wiring, and comp_d_p18 with none and with a quarter. On those the model reads the delay at 0.92 to 1.08 and the energy at 0.89 to 0.98 of the simulation, and `tests/test_joint.py` holds every held point within 25%. The shaded bound divides the delay by 1.077 and the energy by 0.980. It models the energy at ff_1v32_125 alone, which was the worst 1.32 V corner at 125 of the front's 127 points, the two held ones among them (the other two, plain StrongARMs with decisions wrong, were worst at fs_1v32_125). The calibration points ran ss_1v32_m40 and ff_1v32_125 alone of the 1.32 V corners.
 
 The reach search (`python3 -m designs.strongarm.study.joint reach --data build/sizing/devices.json --calibration tests/cases/joint/calibration.json tests/cases/front/summary.json`, 2026-12-20, 142,560 sizings of sa_comp, 109,440 of which meet the offset condition) takes no wiring, which lies under any floor. A sizing counts when its input pair's threshold term alone meets the 4 mV sigma row, a condition that every sizing meeting the row must meet.
 
