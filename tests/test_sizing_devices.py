@@ -179,6 +179,34 @@ def test_at_length_refuses_what_is_not_a_length(length):
         devices.at_length(sample()["corners"]["tt"], "lv_nmos", length)
 
 
+# The sample's gm_id is 10 + L at every rung, so a straight line between rungs gives 10 + L too.
+@pytest.mark.parametrize("length", [0.2, 0.155, 0.5, 0.99, 0.13, 1.0])
+def test_between_lengths_is_linear_between_rungs(length):
+    corner = sample()["corners"]["tt"]
+    assert devices.between_lengths(corner, "lv_nmos", length)["gm_id"] == pytest.approx(10.0 + length)
+
+
+def test_between_lengths_weights_the_nearer_rung():
+    corner = sample()["corners"]["tt"]
+    corner["ladder"]["lv_nmos"]["0.26"]["gm_id"] = 20.0
+    found = devices.between_lengths(corner, "lv_nmos", 0.24)["gm_id"]
+    assert found == pytest.approx(10.18 + (20.0 - 10.18) * 0.75)
+    found = devices.between_lengths(corner, "lv_nmos", 0.28)["gm_id"]
+    assert found == pytest.approx(20.0 + (10.40 - 20.0) * (0.02 / 0.14))
+
+
+@pytest.mark.parametrize("length", [0.1299, 1.0001, 0.0, -0.2])
+def test_between_lengths_refuses_a_length_off_the_ladders_span(length):
+    with pytest.raises(DeviceDataError, match="outside the ladder"):
+        devices.between_lengths(sample()["corners"]["tt"], "lv_nmos", length)
+
+
+@pytest.mark.parametrize("length", [math.nan, "0.2", True, None])
+def test_between_lengths_refuses_what_is_not_a_length(length):
+    with pytest.raises(DeviceDataError, match="a gate length is a number of um"):
+        devices.between_lengths(sample()["corners"]["tt"], "lv_nmos", length)
+
+
 def test_at_length_refuses_another_flavour():
     with pytest.raises(DeviceDataError, match="not 'hv_nmos'"):
         devices.at_length(sample()["corners"]["tt"], "hv_nmos", 0.13)

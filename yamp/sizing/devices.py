@@ -507,6 +507,21 @@ def at_length(corner, flavour, length):
     return entry(entry(ladder, flavour, "ladder"), length_key(matches[0]), f"ladder.{flavour}")
 
 
+def between_lengths(corner, flavour, length):
+    """at_length's figures at any length from the ladder's first rung to its last, linear between two rungs."""
+    if isinstance(length, bool) or not isinstance(length, (int, float)) or not math.isfinite(length):
+        raise DeviceDataError(f"a gate length is a number of um, not {length!r}")
+    if any(abs(rung - length) < 1e-6 for rung in LADDER):
+        return at_length(corner, flavour, length)
+    if not LADDER[0] < length < LADDER[-1]:
+        raise DeviceDataError(f"L = {length:g} um is outside the ladder's {LADDER[0]:g} to {LADDER[-1]:g} um")
+    low = max(rung for rung in LADDER if rung < length)
+    high = min(rung for rung in LADDER if rung > length)
+    below, above = at_length(corner, flavour, low), at_length(corner, flavour, high)
+    share = (length - low) / (high - low)
+    return {figure: below[figure] + (above[figure] - below[figure]) * share for figure in below}
+
+
 # COMMAND LINE
 class Parser(argparse.ArgumentParser):
     def error(self, message):

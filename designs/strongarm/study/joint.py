@@ -77,20 +77,11 @@ def ladder(corner, flavour, length):
 
 
 def interpolated(corner, flavour, length):
-    rungs = devices.LADDER
-    exact = [rung for rung in rungs if abs(rung - length) < 1e-6]
     try:
-        if exact:
-            return bounds.ladder(corner, flavour, exact[0])
-        if not rungs[0] < length < rungs[-1]:
-            raise JointError(f"L = {length:g} um is outside the ladder's {rungs[0]:g} to {rungs[-1]:g} um")
-        low = max(rung for rung in rungs if rung < length)
-        high = min(rung for rung in rungs if rung > length)
-        below, above = bounds.ladder(corner, flavour, low), bounds.ladder(corner, flavour, high)
-    except bounds.BoundError as error:
+        table = devices.between_lengths(corner, flavour, length)
+        return bounds.checked(table, f"ladder.{flavour} at {length:g} um")
+    except (devices.DeviceDataError, bounds.BoundError) as error:
         raise JointError(str(error)) from None
-    share = (length - low) / (high - low)
-    return {key: below[key] + (above[key] - below[key]) * share for key in bounds.FIGURES}
 
 
 def latch(corner, group, length):

@@ -380,19 +380,10 @@ def largest(cycles, among):
 
 # CAPACITANCE
 def per_um(corner_data, flavour, length, figure):
-    """A ladder figure at a gate length, linear between the two rungs around it."""
-    rungs = device_data.LADDER
-    if not rungs[0] - 1e-6 <= length <= rungs[-1] + 1e-6:
-        raise LedgerError(f"L = {length:g} um is outside the ladder's {rungs[0]:g} to {rungs[-1]:g} um")
     try:
-        if any(abs(rung - length) < 1e-6 for rung in rungs):
-            return device_data.at_length(corner_data, flavour, length)[figure]
-        upper = next(index for index, rung in enumerate(rungs) if rung > length)
-        low, high = (device_data.at_length(corner_data, flavour, rungs[index]) for index in (upper - 1, upper))
+        return device_data.between_lengths(corner_data, flavour, length)[figure]
     except device_data.DeviceDataError as error:
         raise LedgerError(f"device data: {error}") from None
-    share = (length - rungs[upper - 1]) / (rungs[upper] - rungs[upper - 1])
-    return low[figure] + share * (high[figure] - low[figure])
 
 
 def parameter(element, key):
