@@ -6,6 +6,8 @@ import math
 import sys
 from pathlib import Path
 
+from designs.strongarm.study.front import number
+
 DELAY_LIMIT_PS = 350.0
 ENERGY_LIMIT_FJ = 150.0
 LABELLED = ("outside_a", "outside_b")
@@ -18,10 +20,6 @@ OTHER_MARKER = ("D", "other wiring")
 
 class PlotError(RuntimeError):
     """A summary that can't be drawn."""
-
-
-def number(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
 def load_summary(path):
