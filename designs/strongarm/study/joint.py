@@ -8,12 +8,11 @@ import math
 import shlex
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from designs.strongarm.sizing import phases
-from designs.strongarm.study import bounds, netlists, run
+from designs.strongarm.study import bounds, front, netlists, run
 from yamp import spice
 from yamp.benches import decide
 from yamp.sizing import devices
@@ -735,28 +734,14 @@ def simulate(points, out, jobs):
         folder = out / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cell.spice").write_text(cell(name, candidate, sizes, wiring))
-        tasks += [(name, corner) for corner in run.CORNERS]
-
-    def work(task):
-        name, corner = task
-        try:
-            return run.decide_run(out / name, corner)
-        except run.StudyError as error:
-            return error
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(work, tasks))
+        tasks += [(name, "decide", corner, None) for corner in run.CORNERS]
 
     records = {name: {"name": name, "candidate": candidate, "wiring": "given", "scale": 1.0, "nodes": [],
                       "diffusion": "drawn", "sizes": {group: list(size) for group, size in sizes.items()},
                       "wiring_ff": {node: value * 1e15 for node, value in wiring.items() if value},
                       "corners": {}, "offsets_mv": {}, "errors": []}
                for name, candidate, sizes, wiring in points}
-    for (name, corner), result in zip(tasks, results):
-        if isinstance(result, run.StudyError):
-            records[name]["errors"].append(str(result))
-        else:
-            records[name]["corners"][corner] = result
+    front.pool_run(tasks, records, out, jobs, out / "records.jsonl")
     return [records[name] for name in names]
 
 
