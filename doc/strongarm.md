@@ -1,6 +1,6 @@
 # StrongARM comparator
 
-The comparator is a complementary StrongARM latch on sg13_lv at 1.2 V (reach study, part 3). Clock low resets P, Q and both outputs to VDD through four PMOS switches, and an in-block inverter drives clkb high, which holds X and Y low and turns off the PMOS tail. Clock high turns on the NMOS tail, the input pair discharges P and Q, the latch NMOS pair then pulls the outputs, and the PMOS cross-coupled pair regenerates. At the same time clkb falls, the PMOS pair charges X and Y, and the assists on X and Y pull P and Q down as the NMOS pair does, which carries the decision at low common modes where the NMOS pair is barely on. The outputs are the resetting outp and outn of the latch itself. The devices, nets and matched pairs are in `designs/strongarm/circuit.toml`.
+The comparator is a complementary StrongARM latch on sg13_lv at 1.2 V (reach study, part 3). Clock low resets P, Q and both outputs to VDD through four PMOS switches, and an in-block inverter drives clkb high, which holds X and Y low and turns off the PMOS tail. Clock high turns on the NMOS tail, the input pair discharges P and Q, the latch NMOS pair then pulls the outputs, and the PMOS cross-coupled pair regenerates. At the same time clkb falls, the PMOS pair charges X and Y, and the assists on X and Y pull P and Q down as the NMOS pair does, which carries the decision at low common modes where the NMOS pair is barely on. The outputs are the resetting outp and outn of the latch itself, and each must drive a small load of its own, such as one inverter, before any latch: an SR latch straight on outp and outn gives the block a memory, so that a 1 mV decision follows the one before it. The devices, nets and matched pairs are in `designs/strongarm/circuit.toml`.
 
 ## Sizes
 
@@ -79,7 +79,7 @@ The relation still predicts every sizing corner, and its gain at ff_1v32_125 is 
 
 ## Decide bench
 
-The decide bench (`designs/strongarm/benches/decide.sp`) runs 38 cycles of the 500 MHz clock in one transient of 77 ns. Each cycle's input is set during reset, 0.3 ns after the falling clock edge.
+The decide bench (`designs/strongarm/benches/decide.sp`) runs 38 cycles of the 500 MHz clock in one transient of 77 ns. Each cycle's input is set during reset, 0.3 ns after the falling clock edge. The inputs come from ideal voltage sources, the clock is an ideal pulse with 30 ps edges, and each output carries 5 fF. The figures below hold under these conditions.
 
 | cycles | common mode (V) | input (mV) | judged by |
 | --- | --- | --- | --- |
@@ -125,7 +125,7 @@ Mean ± 3σ at tt was -8.44 to +7.43 mV. The shrink_input fault failed the row i
 ### Against the specification
 
 - Delay, energy and decisions are missed, and they stand on `signoff/pending` with these figures. At 0.6 V the delay is 395.5 ps at tt and 713.7 ps at ss_1v08_m40, against 350 ps, and the row is met at 3 of 21 corners. The energy is 398.95 fJ at tt and 574.01 fJ at ff_1v32_125, against 150 fJ. The notes "Reach study, part 1" to "part 4" record the four attempts at these rows. No row is recorded out of reach (design review R21). On the decide bench as mended in part 4 (design review T6 and T7), signoff gave the same block 572.57 fJ at ff_1v32_125 and the same delay, decisions and memory figures (make test in the clean clone of part 4, 2026-12-20).
-- The decisions row is missed at 2 of 21 corners. At ss_1v08_m40 the 0.45 V and 0.5 V decisions don't resolve within the evaluation, and at ss_1v32_m40 -1 mV at 0.45 V decides the wrong way, because the extracted trip point there is past 1 mV. The memory pairs at 0.45 V are missed at the same two corners, which in this run were counted by the stretch row memory_range. The memory row now counts them, so it stands on `signoff/pending` as well.
+- The decisions row is missed at 2 of 21 corners. At ss_1v08_m40 the 0.45 V and 0.5 V decisions don't resolve within the evaluation, and at ss_1v32_m40 -1 mV at 0.45 V decides the wrong way, because the extracted trip point there is past 1 mV. The memory pairs at 0.45 V are missed at the same two corners, which in this run were counted by the stretch row memory_range. The memory row now counts them, so it stands on `signoff/pending` as well. With each input held on a 100 fF capacitor while the latch decides, the block's kickback makes ±1 mV decisions and memory pairs fail at corners where the decide bench has them right. The decisions, memory and delay figures are for inputs driven from a low-impedance source.
 - The trip point row is met at 7 of its 9 points (the note "Trip point of the extracted comparator").
 - The offset and area rows are met, and so are the memory pairs at 0.6 V and 1.0 V.
 
