@@ -143,7 +143,7 @@ The plan of YAMP and the StrongARM comparator was read by three reviewers before
      - Each common mode of the sweep takes its two decisions in the order opposite to the one before, so a sign repeats at every step. The same point then gets 13 decisions wrong at ss_1v08_m40 and 6 at tt.
      - ``tests/test_decide_bench.py`` (a record that toggles through the sweep gets 12 of its 24 decisions wrong), and the front of the note "Reach study, part 4", run on the new sequence.
    * - T8
-     - Inputs held on 100 fF take the block's kickback, and an SR latch on the outputs adds memory: decisions fail that the bench decides right.
+     - Inputs held on 100 fF take the block's kickback, and an SR latch on the outputs adds memory: decisions fail that the bench passes.
      - medium
-     - The document "StrongARM comparator" states the bench's conditions.
-     - The kickback row, still pending.
+     - "StrongARM comparator" states the bench's conditions.
+     - None; the kickback row is pending.
